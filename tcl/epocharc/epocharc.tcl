@@ -1,0 +1,43 @@
+package require Tcl 8.6
+package require json
+package require json::write
+package require sha256
+
+namespace eval ::epocharc {
+    variable home [file normalize [file join [file dirname [info script]] .. ..]]
+    variable kit [dict create]
+    variable cells
+    variable discovery
+    variable confirmations
+    variable references
+    variable tables
+    array set cells {}
+    array set discovery {}
+    array set confirmations {}
+    array set references {}
+    array set tables {}
+}
+
+# area files, in load order; a file that is not written yet is skipped
+foreach area {
+    cmdargs util
+    netlist cell stages switch logic loops discover
+    libread kit reference liberty
+    wave interp cache deck spice pool
+    criteria bisect char confirm
+    extract
+} {
+    set path [file join [file dirname [info script]] $area.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset -nocomplain area path
+
+namespace eval ::epocharc {
+    namespace export read_kit define_cell extract_cell discover_arcs confirm_arcs \
+        compare_reference char_arcs write_liberty report_summary
+}
+namespace import -force ::epocharc::*
+
+package provide epocharc 0.1

@@ -1,0 +1,98 @@
+# errors raised by the package carry -errorcode {EPOCHARC KIND ...}
+proc ::epocharc::fail {kind message} {
+    return -code error -errorcode [list EPOCHARC $kind] $message
+}
+
+proc ::epocharc::note {message} {
+    puts stdout $message
+    flush stdout
+}
+
+proc ::epocharc::home_path {args} {
+    variable home
+    return [file join $home {*}$args]
+}
+
+proc ::epocharc::build_path {args} {
+    variable home
+    return [file join $home build {*}$args]
+}
+
+proc ::epocharc::read_text {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc ::epocharc::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+proc ::epocharc::sha256_text {text} {
+    return [::sha256::sha256 -hex [encoding convertto utf-8 $text]]
+}
+
+proc ::epocharc::require_cell {command cell_name} {
+    variable cells
+    if {![info exists cells($cell_name)]} {
+        fail NOCELL "$command: cell $cell_name is not defined (run define_cell first)"
+    }
+    return $cells($cell_name)
+}
+
+proc ::epocharc::require_kit {command} {
+    variable kit
+    if {![dict size $kit]} {
+        fail NOKIT "$command: no kit is read (run read_kit first)"
+    }
+    return $kit
+}
+
+# Tcl values to JSON: dicts become objects, lists of scalars arrays; the
+# shape is given as a type tree because Tcl values carry no type.
+proc ::epocharc::json_value {value {type string}} {
+    switch -- [lindex $type 0] {
+        string { return [::json::write string $value] }
+        number {
+            if {![string is double -strict $value]} {
+                fail JSON "not a number: $value"
+            }
+            return $value
+        }
+        bool { return [expr {$value ? "true" : "false"}] }
+        list {
+            set items {}
+            foreach item $value {
+                lappend items [json_value $item [lindex $type 1]]
+            }
+            return [::json::write array {*}$items]
+        }
+        dict {
+            set pairs {}
+            dict for {key item} $value {
+                lappend pairs $key [json_value $item [lindex $type 1]]
+            }
+            return [::json::write object {*}$pairs]
+        }
+        object {
+            # {object {key type key type ...}}
+            set pairs {}
+            dict for {key item_type} [lindex $type 1] {
+                if {[dict exists $value $key]} {
+                    lappend pairs $key [json_value [dict get $value $key] $item_type]
+                }
+            }
+            return [::json::write object {*}$pairs]
+        }
+        default { fail JSON "unknown JSON type $type" }
+    }
+}
