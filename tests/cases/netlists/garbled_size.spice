@@ -1,0 +1,6 @@
+* a width with two decimal points
+
+.subckt case_size A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64.0 l=0.15
+.ends
