@@ -1,0 +1,4 @@
+library (bad) {
+    cell (a) {
+        area : 1.0;
+    }

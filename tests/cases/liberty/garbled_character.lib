@@ -1,0 +1,4 @@
+library (bad) {
+    time_unit : "1ns";
+    area : 1.0 @ 2;
+}

@@ -1,0 +1,5 @@
+library (bad) {
+    cell (a) {
+        area 1.0;
+    }
+}

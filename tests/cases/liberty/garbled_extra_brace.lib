@@ -1,0 +1,6 @@
+library (bad) {
+    cell (a) {
+        area : 1.0;
+    }
+    }
+}

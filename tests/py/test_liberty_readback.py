@@ -1,0 +1,215 @@
+import itertools
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases" / "liberty"
+CELLS = ["dfrtp_1", "dlclkp_4"]
+EXPRESSION_ATTRIBUTES = ["clocked_on", "next_state", "clear", "preset", "enable", "data_in"]
+
+
+def text(value):
+    return str(getattr(value, "value", value))
+
+
+# Liberty boolean expressions: ! and ' negate, & * and juxtaposition are
+# AND, ^ is XOR, | and + are OR.
+def tokens_of(expression):
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", expression)
+    for token in tokens:
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]", token):
+            raise ValueError(f"bad character {token!r} in {expression!r}")
+    return tokens
+
+
+class Expression:
+    def __init__(self, expression):
+        self.tokens = tokens_of(expression)
+        self.position = 0
+        self.tree = self.parse_or()
+        if self.position != len(self.tokens):
+            raise ValueError(f"unexpected {self.tokens[self.position]!r} in {expression!r}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            raise ValueError("expression ends early")
+        self.position += 1
+        return token
+
+    def parse_or(self):
+        node = self.parse_xor()
+        while self.peek() in ("|", "+"):
+            self.take()
+            node = ("or", node, self.parse_xor())
+        return node
+
+    def parse_xor(self):
+        node = self.parse_and()
+        while self.peek() == "^":
+            self.take()
+            node = ("xor", node, self.parse_and())
+        return node
+
+    def parse_and(self):
+        node = self.parse_unary()
+        while self.peek() in ("&", "*") or (self.peek() is not None and self.peek() not in ("|", "+", "^", ")", "'")):
+            if self.peek() in ("&", "*"):
+                self.take()
+            node = ("and", node, self.parse_unary())
+        return node
+
+    def parse_unary(self):
+        token = self.take()
+        if token == "!":
+            node = ("not", self.parse_unary())
+        elif token == "(":
+            node = self.parse_or()
+            if self.take() != ")":
+                raise ValueError("missing )")
+        elif re.fullmatch(r"[01]", token):
+            node = ("const", int(token))
+        elif re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            node = ("var", token)
+        else:
+            raise ValueError(f"unexpected {token!r}")
+        while self.peek() == "'":
+            self.take()
+            node = ("not", node)
+        return node
+
+    def names(self, node=None):
+        node = self.tree if node is None else node
+        if node[0] == "var":
+            return {node[1]}
+        if node[0] == "const":
+            return set()
+        return set().union(*(self.names(child) for child in node[1:]))
+
+    def value(self, levels, node=None):
+        node = self.tree if node is None else node
+        kind = node[0]
+        if kind == "var":
+            return levels[node[1]]
+        if kind == "const":
+            return node[1]
+        if kind == "not":
+            return 1 - self.value(levels, node[1])
+        first, second = self.value(levels, node[1]), self.value(levels, node[2])
+        return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+def equivalent(first, second):
+    left, right = Expression(first), Expression(second)
+    names = sorted(left.names() | right.names())
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        levels = dict(zip(names, bits))
+        if left.value(levels) != right.value(levels):
+            return False
+    return True
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("liberty")
+    library_path = folder / "readback.lib"
+    json_path = folder / "discovery.json"
+    subprocess.run(
+        ["tclsh", str(CASES / "write_case.tcl"), str(library_path), str(json_path), *CELLS],
+        check=True, capture_output=True, text=True, timeout=300)
+    library = parse_liberty(library_path.read_text())
+    discovery = json.loads(json_path.read_text())
+    return library_path, library, discovery
+
+
+def test_evaluator_tells_functions_apart():
+    assert equivalent("(D&!SCE) | (SCD&SCE)", "D SCE' + SCD*SCE")
+    assert equivalent("A^B", "A&!B | !A&B")
+    assert not equivalent("IQ", "IQ_N")
+    assert not equivalent("(D&DE) | (IQ&!DE)", "(D&DE) | (IQ&DE)")
+    with pytest.raises(ValueError):
+        Expression("IQ &")
+    with pytest.raises(ValueError):
+        Expression("(D")
+
+
+def test_cells_and_pins(written):
+    _, library, discovery = written
+    cells = {text(cell.args[0]): cell for cell in library.get_groups("cell")}
+    assert sorted(cells) == sorted(discovery)
+    for name, found in discovery.items():
+        pins = {text(pin.args[0]): pin for pin in cells[name].get_groups("pin")}
+        assert sorted(pins) == sorted(found["pins"])
+        for pin_name, attributes in found["pins"].items():
+            assert text(pins[pin_name]["direction"]) == attributes["direction"]
+
+
+def test_functions_by_truth_table(written):
+    _, library, discovery = written
+    checked = 0
+    for name, found in discovery.items():
+        cell = library.get_group("cell", name)
+        for pin_name, attributes in found["pins"].items():
+            pin = cell.get_group("pin", pin_name)
+            for key in ("function", "state_function"):
+                if key in attributes:
+                    assert equivalent(text(pin[key]), attributes[key]), (name, pin_name, key)
+                    checked += 1
+                else:
+                    assert pin.get(key) is None, (name, pin_name, key)
+    assert checked == 2
+
+
+def test_state_groups_by_truth_table(written):
+    _, library, discovery = written
+    for name, found in discovery.items():
+        cell = library.get_group("cell", name)
+        group = found["group"]
+        if group["kind"] in ("ff", "latch"):
+            state = cell.get_groups(group["kind"])
+            assert len(state) == 1
+            state = state[0]
+            assert [text(argument) for argument in state.args] == group["names"]
+            for key in EXPRESSION_ATTRIBUTES:
+                if key in group["attributes"]:
+                    assert equivalent(text(state[key]), group["attributes"][key]), (name, key)
+                else:
+                    assert state.get(key) is None, (name, key)
+        else:
+            assert text(cell["clock_gating_integrated_cell"]) == group["attributes"]["clock_gating_integrated_cell"]
+            assert len(cell.get_groups("statetable")) == 1
+
+
+def test_timing_types_and_senses(written):
+    _, library, discovery = written
+    for name, found in discovery.items():
+        cell = library.get_group("cell", name)
+        written_arcs = []
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                sense = timing.get("timing_sense")
+                written_arcs.append((text(pin.args[0]), text(timing["related_pin"]),
+                                     text(timing["timing_type"]), "" if sense is None else text(sense),
+                                     tuple(sorted(table.group_name for table in timing.groups))))
+        expected = [(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("timing_sense", ""),
+                     tuple(sorted(arc["tables"]))) for arc in found["arcs"]]
+        assert sorted(written_arcs) == sorted(expected)
+
+
+def test_garbled_library_fails_to_read(written):
+    library_path, _, _ = written
+    whole = library_path.read_text()
+    unclosed = whole[:whole.rstrip().rfind("}")]
+    broken_string = whole.replace('"table_lookup";', '"table_lookup;', 1)
+    assert broken_string != whole
+    for garbled in (unclosed, broken_string):
+        with pytest.raises(Exception):
+            parse_liberty(garbled)
