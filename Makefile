@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+TCLSH ?= tclsh
+PYTHON ?= python3
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+PYTHON_PACKAGES := pytest liberty-parser
+PYTHON_MODULES := pytest, liberty
+SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
+
+.PHONY: all setup test sample sample-commit netlists signoff clean
+
+all: test sample
+
+setup:
+	@if ! command -v $(TCLSH) >/dev/null || ! echo 'package require json' | $(TCLSH) >/dev/null 2>&1; then \
+	    $(SUDO) apt-get update && $(SUDO) apt-get install -y tcl tcllib; \
+	fi
+	@# Debian's own python3 refuses pip without --break-system-packages
+	@if ! $(PYTHON) -c 'import $(PYTHON_MODULES)' 2>/dev/null; then \
+	    $(PYTHON) -m pip install $(PYTHON_PACKAGES) \
+	    || $(PYTHON) -m pip install --break-system-packages $(PYTHON_PACKAGES); \
+	fi
+	@missing=""; for tool in ngspice magic sta yosys signoff; do \
+	    command -v $$tool >/dev/null || missing="$$missing $$tool"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "setup: not on PATH:$$missing" >&2; exit 1; fi
+
+test: setup
+	$(TCLSH) tests/all.tcl && $(PYTHON) -m pytest -q tests/py
+
+sample: setup
+	$(TCLSH) flows/hd_sample.tcl
+
+sample-commit: sample
+	mkdir -p liberty
+	cp $(SAMPLE_LIB) liberty/
+
+netlists: setup
+	$(TCLSH) flows/netlists.tcl
+
+signoff: setup
+	signoff run signoff/hd_sample.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,225 @@
+Commands
+========
+
+The user commands are procedures of the namespace ``::epocharc``, imported into the global namespace when the package is loaded. Arguments follow the conventions of OpenSTA. Keys take a value, and a wrong or missing argument stops the command with its usage string. Every error carries the Tcl error code ``EPOCHARC KIND``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Command
+     - Usage
+   * - ``read_kit``
+     - ``read_kit kit -corner corner``
+   * - ``define_cell``
+     - ``define_cell cell [-netlist path]``
+   * - ``extract_cell``
+     - ``extract_cell [-out path] [-work folder] cell``
+   * - ``discover_arcs``
+     - ``discover_arcs cell``
+   * - ``confirm_arcs``
+     - ``confirm_arcs cell``
+   * - ``compare_reference``
+     - ``compare_reference cell [-report path]``
+   * - ``char_arcs``
+     - ``char_arcs [-corner corner] [-jobs count] [cell ...]``
+   * - ``write_liberty``
+     - ``write_liberty -corner corner [-cells cells] [-library name] [-comment text] path``
+
+read_kit
+--------
+
+Reads the kit and one corner of its shipped Liberty. The corner name gives the process, the temperature and the supply (``tt_025C_1v80`` is tt at 25 C and 1.80 V, and ``n40C`` is -40 C). The kit's Liberty is read as a reference for the header attributes only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``kit``
+     - library name (``sky130_fd_sc_hd``)
+   * - ``-corner``
+     - corner name, required
+   * - reads
+     - ``$PDK_ROOT/sky130A`` (SPICE netlist, layouts, the corner's Liberty header, Magic startup file, combined device models)
+   * - sets
+     - ``kit`` (paths, supply, temperature, thresholds, units, header attributes, ``ramp`` driver waveform, delay and constraint slews)
+   * - fails
+     - ``PDK_ROOT`` unset, an unknown kit, a missing corner Liberty
+
+define_cell
+-----------
+
+Reads one subcircuit and keeps its ports, supply pins, signal pins and devices. The direction of a signal pin comes from the devices. A pin that only reaches gates is an input, and one that only drives a channel is an output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``cell``
+     - subcircuit name (``sky130_fd_sc_hd__dfrtp_1``)
+   * - ``-netlist``
+     - SPICE file to read, the kit netlist by default
+   * - sets
+     - ``cells(CELL)``, with ``extracted`` empty
+
+extract_cell
+------------
+
+Extracts the cell's layout with Magic and writes a flat, capacitance-only subcircuit with the kit's port order. The kit's ``.mag`` file is copied into a work folder and Magic is run there in batch mode. Only the layout copy, Magic's ``.ext`` file and netlist, and its log are replaced in that folder.
+
+.. code-block:: sh
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/extract.tcl
+
+The output is the same on every run. Magic lists coupling capacitors in a different order each time, so the capacitors are written with their two nodes sorted, sorted as a list and renumbered. The first line of the netlist is a comment naming the command that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``cell``
+     - a cell defined by ``define_cell``
+   * - ``-out``
+     - netlist to write, ``build/extracted/CELL.spice`` by default
+   * - ``-work``
+     - folder for the layout copy and Magic's files, ``build/extract/CELL/`` by default
+   * - reads
+     - the kit's ``CELL.mag``, the ``.subckt`` line of the kit netlist, the Magic startup file
+   * - writes
+     - the netlist, and Magic's files and log in the work folder
+   * - sets
+     - ``extracted`` of ``cells(CELL)``, to ``netlists/CELL.spice`` where that file is committed, else to the netlist written
+   * - returns
+     - ``cell built extracted ports devices capacitors capacitance seconds`` (capacitance in pF)
+   * - fails
+     - no kit read, cell not defined, no layout, Magic missing or failing, a port set that differs from the kit's, a line of Magic's netlist that is not a device, a capacitor or the subcircuit's bounds
+
+The committed netlists are made with ``make netlists`` and are the ones that both the characterisation decks and ``signoff`` simulate.
+
+discover_arcs
+-------------
+
+Splits the cell into stages, finds the storage loops, clocks and asynchronous pins in the switch-level model, and derives the state group, pin functions and arcs. Each arc carries the stimuli that set up its side state and the events that make the output switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``cell``
+     - a defined cell
+   * - sets
+     - ``discovery(CELL)``
+   * - writes
+     - ``build/discovery/CELL.json``
+
+confirm_arcs
+------------
+
+Writes one ngspice batch deck for each arc and runs it. The arc is confirmed when its enabling side state makes the output switch and the opposite state does not (see the method).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``cell``
+     - a cell with a discovery
+   * - writes
+     - ``build/confirm/CELL/ARC.sp`` and the report ``build/reports/confirm/CELL.txt``
+   * - sets
+     - ``confirmations(CELL)``
+
+compare_reference
+-----------------
+
+Compares the discovery with the kit's shipped Liberty cell, read as a reference only. Groups, group attributes and functions are compared by truth table, and arcs by pin, related pin, timing type and sense. The report lists the arcs found in both, those found only by discovery and those only in the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``cell``
+     - a cell with a discovery
+   * - ``-report``
+     - report file, ``reports/discovery/CELL.txt`` by default
+   * - sets
+     - ``references(CELL)``, with the lists and a count of misses
+
+char_arcs
+---------
+
+Characterises every arc of the named cells, or of every cell with a discovery, at one corner. Work is split into jobs that each run one ngspice session over many transients, and ``-jobs`` sets the number of workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``-corner``
+     - corner name
+   * - ``-jobs``
+     - number of workers, the core count by default
+   * - reads
+     - the discovery, the cell's ``extracted`` netlist, the kit's combined models
+   * - writes
+     - ``build/char/CORNER/CELL.json``, worker folders under ``build/work/CORNER/CELL/``, cached runs in ``build/cache/``
+   * - sets
+     - ``tables(CORNER,CELL)``
+   * - prints
+     - transients, ngspice sessions and core-seconds for each cell
+
+write_liberty
+-------------
+
+Writes one library for one corner from the discovery and the tables. The header attributes come from the kit's header of that corner. A cell whose tables are missing stops the command, and nothing is written for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``path``
+     - Liberty file to write
+   * - ``-corner``
+     - corner name, required
+   * - ``-cells``
+     - cells to write, every cell with tables at the corner by default
+   * - ``-library``
+     - library name, the file name without its extension by default
+   * - ``-comment``
+     - text added to the header comment, such as the flow that wrote the file
+
+Error codes
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Code
+     - Cause
+   * - ``EPOCHARC USAGE``
+     - wrong arguments
+   * - ``EPOCHARC NOKIT``
+     - no kit read
+   * - ``EPOCHARC NOCELL``
+     - the cell is not defined
+   * - ``EPOCHARC EXTRACT``
+     - a missing layout or netlist, or a Magic run or output that could not be used
+   * - ``EPOCHARC TOOL``
+     - a program is not on ``PATH``
+   * - ``EPOCHARC LIBERTY``
+     - a library that cannot be written as asked

@@ -1,0 +1,122 @@
+Method
+======
+
+Every figure in a written library comes from ngspice runs of the cell's extracted netlist with the kit's combined device models (``libs.tech/combined/sky130.lib.spice``). The thresholds, the slew derate and the input waveform are those of the kit's header for the corner, so the tables can be compared entry by entry with the kit's own.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Quantity
+     - Definition
+   * - input edge
+     - straight ramp from 0 to 100% of the supply lasting slew/0.6 (the kit's ``ramp`` driver waveform)
+   * - delay
+     - 50% of the input to 50% of the output
+   * - slew
+     - 20% to 80% of the output, not rescaled (``slew_derate_from_library`` is 1.0)
+   * - pin capacitance
+     - charge drawn from the pin's source over an edge, divided by the swing, rise and fall apart
+   * - units
+     - ns, pF and V
+
+Extraction
+----------
+
+Cells are extracted from the kit's layout by Magic in its default extract style, which gives coupling capacitance and no resistance. The netlist is written with ``ext2spice lvs`` and ``ext2spice cthresh 0``. For dfrtp_1 the extracted capacitance is 14.8 fF in all, and one extraction takes under a second.
+
+Note that switching the style off with ``extract no all`` and then on again for capacitance and coupling alone gives about 1 pF on dfrtp_1, and the cell then fails to switch. The default style must be kept.
+
+Grids
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Table
+     - Grid
+   * - delay and slew
+     - the kit cell's own 7 input slews (0.01 to 1.5 ns) and 7 loads (0.5 to 175 fF for dfrtp_1), with points added where the bilinear midpoint error exceeds 2%
+   * - setup, hold, recovery, removal
+     - 3 related-pin slews by 3 constrained-pin slews (0.01, 0.5 and 1.5 ns)
+   * - minimum pulse width
+     - one row over the related-pin slews
+
+Points are added in a counted number of rounds. The centre of each interval is simulated in both axes and compared with bilinear interpolation of its four corners, and the slew or load of a failing centre joins the index. Entries still above 2% after the last round are reported.
+
+An arc without a ``when`` condition is taken by STA for every side state, so each entry holds the slowest side state at that point. The side state chosen is recorded for each entry.
+
+Confirmation
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Transient
+     - Passes when
+   * - enabling side state
+     - the output crosses 50% of the supply
+   * - opposite side state
+     - the output stays within 10% of its rail
+
+Both must pass, and a deck that fails to simulate is a failed confirmation.
+
+Constraint criteria
+-------------------
+
+Each constraint is found by bisection with its own pass criterion, so that a search can only land on its own contour. The undisturbed delay is that of the same stimulus with the constrained edge at the safe end of the bracket.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Criterion
+     - Passes when
+   * - capture (setup, recovery)
+     - the output crosses 50% towards its new value, ends within 10% of that rail, and its clock-to-output delay is at most 1.10 times the undisturbed delay
+   * - keep (hold)
+     - the output takes the value captured before the data change, stays within 10% of that rail from when it first gets there to the end of the transient, and its clock-to-output delay is at most 1.10 times the undisturbed delay
+   * - stay at rail (removal)
+     - the output stays within 10% of its cleared or preset rail from the first event to the end of the transient
+   * - pulse (minimum pulse width)
+     - the output ends within 10% of the value that the pin's function gives, and where it switches, its delay is at most 1.10 times that of a long pulse
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Search
+     - Rule
+   * - bracket
+     - -2 ns to +2 ns, both ends checked first (the pass end must pass and the fail end must fail)
+   * - steps
+     - 12 halvings, and the value written is the passing end of the last bracket
+   * - pulse width
+     - from the ramp length slew/0.6 (up to 2.5 ns) to 2 ns above it, and the ramp length itself where it passes
+
+Searches are limited by counts of steps, never by time. A run that ends with an ngspice error or a missing measurement stops its table with a message naming the deck, and nothing is written in its place.
+
+Bounds
+------
+
+The bounds are the specification's and are held in the locked limits file that the sign-off configuration includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Bound
+   * - delay or slew against ngspice
+     - 5% or 2 ps, whichever is larger
+   * - median error against the kit's tables, extracted netlists
+     - 10%
+   * - median error against the kit's tables, plain netlists
+     - 25%
+   * - committed Liberty against a rebuild
+     - 1% or 0.5 ps

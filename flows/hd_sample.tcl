@@ -1,0 +1,19 @@
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home tcl]
+cd $home
+package require epocharc
+
+set jobs [expr {[info exists env(EPOCHARC_JOBS)] ? $env(EPOCHARC_JOBS) : [exec nproc]}]
+
+read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+
+define_cell sky130_fd_sc_hd__dfrtp_1
+extract_cell sky130_fd_sc_hd__dfrtp_1
+
+discover_arcs sky130_fd_sc_hd__dfrtp_1
+confirm_arcs sky130_fd_sc_hd__dfrtp_1
+compare_reference sky130_fd_sc_hd__dfrtp_1
+
+char_arcs -corner tt_025C_1v80 -jobs $jobs
+write_liberty -corner tt_025C_1v80 -comment "Made by the sample flow, flows/hd_sample.tcl." \
+    build/lib/hd_sample__tt_025C_1v80.lib

@@ -1,0 +1,5 @@
+magic
+tech sky130A
+<< nwell >>
+rect -38 261 oops
+<< end

@@ -1,0 +1,47 @@
+# epoch-arc
+
+epoch-arc characterises the sequential cells of the sky130_fd_sc_hd library from their transistor netlists. It splits each cell into channel-connected stages, finds the storage loops and the clocks that open them, and writes every timing arc in Liberty terms. Each arc is confirmed in ngspice, characterised into NLDM tables on the cell's Magic extraction, and written to a Liberty library whose header is taken from the kit's shipped Liberty of the same corner. The kit's own tables are read only as a reference.
+
+The tool is a Tcl package run from `tclsh`. A flow is a list of commands in the style of production characterisers.
+
+```tcl
+lappend auto_path tcl
+package require epocharc
+read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+define_cell sky130_fd_sc_hd__dfrtp_1
+extract_cell sky130_fd_sc_hd__dfrtp_1
+discover_arcs sky130_fd_sc_hd__dfrtp_1
+confirm_arcs sky130_fd_sc_hd__dfrtp_1
+compare_reference sky130_fd_sc_hd__dfrtp_1
+char_arcs -corner tt_025C_1v80 -jobs 8
+write_liberty -corner tt_025C_1v80 build/lib/hd_sample__tt_025C_1v80.lib
+```
+
+## Set-up and use
+
+On a fresh machine, these two commands do all the set-up that is needed. The first builds the sample library, and the second runs the tests.
+
+```sh
+make sample
+make test
+```
+
+Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where they are absent and the Python packages `pytest` and `liberty-parser` with `pip`. The tools `ngspice`, `magic`, `sta` (OpenSTA), `yosys` and `signoff` must be on `PATH`, and `PDK_ROOT` must name the folder that holds `sky130A`. Set-up stops with a message when one is missing. All output goes to `build/`, and nothing is written under `$PDK_ROOT`.
+
+| target | action |
+|---|---|
+| `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib` |
+| `make test` | runs `tclsh tests/all.tcl` and `python3 -m pytest -q tests/py` |
+| `make signoff` | runs `signoff run signoff/hd_sample.toml` on the built sample |
+| `make netlists` | extracts the sample cells again into `netlists/` |
+| `make sample-commit` | builds the sample and copies it to `liberty/` |
+
+The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is set.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the libraries it builds. The configuration is `signoff/hd_sample.toml`, and the locked limits it includes must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR` or an accuracy gate on the pending list.
+
+The committed netlists in `netlists/` and the sample library in `liberty/` are held equal to a fresh build by the sign-off run.
+
+The reference manual is in `doc/`.
