@@ -38,7 +38,7 @@ proc ::epocharc::write_text {path text} {
 }
 
 proc ::epocharc::sha256_text {text} {
-    return [::sha256::sha256 -hex [encoding convertto utf-8 $text]]
+    return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
 }
 
 proc ::epocharc::require_cell {command cell_name} {

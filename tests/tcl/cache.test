@@ -1,0 +1,134 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require epocharc
+
+set scratch [::epocharc::build_path test engine cache]
+file delete -force $scratch
+file mkdir $scratch
+::epocharc::cache::folder [file join $scratch entries]
+
+set key_a [::epocharc::cache::key {deck abc simulator ngspice-45 params {} stop 1e-9}]
+set key_b [::epocharc::cache::key {deck abc simulator ngspice-45 params {} stop 2e-9}]
+
+# folder
+
+test cache-folder-1.0 {EPOCHARC_CACHE is the default when set} -body {
+    set saved [::epocharc::cache::folder]
+    set ::epocharc::cache::folder ""
+    set ::env(EPOCHARC_CACHE) [file join $scratch shared]
+    set chosen [::epocharc::cache::folder]
+    unset ::env(EPOCHARC_CACHE)
+    set ::epocharc::cache::folder ""
+    set default [::epocharc::cache::folder]
+    ::epocharc::cache::folder $saved
+    list [expr {$chosen eq [file join $scratch shared]}] [expr {$default eq [::epocharc::build_path cache]}]
+} -result {1 1}
+
+# keys
+
+test cache-key-1.0 {the same fields give the same key} -body {
+    expr {[::epocharc::cache::key {deck abc simulator ngspice-45 params {} stop 1e-9}] eq $key_a}
+} -result 1
+
+test cache-key-1.1 {one field changed gives another key} -body {
+    expr {$key_a ne $key_b}
+} -result 1
+
+test cache-key-1.2 {a key that is not a digest is refused} -body {
+    ::epocharc::cache::entry_path ../../etc
+} -returnCodes error -match glob -result {*is not a cache key}
+
+# entries
+
+test cache-entry-1.0 {a stored entry comes back whole} -body {
+    set text " 0.00000000e+00  1.80000000e+00 \n 1.00000000e-12  1.79000000e+00 \n"
+    set path [::epocharc::cache::store $key_a $text]
+    set hit [::epocharc::cache::fetch $key_a back]
+    list $hit [expr {$back eq $text}] [file tail [file dirname $path]] [file extension $path]
+} -result [list 1 1 [string range $key_a 0 1] .gz]
+
+test cache-entry-1.1 {an entry is stored compressed} -body {
+    set text [string repeat " 1.00000000e-12  1.79000000e+00 \n" 2000]
+    set path [::epocharc::cache::store $key_b $text]
+    expr {[file size $path] < [string length $text] / 10}
+} -result 1
+
+test cache-entry-1.2 {a missing entry is a miss} -body {
+    ::epocharc::cache::fetch [string repeat 0 64] text
+} -result 0
+
+test cache-entry-1.3 {no temporary file is left behind} -body {
+    glob -nocomplain -directory [file dirname [::epocharc::cache::entry_path $key_a]] *.tmp
+} -result {}
+
+test cache-entry-1.4 {a truncated entry fails with its path} -body {
+    set path [::epocharc::cache::entry_path $key_b]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $data 0 end-20]
+    close $channel
+    ::epocharc::cache::fetch $key_b text
+} -returnCodes error -match glob -result "cache entry [::epocharc::cache::entry_path $key_b] is corrupt*remove it*"
+
+test cache-entry-1.5 {an entry of plain text fails} -body {
+    set key [::epocharc::cache::key {deck plain}]
+    ::epocharc::write_text [::epocharc::cache::entry_path $key] "0 1\n1 2\n"
+    ::epocharc::cache::fetch $key text
+} -returnCodes error -match glob -result {*is corrupt*}
+
+# deck digests
+
+set deck_folder [file join $scratch deck]
+file mkdir $deck_folder
+::epocharc::write_text [file join $deck_folder cell.spice] \
+    ".subckt cell A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
+::epocharc::write_text [file join $deck_folder deck.sp] \
+    "digest test\n.lib \"/nowhere/models.lib\" tt\n.include \"cell.spice\"\n.end\n"
+
+test cache-digest-1.0 {the digest is stable} -body {
+    expr {[::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
+          eq [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]}
+} -result 1
+
+test cache-digest-1.1 {a library that does not exist is not read} -body {
+    string length [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
+} -result 64
+
+test cache-digest-1.2 {an included file changed at the same size changes the digest} -body {
+    set before [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
+    set path [file join $deck_folder cell.spice]
+    set size [file size $path]
+    ::epocharc::write_text $path [string map {l=150000u l=300000u} [::epocharc::read_text $path]]
+    set after [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
+    list [expr {[file size $path] == $size}] [expr {$before ne $after}]
+} -result {1 1}
+
+test cache-digest-1.3 {another model path changes the digest} -body {
+    set before [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
+    ::epocharc::write_text [file join $deck_folder other.sp] \
+        "digest test\n.lib \"/nowhere/models2.lib\" tt\n.include \"cell.spice\"\n.end\n"
+    expr {$before ne [::epocharc::cache::deck_digest [file join $deck_folder other.sp]]}
+} -result 1
+
+test cache-digest-1.4 {a nested include is followed} -body {
+    ::epocharc::write_text [file join $deck_folder top.sp] "nested\n.INCLUDE 'middle.spice'\n.end\n"
+    ::epocharc::write_text [file join $deck_folder middle.spice] ".inc cell.spice\n"
+    set before [::epocharc::cache::deck_digest [file join $deck_folder top.sp]]
+    set path [file join $deck_folder cell.spice]
+    ::epocharc::write_text $path [string map {w=650000u w=420000u} [::epocharc::read_text $path]]
+    expr {$before ne [::epocharc::cache::deck_digest [file join $deck_folder top.sp]]}
+} -result 1
+
+test cache-digest-1.5 {a missing include fails naming the deck} -body {
+    ::epocharc::write_text [file join $deck_folder broken.sp] "broken\n.include \"gone.spice\"\n.end\n"
+    ::epocharc::cache::deck_digest [file join $deck_folder broken.sp]
+} -returnCodes error -match glob -result "[file join $deck_folder broken.sp]: included file gone.spice is missing"
+
+test cache-digest-1.6 {a missing deck fails} -body {
+    ::epocharc::cache::deck_digest [file join $deck_folder none.sp]
+} -returnCodes error -match glob -result {deck *none.sp is missing}
+
+cleanupTests

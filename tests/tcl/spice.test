@@ -1,0 +1,219 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require epocharc
+
+set here [file dirname [file normalize [info script]]]
+set template [file join [file dirname $here] cases decks inverter.sp]
+set scratch [::epocharc::build_path test engine spice]
+file delete -force $scratch
+file mkdir $scratch
+::epocharc::cache::folder [file join $scratch cache]
+
+set kit [dict create name sky130_fd_sc_hd model_section tt \
+    models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]
+set ::epocharc::cells(sky130_fd_sc_hd__inv_1) [dict create name sky130_fd_sc_hd__inv_1 extracted "" \
+    netlist [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+
+# one folder for each deck, each with its own copy of the cell
+proc make_deck {name args} {
+    set folder [file join $::scratch $name]
+    set cell [::epocharc::deck::cell_copy sky130_fd_sc_hd__inv_1 $folder]
+    set map [dict create HEADER [::epocharc::deck::header $::kit 25 [file tail $cell]] SLEW 100p LOAD 5f]
+    set text [::epocharc::deck::fill $::template [dict merge $map $args]]
+    set path [file join $folder $name.sp]
+    ::epocharc::write_text $path $text
+    return $path
+}
+
+proc delay {wave} {
+    expr {[::epocharc::wave::cross $wave v(y) 0.9 fall] - [::epocharc::wave::cross $wave v(a) 0.9 rise]}
+}
+
+proc cpu_seconds {pid} {
+    set fields [split [::epocharc::read_text /proc/$pid/stat]]
+    set fields [lrange $fields [lsearch $fields *)]+1 end]
+    expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}
+}
+
+set deck [make_deck inverter]
+set nodes {v(a) v(y) i(vdd)}
+
+# sessions and runs
+
+test spice-session-1.0 {open starts no ngspice} -body {
+    set first [::epocharc::spice::open $deck]
+    list [dict get [::epocharc::spice::info $first] running] [dict get [::epocharc::spice::stats] sessions]
+} -result {0 0}
+
+test spice-run-1.0 {two transients in one session} -body {
+    set fast [::epocharc::spice::tran $first -stop 1e-9 -step 1e-12 -nodes $nodes]
+    set slow [::epocharc::spice::tran $first -params {slew 500p} -stop 2e-9 -step 1e-12 -max 2e-12 -nodes $nodes]
+    set stats [::epocharc::spice::stats]
+    list [dict get $stats transients] [dict get $stats cached] [dict get $stats sessions] \
+        [dict keys $fast] [lindex [dict get $fast time] end] [lindex [dict get $slow time] end]
+} -result {2 0 1 {time v(a) v(y) i(vdd)} 1.00000000e-09 2.00000000e-09}
+
+test spice-run-1.1 {the delays are an inverter's, slower for the slower edge} -body {
+    set fast_delay [delay $fast]
+    set slow_delay [delay $slow]
+    list [expr {$fast_delay > 10e-12 && $fast_delay < 150e-12}] [expr {$slow_delay > $fast_delay}]
+} -result {1 1}
+
+test spice-run-1.2 {ngspice runs on one core} -body {
+    set pid [dict get [::epocharc::spice::info $first] pid]
+    set cpu [cpu_seconds $pid]
+    set busy [dict get [::epocharc::spice::stats] core_seconds]
+    list [expr {$cpu > 1.0}] [expr {$cpu <= 1.05 * $busy + 0.1}]
+} -result {1 1}
+
+test spice-run-1.3 {a node ngspice does not know fails naming the deck} -body {
+    ::epocharc::spice::tran $first -stop 1e-9 -step 1e-12 -nodes {v(nosuch)}
+} -returnCodes error -match glob -result "$deck: ngspice reported*no such vector*"
+
+test spice-run-1.4 {a parameter the deck lacks fails naming the deck} -body {
+    ::epocharc::spice::tran $first -params {nosuch 1} -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$deck: ngspice reported*parameter 'nosuch' not found*"
+
+# cache
+
+test spice-cache-1.0 {a second session is served from the cache and starts no ngspice} -body {
+    ::epocharc::spice::reset_stats
+    set second [::epocharc::spice::open $deck]
+    set again [::epocharc::spice::tran $second -stop 1e-9 -step 1e-12 -nodes $nodes]
+    ::epocharc::spice::tran $second -params {slew 500p} -stop 2e-9 -step 1e-12 -max 2e-12 -nodes $nodes
+    set stats [::epocharc::spice::stats]
+    list [dict get $stats transients] [dict get $stats cached] [dict get $stats sessions] \
+        [dict get [::epocharc::spice::info $second] running] [expr {$again eq $fast}]
+} -result {0 2 0 0 1}
+
+test spice-cache-1.1 {parameters set earlier in the session stay in the key} -body {
+    ::epocharc::spice::reset_stats
+    set third [::epocharc::spice::open $deck]
+    ::epocharc::spice::tran $third -params {slew 500p} -stop 2e-9 -step 1e-12 -max 2e-12 -nodes $nodes
+    set carried [::epocharc::spice::tran $third -stop 2.5e-9 -step 1e-12 -max 2e-12 -nodes $nodes]
+    list [dict get [::epocharc::spice::stats] cached] [dict get [::epocharc::spice::stats] transients] \
+        [dict get [::epocharc::spice::info $third] params]
+} -result {1 1 {slew 500p}}
+
+test spice-cache-1.2 {a fresh ngspice is given the parameters carried in the session} -body {
+    list [expr {abs([delay $carried] - [delay $slow]) < 0.1e-12}] \
+        [expr {abs([delay $carried] - [delay $fast]) > 5e-12}]
+} -result {1 1}
+
+test spice-cache-1.3 {a copy of the deck in another folder is served from the cache} -body {
+    ::epocharc::spice::close
+    ::epocharc::spice::reset_stats
+    set copy [::epocharc::spice::open [make_deck copy]]
+    ::epocharc::spice::tran $copy -stop 1e-9 -step 1e-12 -nodes $nodes
+    list [dict get [::epocharc::spice::stats] cached] [dict get [::epocharc::spice::stats] sessions]
+} -result {1 0}
+
+test spice-cache-1.4 {a fault planted in the cell copy misses the cache} -body {
+    ::epocharc::spice::reset_stats
+    set faulty [make_deck faulty]
+    set cell [file join [file dirname $faulty] sky130_fd_sc_hd__inv_1.spice]
+    ::epocharc::write_text $cell [string map {l=150000u l=300000u} [::epocharc::read_text $cell]]
+    set fourth [::epocharc::spice::open $faulty]
+    set wave [::epocharc::spice::tran $fourth -stop 1e-9 -step 1e-12 -nodes $nodes]
+    list [dict get [::epocharc::spice::stats] transients] [expr {[delay $wave] > 1.2 * $fast_delay}]
+} -result {1 1}
+
+test spice-cache-1.5 {a corrupt entry fails naming the deck} -body {
+    foreach path [glob -directory [file join $scratch cache] */*.gz] {
+        set channel [open $path wb]
+        puts -nonewline $channel "not gzip"
+        close $channel
+    }
+    set fifth [::epocharc::spice::open $deck]
+    ::epocharc::spice::tran $fifth -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$deck: cache entry *.gz is corrupt*"
+
+test spice-cache-1.6 {an entry that unpacks to a garbled waveform fails naming the deck} -body {
+    foreach path [glob -directory [file join $scratch cache] */*.gz] {
+        set channel [open $path wb]
+        puts -nonewline $channel [zlib gzip "0 1 0\n"]
+        close $channel
+    }
+    ::epocharc::spice::tran $fifth -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$deck: cache entry *columns*remove it*"
+
+# failing sessions
+
+test spice-error-1.0 {a garbled deck fails with its path} -body {
+    set garbled [make_deck garbled LOAD "5f badtoken (("]
+    set session [::epocharc::spice::open $garbled]
+    ::epocharc::spice::tran $session -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$scratch/garbled/garbled.sp: ngspice *badtoken*"
+
+test spice-error-1.1 {a deck that ngspice loads with an error fails with its path} -body {
+    set unknown [make_deck unknown]
+    set cell [file join [file dirname $unknown] sky130_fd_sc_hd__inv_1.spice]
+    ::epocharc::write_text $cell [string map {".subckt sky130_fd_sc_hd__inv_1" ".subckt sky130_fd_sc_hd__inv_9"} \
+        [::epocharc::read_text $cell]]
+    set session [::epocharc::spice::open $unknown]
+    ::epocharc::spice::tran $session -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$scratch/unknown/unknown.sp: ngspice reported*unknown subckt*"
+
+test spice-error-1.2 {an undefined parameter fails instead of waiting for an answer} -body {
+    set prompt [make_deck prompt LOAD "{nosuchparam*2}"]
+    set session [::epocharc::spice::open $prompt]
+    ::epocharc::spice::tran $session -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$scratch/prompt/prompt.sp: ngspice ended without finishing*nosuchparam*"
+
+test spice-error-1.3 {a session that dies fails naming the deck} -body {
+    set killed [::epocharc::spice::open $deck]
+    ::epocharc::spice::tran $killed -params {slew 200p} -stop 1e-9 -step 1e-12 -nodes $nodes
+    exec kill [dict get [::epocharc::spice::info $killed] pid]
+    ::epocharc::spice::tran $killed -params {slew 300p} -stop 1e-9 -step 1e-12 -nodes $nodes
+} -returnCodes error -match glob -result "$deck: ngspice ended without finishing*"
+
+set broken [file join $scratch broken.sp]
+test spice-error-1.4 {a missing include fails at open naming the deck} -body {
+    ::epocharc::write_text $broken "broken\n.include \"gone.spice\"\n.end\n"
+    ::epocharc::spice::open $broken
+} -returnCodes error -match glob -result "$broken: included file gone.spice is missing"
+
+test spice-error-1.5 {a missing deck fails} -body {
+    ::epocharc::spice::open [file join $scratch none.sp]
+} -returnCodes error -match glob -result {deck *none.sp is missing}
+
+test spice-end-1.0 {output that stops just short of the stop time fails} -body {
+    set wave [::epocharc::wave::synthetic v(y) {{0 0} {0.999e-9 1}}]
+    ::epocharc::spice::check_end $wave 1e-9 out.data
+} -returnCodes error -match glob -result {out.data ends at * before the stop time 1e-9 s}
+
+test spice-end-1.1 {output that reaches the stop time passes} -body {
+    ::epocharc::spice::check_end [::epocharc::wave::synthetic v(y) {{0 0} {1e-9 1}}] 1e-9 out.data
+} -result {}
+
+# arguments
+
+test spice-options-1.0 {bad requests fail before ngspice starts} -body {
+    set session [::epocharc::spice::open $deck]
+    set codes {}
+    foreach words {
+        {-step 1e-12 -nodes v(y)}
+        {-stop 1e-9 -step 0 -nodes v(y)}
+        {-stop 1e-9 -step 1e-12 -nodes {}}
+        {-stop 1e-9 -step 1e-12 -nodes {v(y) v(y)}}
+        {-stop 1e-9 -step 1e-12 -params {slew} -nodes v(y)}
+        {-stop 1e-9 -step 1e-12 -params {slew {1 p}} -nodes v(y)}
+        {-stop 1e-9 -step 1e-12 -start 0 -nodes v(y)}
+        {-stop 1e-9 -step 1e-12 -max -1 -nodes v(y)}
+    } {
+        lappend codes [catch {::epocharc::spice::tran $session {*}$words}]
+    }
+    list $codes [dict get [::epocharc::spice::info $session] running]
+} -result {{1 1 1 1 1 1 1 1} 0}
+
+test spice-options-1.1 {an unknown session fails} -body {
+    ::epocharc::spice::tran spice0 -stop 1e-9 -step 1e-12 -nodes v(y)
+} -returnCodes error -result {no ngspice session spice0}
+
+test spice-close-1.0 {close ends every session} -body {
+    ::epocharc::spice::close
+    array size ::epocharc::spice::sessions
+} -result 0
+
+cleanupTests
