@@ -88,9 +88,11 @@ Two smaller points came with the first review.
 Second review
 -------------
 
+A second reading of the plan worked six more cases through it without simulating. Each was then tried with the shortest ngspice run that could show it, on the extracted dfrtp_1 or the kit's schematic netlists at ``tt`` and 25 C unless stated.
+
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 9 29 22
+   :widths: 5 33 8 32 22
 
    * - Case
      - Failing case
@@ -98,7 +100,32 @@ Second review
      - Resolution
      - Covered by
    * - 1
-     - A hold or pulse-width limit set where the cell first fails to store lets the clock-to-output delay at that limit grow far beyond the table's value.
+     - A hold or pulse-width limit taken where the cell first fails to store lets the clock-to-output delay at that limit grow far past the table's value. The run shows it on dfrtp_1 with D falling after a rising CLK (10 ps edges, 0.5 fF): clock-to-Q is 300.6 ps undisturbed, 508.5 ps when D falls 60 ps before the clock, and Q no longer rises at 65 ps. A functional limit would be about -62 ps where the 1.10 growth limit gives about -27 ps.
      - serious
-     - The keep and pulse criteria also require the clock-to-output delay to stay within 1.10 times the undisturbed delay, as the capture criterion does.
-     - tcltests of the keep and pulse criteria just inside and just past the 1.10 limit
+     - The keep and pulse criteria also hold the clock-to-output delay within 1.10 times the undisturbed delay, as the capture criterion does.
+     - tcltests of the keep and pulse criteria just inside and just past the 1.10 limit, and the hand check of one hold entry of dfrtp_1
+   * - 2
+     - A setup search on dlclkp_4 could pass a runt pulse on GCLK when GATE falls just before CLK rises, because a gated clock has no clock-to-output delay to compare. The run on dlclkp_4 (1 fF) found no runt at 1 ps steps: GCLK stays within 7 mV of ground when GATE falls 109 ps before a 10 ps CLK edge and passes a full pulse at 108.6 ps, and the same happens between 34 and 33 ps for a 1.5 ns edge. For dlxtn_1 a delay from the enable moves with the data edge, so it cannot show degradation.
+     - moderate
+     - For a disabling GATE edge, GCLK must stay within 10% of ground through the whole high phase of CLK, and a latch's setup limits the growth of its D to Q delay to 10%. Both cells are not built yet.
+     - ``epocharc:review:clock_gate_setup`` on the pending list
+   * - 3
+     - The calibrated temperature form fits two weights for each entry to two direct tables, so it matches them whatever the sign of alpha_T, and a library that takes the form that passes hides the alpha_T fault.
+     - serious
+     - The fits-only form is always judged on its own and gated at 125 C on named arcs that pass in the healthy build, and the alpha_T fault is held to that gate whichever form is written. Temperature scaling is not built yet.
+     - ``epocharc:review:fits_only_gate`` on the pending list
+   * - 4
+     - CI never simulates a timed path, so a whole-path error at 125 C would land unseen, and the sample holds no combinational cell that a path needs.
+     - serious
+     - The inverter, buffer, NAND2 and MUX2 join the sample, and ``.ci/run`` times the mapped design after the build, fails on a miss or a missing result and gives the step its own budget line. Timed paths are not built yet.
+     - ``epocharc:paths:timed`` on the pending list
+   * - 5
+     - A ring period mixes both write directions, so it cannot confirm the sign predicted for one of them. The run on a five-stage ring of pfet_01v8_hvt and nfet_01v8 inverters (0.42 um each) from -40 to 125 C shows it: the falling stage delay goes from 21.2 to 22.6 ps, the rising one from 36.8 to 34.4 ps, and the period from 290.0 to 285.2 ps.
+     - serious
+     - A sign is predicted and reported for each write direction, and the rising and falling stage delays are measured apart in ngspice, each compared with its own driver and keeper pair. Loop checks are not built yet.
+     - ``epocharc:review:loop_sign_per_direction`` on the pending list
+   * - 6
+     - Marking a loop undecided when abs(KI_P) lies within its fit uncertainty can reject every loop, although the Eq. (12) difference stays decided by the NMOS term (0 +/- 0.02 against -0.20 still gives +0.20 +/- 0.02).
+     - moderate
+     - The uncertainty test is applied to the whole Eq. (12) difference, with the errors of both terms combined. Loop checks are not built yet.
+     - ``epocharc:review:loop_sign_uncertainty`` on the pending list

@@ -1,0 +1,11 @@
+* epoch-arc delay rows: {{TITLE}}
+{{HEADER}}
+
+vvpwr vpwr 0 {{VDD}}
+vvgnd vgnd 0 0
+
+{{PARAMS}}
+
+{{INSTANCES}}
+
+.end

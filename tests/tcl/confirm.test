@@ -1,0 +1,118 @@
+package require tcltest
+namespace import ::tcltest::*
+set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $repo tcl]
+package require epocharc
+
+set cell_name sky130_fd_sc_hd__dfrtp_1
+set found [::epocharc::read_text [file join $repo tests cases stimuli $cell_name.arcs]]
+read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+define_cell $cell_name -netlist [file join $repo netlists $cell_name.spice]
+set ::epocharc::discovery($cell_name) $found
+set kit $::epocharc::kit
+set cell $::epocharc::cells($cell_name)
+set scratch [::epocharc::build_path tests confirm]
+file delete -force $scratch
+file mkdir $scratch
+
+proc arc {id} {
+    foreach arc [dict get $::found arcs] {
+        if {[dict get $arc id] eq $id} {
+            return $arc
+        }
+    }
+    error "no arc $id"
+}
+
+# decks
+
+test confirm-1.1 {a deck holds both transients and drives the pins from either stimulus} -body {
+    set deck [::epocharc::confirm::write_deck $found $cell $kit [arc Q/CLK/rising_edge] $scratch]
+    set text [::epocharc::read_text [dict get $deck path]]
+    list [file tail [dict get $deck path]] [string index $text 0] \
+        [regexp -all -line {^tran } $text] [regexp -all -line {^alterparam sel=0$} $text] \
+        [regexp -all -line {^eclk_0_(case|opposite) } $text] [regexp -all -line {^x0 } $text]
+} -result {Q_CLK_rising_edge.sp * 2 1 2 1}
+
+test confirm-1.2 {setup and removal edges sit well inside the passing side} -body {
+    set result {}
+    foreach id {D/CLK/setup_rising RESET_B/CLK/removal_rising} {
+        set deck [::epocharc::confirm::write_deck $found $cell $kit [arc $id] $scratch]
+        set params [dict get $deck params]
+        set events [dict get [dict get $deck forms] 1 events]
+        foreach event $events {
+            set time([dict get $event role]) [dict get $params [dict get $event time]]
+        }
+        lappend result [format %.3g [expr {($time(constrained) - $time(related)) * 1e9}]]
+    }
+    set result
+} -result {-2 2}
+
+test confirm-1.3 {an arc without an opposite stimulus is refused} -body {
+    set arc [arc Q/CLK/rising_edge]
+    dict unset arc opposite
+    ::epocharc::confirm::write_deck $found $cell $kit $arc $scratch
+} -returnCodes error -result {confirm_arcs: arc Q/CLK/rising_edge has no opposite stimulus}
+
+test confirm-1.4 {an arc with a garbled case stimulus is refused} -body {
+    set arc [arc Q/CLK/rising_edge]
+    dict set arc cases rise {{side {D 1 RESET_B 1} steps {{CLK 0 D 0}} events {{pin CLK edge rise role related}} output Q from 0 to 1}}
+    ::epocharc::confirm::write_deck $found $cell $kit $arc $scratch
+} -returnCodes error -match glob -result {Q/CLK/rising_edge case: the first step sets*}
+
+# verdicts on written waveforms
+
+proc judged {from to corners} {
+    set stimulus [dict create output Q from $from to $to]
+    set form [dict create events {{pin CLK edge rise role related time tev_1_1 ramp rmp_1_1}}]
+    set wave [::epocharc::wave::synthetic v(q_0) $corners]
+    set verdict [::epocharc::confirm::judge $wave v(q_0) $stimulus $form {tev_1_1 2e-9 rmp_1_1 1e-10} 10e-9 1.8]
+    list [dict get $verdict pass] [dict get $verdict figures]
+}
+
+test confirm-2.1 {a case output that switches passes with its delay} -body {
+    judged 0 1 {{0 0} {2.25e-9 0} {2.35e-9 1.8} {10e-9 1.8}}
+} -result {1 {Q crosses 50% rising 0.3000 ns after the CLK rise edge, ends at 1.800 V}}
+
+test confirm-2.2 {a case output that stays fails} -body {
+    judged 0 1 {{0 0} {10e-9 0}}
+} -result {0 {Q ends at 0.000 V}}
+
+test confirm-2.3 {an opposite output that stays passes} -body {
+    judged 0 0 {{0 0} {3e-9 0} {3.2e-9 0.15} {3.4e-9 0} {10e-9 0}}
+} -result {1 {Q stays low, 0.150 V at most from the rail}}
+
+test confirm-2.4 {an opposite output that switches fails} -body {
+    judged 0 0 {{0 0} {2.25e-9 0} {2.35e-9 1.8} {10e-9 1.8}}
+} -result {0 {Q stays low, 1.800 V at most from the rail}}
+
+# runs
+
+test confirm-3.1 {a deck that ngspice cannot run is a failed confirmation naming the deck} -body {
+    set path [file join $scratch garbled.sp]
+    ::epocharc::write_text $path "* garbled\nx1 a b no_such_cell\n.control\ntran 1p 1n\nwrdata garbled.txt v(a)\nquit\n.endc\n.end\n"
+    set run [::epocharc::confirm::run_deck $path [list [file join $scratch garbled.txt]]]
+    list [dict get $run ok] [string match "*$path*" [dict get $run error]]
+} -result {0 1}
+
+test confirm-3.2 {every dfrtp_1 arc is confirmed, and a wrong opposite fails} -body {
+    set planted $found
+    set arcs [dict get $planted arcs]
+    set rising [lindex $arcs 0]
+    set opposite [lindex [dict get $rising cases rise] 0]
+    dict set opposite to 0
+    dict set rising opposite $opposite
+    lset arcs 0 $rising
+    dict set planted arcs $arcs
+    set ::epocharc::discovery($cell_name) $planted
+    set result [confirm_arcs -jobs 2 $cell_name]
+    set report [::epocharc::read_text [dict get $result report]]
+    list [dict get $result passed] [dict get $result failed] \
+        [dict get $result arcs Q/CLK/rising_edge pass] \
+        [string match "*Q/CLK/rising_edge FAIL: opposite: output leaves the low rail band*" $report] \
+        [file exists [::epocharc::build_path confirm $cell_name Q_CLK_rising_edge.sp]]
+} -cleanup {
+    set ::epocharc::discovery($cell_name) $found
+} -result {7 1 0 1 1}
+
+cleanupTests
