@@ -8,7 +8,6 @@ namespace eval ::epocharc::char {
 
     # grid refinement: the interpolation share of the 5% or 2 ps bound
     variable midpoint_limit 0.02
-    variable midpoint_floor 0.0008
     variable rounds 3
 
     variable constraint_load 0.0005
@@ -333,9 +332,8 @@ proc ::epocharc::char::needed_points {slews loads} {
 
 proc ::epocharc::char::midpoint_error {simulated estimate} {
     variable midpoint_limit
-    variable midpoint_floor
     set error [expr {abs($simulated - $estimate)}]
-    set allowed [expr {max($midpoint_limit * abs($simulated), $midpoint_floor)}]
+    set allowed [expr {$midpoint_limit * abs($simulated)}]
     return [list [expr {$error > $allowed}] [expr {$simulated == 0 ? $error : $error / abs($simulated)}]]
 }
 
@@ -447,6 +445,16 @@ proc ::epocharc::char::slowest {candidates} {
         }
     }
     return $best
+}
+
+# Delay and transition each take their own slowest side state, because the
+# state with the largest delay can switch across a table while the others
+# differ in slew by several percent, which leaves steps in a transition table
+# taken from the delay's state.
+proc ::epocharc::char::slowest_figures {candidates} {
+    set delay [slowest [lmap candidate $candidates {list [lindex $candidate 0] [lindex $candidate 2]}]]
+    set transition [slowest [lmap candidate $candidates {list [lindex $candidate 1] [lindex $candidate 2]}]]
+    return [list [lindex $delay 0] [lindex $transition 0] [lindex $delay 1] [lindex $transition 1]]
 }
 
 # measurement of one instance
@@ -1082,7 +1090,7 @@ proc ::epocharc::char::merged_points {group} {
         if {[llength $candidates($where)] != $n} {
             continue
         }
-        dict set merged $where [slowest $candidates($where)]
+        dict set merged $where [slowest_figures $candidates($where)]
     }
     return $merged
 }
@@ -1093,26 +1101,33 @@ proc ::epocharc::char::delay_tables {group} {
     set loads [dict get $group loads]
     set delays {}
     set transitions {}
-    set sides {}
+    set delay_sides {}
+    set transition_sides {}
     foreach slew $slews {
         set delay_row {}
         set transition_row {}
-        set side_row {}
+        set delay_side_row {}
+        set transition_side_row {}
         foreach load $loads {
-            lassign [point $merged $slew $load] delay transition label
+            lassign [point $merged $slew $load] delay transition delay_label transition_label
             lappend delay_row [format %.6g $delay]
             lappend transition_row [format %.6g $transition]
-            lappend side_row $label
+            lappend delay_side_row $delay_label
+            lappend transition_side_row $transition_label
         }
         lappend delays $delay_row
         lappend transitions $transition_row
-        lappend sides $side_row
+        lappend delay_sides $delay_side_row
+        lappend transition_sides $transition_side_row
     }
     set edge [dict get $group edge]
     set result [dict create]
     foreach table [dict get $group tables] {
-        set values [expr {$table eq "cell_$edge" ? $delays : $transitions}]
-        dict set result $table [dict create index_1 $slews index_2 $loads values $values side $sides]
+        if {$table eq "cell_$edge"} {
+            dict set result $table [dict create index_1 $slews index_2 $loads values $delays side $delay_sides]
+        } else {
+            dict set result $table [dict create index_1 $slews index_2 $loads values $transitions side $transition_sides]
+        }
     }
     return $result
 }

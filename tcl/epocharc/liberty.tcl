@@ -230,10 +230,7 @@ proc ::epocharc::write_liberty {args} {
 
     # header
     set lines {}
-    set flow "an interactive session"
-    if {[info exists ::argv0] && [file isfile $::argv0]} {
-        set flow [file tail $::argv0]
-    }
+    set flow [::epocharc::flow_name]
     set comment "Written by epoch-arc write_liberty at corner $corner, run from $flow.\
         Header attributes are taken from the kit Liberty [file tail [dict get $kit liberty]],\
         read as a reference only."

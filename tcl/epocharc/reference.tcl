@@ -340,7 +340,8 @@ proc ::epocharc::compare_reference {args} {
     set report_path [expr {[info exists keys(-report)] ? $keys(-report)
         : [home_path reports discovery $cell_name.txt]}]
     lappend lines "Discovery of $cell_name compared with the kit Liberty $liberty_name,\
-        which was read as a reference only."
+        which was read as a reference only. Functions are compared by truth table.\
+        Written by compare_reference, run from [::epocharc::flow_name]."
     lappend lines "" "Matches ([llength $matches])"
     foreach line $matches {
         lappend lines "  $line"

@@ -8,6 +8,14 @@ proc ::epocharc::note {message} {
     flush stdout
 }
 
+# the script that runs the commands, for the header of written files
+proc ::epocharc::flow_name {} {
+    if {[info exists ::argv0] && [file isfile $::argv0]} {
+        return [file tail $::argv0]
+    }
+    return "an interactive session"
+}
+
 proc ::epocharc::home_path {args} {
     variable home
     return [file join $home {*}$args]

@@ -168,6 +168,15 @@ test char-2.5 {nothing to pick from is refused} -body {
     ::epocharc::char::slowest {}
 } -returnCodes error -result {no side state to pick from}
 
+test char-2.6 {delay and transition take their own slowest state, in both orders} -body {
+    list [::epocharc::char::slowest_figures {{0.31 0.06 {CLK=0 D=0}} {0.35 0.04 {CLK=1 D=1}}}] \
+        [::epocharc::char::slowest_figures {{0.35 0.04 {CLK=1 D=1}} {0.31 0.06 {CLK=0 D=0}}}]
+} -result {{0.35 0.06 {CLK=1 D=1} {CLK=0 D=0}} {0.35 0.06 {CLK=1 D=1} {CLK=0 D=0}}}
+
+test char-2.7 {a garbled transition is refused} -body {
+    ::epocharc::char::slowest_figures {{0.31 0.06 a} {0.35 x b}}
+} -returnCodes error -match glob -result {*'x' is not a number}
+
 # grid refinement
 
 proc grid_values {slews loads function} {
@@ -226,16 +235,16 @@ test char-3.6 {a centre just inside 2% is not a miss} -body {
     centre_case 0.0199
 } -result 0
 
-test char-3.7 {an error under the 0.8 ps floor is no miss even above 2%} -body {
+test char-3.7 {a small value misses at 2% too, with no absolute floor} -body {
     set values {}
     foreach s {0.1 0.2 0.15} {
         foreach l {0.01 0.02 0.015} {
             dict set values [::epocharc::char::key $s $l] [list 0.02 0.1]
         }
     }
-    dict set values [::epocharc::char::key 0.15 0.015] [list 0.0207 0.1]
+    dict set values [::epocharc::char::key 0.15 0.015] [list 0.0203 0.1]
     set inside [llength [::epocharc::char::midpoint_misses {0.1 0.2} {0.01 0.02} $values]]
-    dict set values [::epocharc::char::key 0.15 0.015] [list 0.0209 0.1]
+    dict set values [::epocharc::char::key 0.15 0.015] [list 0.0205 0.1]
     list $inside [llength [::epocharc::char::midpoint_misses {0.1 0.2} {0.01 0.02} $values]]
 } -result {0 1}
 
