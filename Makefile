@@ -3,8 +3,7 @@ TCLSH ?= tclsh
 PYTHON ?= python3
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-PYTHON_PACKAGES := pytest liberty-parser
-PYTHON_MODULES := pytest, liberty
+PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
 .PHONY: all setup test sample sample-commit netlists signoff clean
@@ -17,8 +16,8 @@ setup:
 	fi
 	@# Debian's own python3 refuses pip without --break-system-packages
 	@if ! $(PYTHON) -c 'import $(PYTHON_MODULES)' 2>/dev/null; then \
-	    $(PYTHON) -m pip install $(PYTHON_PACKAGES) \
-	    || $(PYTHON) -m pip install --break-system-packages $(PYTHON_PACKAGES); \
+	    $(PYTHON) -m pip install -r tests/requirements.txt \
+	    || $(PYTHON) -m pip install --break-system-packages -r tests/requirements.txt; \
 	fi
 	@missing=""; for tool in ngspice magic sta yosys signoff; do \
 	    command -v $$tool >/dev/null || missing="$$missing $$tool"; \

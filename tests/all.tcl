@@ -24,6 +24,9 @@ if {[file exists $known_path]} {
     close $channel
 }
 
+# tests build under build/tests, never in the flow's own build folder
+set ::env(EPOCHARC_BUILD) [file join [file dirname $here] build tests build]
+
 set totals [dict create Total 0 Passed 0 Skipped 0 Failed 0]
 set bad {}
 set missed {}

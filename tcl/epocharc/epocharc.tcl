@@ -18,7 +18,7 @@ namespace eval ::epocharc {
     array set tables {}
 }
 
-# area files, in load order; a file that is not written yet is skipped
+# area files, in load order
 foreach area {
     cmdargs util
     netlist cell stages switch logic loops discover
@@ -27,16 +27,13 @@ foreach area {
     criteria bisect char confirm
     extract
 } {
-    set path [file join [file dirname [info script]] $area.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join [file dirname [info script]] $area.tcl]
 }
-unset -nocomplain area path
+unset area
 
 namespace eval ::epocharc {
     namespace export read_kit define_cell extract_cell discover_arcs confirm_arcs \
-        compare_reference char_arcs write_liberty report_summary
+        compare_reference char_arcs write_liberty
 }
 namespace import -force ::epocharc::*
 

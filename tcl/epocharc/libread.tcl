@@ -1,6 +1,4 @@
 namespace eval ::epocharc::libread {
-    variable texts
-    array set texts {}
     variable tokens {}
     variable position 0
     variable file_name ""
@@ -247,15 +245,7 @@ proc ::epocharc::libread::parse_text {text name {first_line 1} {allow_open 0}} {
 }
 
 proc ::epocharc::libread::file_text {path} {
-    variable texts
-    if {![file readable $path]} {
-        ::epocharc::fail LIBERTY "Liberty file $path is missing or unreadable"
-    }
-    set stamp [list [file mtime $path] [file size $path]]
-    if {![info exists texts($path)] || [lindex $texts($path) 0] ne $stamp} {
-        set texts($path) [list $stamp [::epocharc::read_text $path]]
-    }
-    return [lindex $texts($path) 1]
+    return [::epocharc::cached_text $path LIBERTY "Liberty file $path is missing or unreadable"]
 }
 
 proc ::epocharc::libread::read_library {path} {

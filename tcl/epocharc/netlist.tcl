@@ -11,26 +11,14 @@ namespace eval ::epocharc::netlist {
     # drawn sizes outside this range (um) are taken as a scale mistake
     variable size_min 0.01
     variable size_max 100.0
-
-    variable texts
-    array set texts {}
 }
 
 proc ::epocharc::netlist::error_at {path line message} {
     ::epocharc::fail NETLIST "$path:$line: $message"
 }
 
-# the kit's library file is read once and kept
 proc ::epocharc::netlist::file_text {path} {
-    variable texts
-    if {![file readable $path]} {
-        ::epocharc::fail NETLIST "$path: cannot read the netlist"
-    }
-    set stamp [list [file mtime $path] [file size $path]]
-    if {![info exists texts($path)] || [lindex $texts($path) 0] ne $stamp} {
-        set texts($path) [list $stamp [::epocharc::read_text $path]]
-    }
-    return [lindex $texts($path) 1]
+    return [::epocharc::cached_text $path NETLIST "$path: cannot read the netlist"]
 }
 
 # the kit writes w=420000u for 0.42 um, Magic writes plain microns

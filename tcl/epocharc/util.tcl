@@ -21,8 +21,13 @@ proc ::epocharc::home_path {args} {
     return [file join $home {*}$args]
 }
 
+# EPOCHARC_BUILD moves the build folder, so that tests never write over a
+# library built by a flow
 proc ::epocharc::build_path {args} {
     variable home
+    if {[info exists ::env(EPOCHARC_BUILD)] && $::env(EPOCHARC_BUILD) ne ""} {
+        return [file join [file normalize $::env(EPOCHARC_BUILD)] {*}$args]
+    }
     return [file join $home build {*}$args]
 }
 
@@ -33,6 +38,19 @@ proc ::epocharc::read_text {path} {
     } finally {
         close $channel
     }
+}
+
+# large kit files are read once and kept until they change on disk
+proc ::epocharc::cached_text {path kind missing} {
+    variable cached_texts
+    if {![file readable $path]} {
+        fail $kind $missing
+    }
+    set stamp [list [file mtime $path] [file size $path]]
+    if {![info exists cached_texts($path)] || [lindex $cached_texts($path) 0] ne $stamp} {
+        set cached_texts($path) [list $stamp [read_text $path]]
+    }
+    return [lindex $cached_texts($path) 1]
 }
 
 proc ::epocharc::write_text {path text} {

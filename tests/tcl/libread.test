@@ -104,7 +104,7 @@ test libread-bad-outside {an attribute outside any group fails} -body {
 # kit library, header and one cell
 
 test libread-kit-1 {kit header and one cell read quickly} -body {
-    array unset ::epocharc::libread::texts
+    array unset ::epocharc::cached_texts
     set start [clock milliseconds]
     set header [::epocharc::libread::read_header $kit_liberty]
     set cell [::epocharc::libread::read_cell $kit_liberty sky130_fd_sc_hd__dfrtp_1]

@@ -126,7 +126,7 @@ test netlist-5.1 {one cell of a 4 MB library reads in well under a second} -setu
     }
     set large [::epocharc::build_path test large_library.spice]
     ::epocharc::write_text $large $text
-    array unset ::epocharc::netlist::texts
+    array unset ::epocharc::cached_texts
 } -body {
     set last copy[expr {$copy - 1}]__dlclkp_4
     set micros [lindex [time {::epocharc::read_subckt $large $last}] 0]

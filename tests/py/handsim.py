@@ -1,0 +1,167 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+REPO = Path(__file__).resolve().parents[2]
+SAMPLE = REPO / "liberty" / "hd_sample__tt_025C_1v80.lib"
+NETLIST = REPO / "netlists" / "sky130_fd_sc_hd__dfrtp_1.spice"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+VDD = 1.8
+LOAD = 0.5e-15
+STEP = 5e-12
+
+
+def text(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def sample_library():
+    assert SAMPLE.exists(), f"{SAMPLE} is missing; the sample flow writes it"
+    return parse_liberty(SAMPLE.read_text())
+
+
+def sample_cell(library):
+    for cell in library.get_groups("cell"):
+        if text(cell.args[0]) == CELL:
+            return cell
+    raise AssertionError(f"{SAMPLE} has no cell {CELL}")
+
+
+def numbers(attribute):
+    return [float(x) for x in text(attribute[0]).split(",")]
+
+
+# a table repeats its template's indices only where they differ
+def table_index(library, group, name):
+    if group[name] is not None:
+        return numbers(group[name])
+    template = text(group.args[0])
+    for candidate in library.get_groups("lu_table_template"):
+        if text(candidate.args[0]) == template:
+            assert candidate[name] is not None, f"template {template} has no {name}"
+            return numbers(candidate[name])
+    raise AssertionError(f"{SAMPLE} has no template {template}")
+
+
+def pin_group(cell, name):
+    for pin in cell.get_groups("pin"):
+        if text(pin.args[0]) == name:
+            return pin
+    raise AssertionError(f"{CELL} has no pin {name}")
+
+
+def constraint(library, pin, related, timing_type, table):
+    cell = sample_cell(library)
+    for timing in pin_group(cell, pin).get_groups("timing"):
+        if text(timing["related_pin"]) == related and text(timing["timing_type"]) == timing_type:
+            groups = timing.get_groups(table)
+            assert groups, f"{pin} {timing_type} has no {table}"
+            group = groups[0]
+            index_1 = table_index(library, group, "index_1")
+            # a pulse-width table has one axis
+            index_2 = None if timing_type == "min_pulse_width" else table_index(library, group, "index_2")
+            values = group.get_array("values")
+            return index_1, index_2, np.asarray(values, dtype=float)
+    raise AssertionError(f"{CELL} has no {pin} {related} {timing_type} timing")
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.exists(), f"{path} is missing"
+    return path
+
+
+def ramp(slew_ns):
+    return slew_ns * 1e-9 / 0.6
+
+
+class Session:
+    """One ngspice in pipe mode serving many transients of one deck."""
+
+    def __init__(self, folder, body):
+        assert shutil.which("ngspice"), "ngspice is not on PATH"
+        assert NETLIST.exists(), f"{NETLIST} is missing"
+        self.folder = folder
+        deck = folder / "hand.sp"
+        deck.write_text(
+            "* hand check deck\n"
+            f'.lib "{models()}" tt\n'
+            f'.include "{NETLIST}"\n'
+            ".option scale=1e-6\n"
+            ".temp 25\n"
+            f"vpwr vpwr 0 {VDD}\n"
+            "vgnd vgnd 0 0\n"
+            f"{body}\n"
+            f"x1 clk d rb vgnd vgnd vpwr vpwr q {CELL}\n"
+            f"cq q 0 {LOAD}\n"
+            ".end\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+        self.count = 0
+
+    def command(self, lines):
+        self.process.stdin.write("\n".join(lines) + "\necho @@END@@\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            assert line, "ngspice stopped:\n" + "".join(output[-20:])
+            if line.strip() == "@@END@@":
+                return output
+            output.append(line)
+
+    def run(self, params, stop, nodes):
+        self.count += 1
+        data = self.folder / f"run{self.count}.txt"
+        lines = [f"alterparam {name}={value:.9g}" for name, value in params.items()]
+        lines += ["reset", f"tran {STEP:.3g} {stop:.6g}", f"wrdata {data} {' '.join(nodes)}"]
+        output = self.command(lines)
+        for line in output:
+            assert "error" not in line.lower(), line
+        table = np.loadtxt(data, ndmin=2)
+        assert table.shape[1] == 2 * len(nodes), f"{data} has {table.shape[1]} columns"
+        assert table[-1, 0] >= stop * 0.999, f"{data} ends at {table[-1, 0]}"
+        return table[:, 0], {node: table[:, 2 * k + 1] for k, node in enumerate(nodes)}
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait(timeout=60)
+
+
+def crossing(time, value, level, rising, after):
+    mask = time >= after
+    t, v = time[mask], value[mask]
+    if rising:
+        hits = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        hits = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    if not len(hits):
+        return None
+    k = hits[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def pwl(corners):
+    return "PWL(" + " ".join(f"{c}" for point in corners for c in point) + ")"
+
+
+def search(session, bracket, judge, steps=8):
+    passing, failing = bracket
+    assert judge(passing), f"the passing end {passing} fails"
+    assert not judge(failing), f"the failing end {failing} passes"
+    for _ in range(steps):
+        middle = (passing + failing) / 2
+        if judge(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing

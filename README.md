@@ -26,7 +26,7 @@ make sample
 make test
 ```
 
-Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where they are absent and the Python packages `pytest` and `liberty-parser` with `pip`. The tools `ngspice`, `magic`, `sta` (OpenSTA), `yosys` and `signoff` must be on `PATH`, and `PDK_ROOT` must name the folder that holds `sky130A`. Set-up stops with a message when one is missing. All output goes to `build/`, and nothing is written under `$PDK_ROOT`.
+Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where they are absent and the Python packages of `tests/requirements.txt` (pytest, liberty-parser and NumPy) with `pip`. The tools `ngspice`, `magic`, `sta` (OpenSTA), `yosys` and `signoff` must be on `PATH`, and `PDK_ROOT` must name the folder that holds `sky130A`. Set-up stops with a message when one is missing. All output goes to `build/`, and nothing is written under `$PDK_ROOT`.
 
 | target | action |
 |---|---|
