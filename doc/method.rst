@@ -48,7 +48,26 @@ Grids
 
 Points are added in a counted number of rounds. The centre of each interval is simulated in both axes and compared with bilinear interpolation of its four corners, and the slew or load of a failing centre joins the index. Entries still above 2% after the last round are reported.
 
-An arc without a ``when`` condition is taken by STA for every side state, so each entry holds the slowest side state at that point. The side state chosen is recorded for each entry.
+An arc without a ``when`` condition is taken by STA for every side state, so each entry holds the slowest side state at that point. Delay and transition take their own slowest state, because the state with the largest delay can change across a table while the states differ in output slew by several percent (dfrtp_1's clear arc: 5% between CLK high and CLK low at 45 fF). The side state chosen is recorded for each entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - instances in a delay deck
+     - one for each load of a table row, each with its own sources, so one transient gives the row
+   * - transient step
+     - 5 ps for delay, slew and pin capacitance, 10 ps for constraint searches
+   * - preamble
+     - the stimulus steps 1 ns apart with 50 ps edges, then 4 ns to settle before the first measured edge
+   * - constraint and pulse-width load
+     - 0.5 fF on the observed output
+   * - pin capacitance
+     - charge over the 0.1 ns input ramp only, other inputs low and asynchronous pins inactive; ``capacitance`` is the mean of rise and fall
+   * - confirmation decks
+     - one instance, 0.1 ns edges and 5 fF, the two stimuli selected by a parameter
 
 Confirmation
 ------------
@@ -120,3 +139,46 @@ The bounds are the specification's and are held in the locked limits file that t
      - 25%
    * - committed Liberty against a rebuild
      - 1% or 0.5 ps
+
+Results
+-------
+
+The figures below come from the sample flow (``flows/hd_sample.tcl``) and the sign-off run that ``.ci/run`` makes on it. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure, dfrtp_1 at ``tt_025C_1v80``
+     - Value
+   * - median error of delays and slews against the kit's tables (``signoff``, 376 entries)
+     - 3.7%
+   * - ``signoff`` arcs items (delays, slews, constraints, pulse widths, capacitances)
+     - 24 of 24 pass
+   * - transients, ngspice sessions and core-seconds of ``char_arcs``
+     - 273, 38 and 1816
+   * - grid after refinement, clear arc RESET_B to Q
+     - 10 slews by 9 loads, worst centre 1.2% from bilinear interpolation
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the second review of the plan and apply when each part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Rule
+   * - clock-gate setup (dlclkp_4)
+     - for a disabling GATE edge, GCLK stays within 10% of ground through the whole high phase of CLK
+   * - latch setup (dlxtn_1)
+     - the D to Q delay grows by no more than 10% over its undisturbed value
+   * - temperature scaling
+     - the form from the fits alone is judged on its own at 125 C on named arcs, and the alpha_T fault is held to that gate whichever form is written
+   * - timed paths
+     - the path's combinational cells join the sample, and CI times the mapped design after each build, failing on a miss or a missing result
+   * - loop temperature coefficients
+     - a sign is predicted for each write direction and confirmed by rising and falling stage delays measured apart; the undecided test applies to the whole Eq. (12) difference with the errors of both terms combined
+

@@ -119,6 +119,7 @@ library ("hd_sample__tt_025C_1v80") {
             capacitance : 0.001781043;
             rise_capacitance : 0.001878912;
             fall_capacitance : 0.001683174;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -139,6 +140,7 @@ library ("hd_sample__tt_025C_1v80") {
             capacitance : 0.001969115;
             rise_capacitance : 0.00208087;
             fall_capacitance : 0.00185736;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -172,6 +174,7 @@ library ("hd_sample__tt_025C_1v80") {
         }
         pin ("Q") {
             direction : "output";
+            max_capacitance : 0.174876;
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -252,6 +255,7 @@ library ("hd_sample__tt_025C_1v80") {
             capacitance : 0.003737982;
             rise_capacitance : 0.00373777;
             fall_capacitance : 0.003738193;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {

@@ -1312,12 +1312,53 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count} {
         dict unset arcs $arc_id
         dict set omitted $arc_id [join $reasons "; "]
     }
+    set pins [grid_limits $found $arcs [expr {[info exists pin_caps] ? $pin_caps : {}}]]
     set result [dict create cell $cell_name corner $corner arcs $arcs \
-        pins [expr {[info exists pin_caps] ? $pin_caps : {}}] \
+        pins $pins \
         stats [dict create transients [stat $stats transients] cached [stat $stats cached] \
             sessions [stat $stats sessions] core_seconds [format %.1f [stat $stats core_seconds]]] \
         grid $grid omitted $omitted]
     return [list $result $stopped]
+}
+
+# STA extrapolates past the last index, so each output is limited to the
+# largest load and each input to the largest slew that was simulated
+proc ::epocharc::char::grid_limits {found arcs pins} {
+    foreach arc [dict get $found arcs] {
+        set arc_id [dict get $arc id]
+        if {![dict exists $arcs $arc_id]} {
+            continue
+        }
+        dict for {table grid} [dict get $arcs $arc_id] {
+            set slew [::tcl::mathfunc::max {*}[dict get $grid index_1]]
+            if {$table in {cell_rise cell_fall rise_transition fall_transition}} {
+                set load [::tcl::mathfunc::max {*}[dict get $grid index_2]]
+                set output [dict get $arc pin]
+                if {![info exists largest_load($output)] || $load > $largest_load($output)} {
+                    set largest_load($output) $load
+                }
+            } elseif {[llength [dict get $grid index_2]]} {
+                set constrained [::tcl::mathfunc::max {*}[dict get $grid index_2]]
+                set pin [dict get $arc pin]
+                if {![info exists largest_slew($pin)] || $constrained > $largest_slew($pin)} {
+                    set largest_slew($pin) $constrained
+                }
+            }
+            set related [dict get $arc related_pin]
+            if {![info exists largest_slew($related)] || $slew > $largest_slew($related)} {
+                set largest_slew($related) $slew
+            }
+        }
+    }
+    foreach pin [array names largest_load] {
+        dict set pins $pin max_capacitance $largest_load($pin)
+    }
+    foreach pin [array names largest_slew] {
+        if {$pin in [dict get $found inputs]} {
+            dict set pins $pin max_transition $largest_slew($pin)
+        }
+    }
+    return $pins
 }
 
 proc ::epocharc::char::stat {stats key} {
@@ -1337,7 +1378,8 @@ proc ::epocharc::char::json {result} {
         side {list {list string}}}}
     set type [list object [list cell string corner string \
         arcs [list dict [list dict $table]] \
-        pins {dict {object {rise_capacitance number fall_capacitance number capacitance number}}} \
+        pins {dict {object {rise_capacitance number fall_capacitance number capacitance number
+            max_capacitance number max_transition number}}} \
         stats {object {transients number cached number sessions number core_seconds number}} \
         grid {dict {dict {object {rounds number slews number loads number worst number
             misses {list {list number}}}}}} \

@@ -10,6 +10,8 @@ from liberty.parser import parse_liberty
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases" / "liberty"
 CELLS = ["dfrtp_1", "dlclkp_4"]
+SAMPLE = REPO / "liberty" / "hd_sample__tt_025C_1v80.lib"
+SAMPLE_CELLS = ["sky130_fd_sc_hd__dfrtp_1"]
 EXPRESSION_ATTRIBUTES = ["clocked_on", "next_state", "clear", "preset", "enable", "data_in"]
 
 
@@ -117,14 +119,23 @@ def equivalent(first, second):
     return True
 
 
-@pytest.fixture(scope="module")
-def written(tmp_path_factory):
+# a library written from the cases in tests/cases/liberty, and the committed
+# sample against a fresh discovery of its cells from the committed netlists
+@pytest.fixture(scope="module", params=["cases", "sample"])
+def written(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("liberty")
-    library_path = folder / "readback.lib"
     json_path = folder / "discovery.json"
-    subprocess.run(
-        ["tclsh", str(CASES / "write_case.tcl"), str(library_path), str(json_path), *CELLS],
-        check=True, capture_output=True, text=True, timeout=300)
+    if request.param == "cases":
+        library_path = folder / "readback.lib"
+        subprocess.run(
+            ["tclsh", str(CASES / "write_case.tcl"), str(library_path), str(json_path), *CELLS],
+            check=True, capture_output=True, text=True, timeout=300)
+    else:
+        library_path = SAMPLE
+        assert library_path.exists(), f"{library_path} is missing; the sample flow writes it"
+        subprocess.run(
+            ["tclsh", str(CASES / "discovery_json.tcl"), str(json_path), *SAMPLE_CELLS],
+            check=True, capture_output=True, text=True, timeout=300)
     library = parse_liberty(library_path.read_text())
     discovery = json.loads(json_path.read_text())
     return library_path, library, discovery
@@ -165,7 +176,9 @@ def test_functions_by_truth_table(written):
                     checked += 1
                 else:
                     assert pin.get(key) is None, (name, pin_name, key)
-    assert checked == 2
+    # every output has a function or a state function
+    assert checked == sum(1 for found in discovery.values()
+                          for attributes in found["pins"].values() if attributes["direction"] == "output")
 
 
 def test_state_groups_by_truth_table(written):

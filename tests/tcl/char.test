@@ -177,6 +177,23 @@ test char-2.7 {a garbled transition is refused} -body {
     ::epocharc::char::slowest_figures {{0.31 0.06 a} {0.35 x b}}
 } -returnCodes error -match glob -result {*'x' is not a number}
 
+# grid limits on the pins
+
+test char-2.8 {outputs take the largest load and inputs the largest slew, whatever the table order} -body {
+    set limits_found {inputs {CLK D} arcs {
+        {id Q/CLK/rising_edge pin Q related_pin CLK}
+        {id D/CLK/setup_rising pin D related_pin CLK}
+        {id Q/D/combinational pin Q related_pin D}}}
+    set limit_arcs {
+        Q/CLK/rising_edge {cell_rise {index_1 {0.01 1.5} index_2 {0.0005 0.17}}
+                           cell_fall {index_1 {0.01 1.2} index_2 {0.0005 0.2}}}
+        D/CLK/setup_rising {rise_constraint {index_1 {0.01 0.5} index_2 {0.01 1.6}}}
+        Q/D/combinational {cell_rise {index_1 {0.01 0.9} index_2 {0.0005 0.1}}}}
+    set pins [::epocharc::char::grid_limits $limits_found $limit_arcs {CLK {capacitance 0.002}}]
+    list [dict get $pins Q max_capacitance] [dict get $pins CLK max_transition] \
+        [dict get $pins CLK capacitance] [dict get $pins D max_transition] [dict exists $pins Q max_transition]
+} -result {0.2 1.5 0.002 1.6 0}
+
 # grid refinement
 
 proc grid_values {slews loads function} {
@@ -406,7 +423,7 @@ test char-6.1 {char_arcs refines a coarse delay grid, searches a constraint and 
         [lsort [dict keys [dict get $result pins]]] \
         [expr {[dict get $result stats transients] + [dict get $result stats cached] > 0}] \
         [dict get $json cell] [dict keys [dict get $json arcs]]
-} -result {1 1 1 {{D=1 RESET_B=1}} 2 D=1 {CLK D RESET_B} 1 sky130_fd_sc_hd__dfrtp_1 {Q/CLK/rising_edge RESET_B/CLK/recovery_rising}}
+} -result {1 1 1 {{D=1 RESET_B=1}} 2 D=1 {CLK D Q RESET_B} 1 sky130_fd_sc_hd__dfrtp_1 {Q/CLK/rising_edge RESET_B/CLK/recovery_rising}}
 
 test char-6.2 {a stopped table leaves its arc out, keeps the others and fails the command} -body {
     set broken [arc D/CLK/hold_rising]
