@@ -12,17 +12,17 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
    * - ``read_kit``
      - ``read_kit kit -corner corner``
    * - ``define_cell``
-     - ``define_cell cell [-netlist path]``
+     - ``define_cell [-netlist path] cell``
    * - ``extract_cell``
      - ``extract_cell [-out path] [-work folder] cell``
    * - ``discover_arcs``
      - ``discover_arcs cell``
    * - ``confirm_arcs``
-     - ``confirm_arcs cell``
+     - ``confirm_arcs [-jobs count] cell``
    * - ``compare_reference``
      - ``compare_reference cell [-report path]``
    * - ``char_arcs``
-     - ``char_arcs [-corner corner] [-jobs count] [cell ...]``
+     - ``char_arcs -corner corner [-jobs count] [cell ...]``
    * - ``write_liberty``
      - ``write_liberty -corner corner [-cells cells] [-library name] [-comment text] path``
 
@@ -133,6 +133,8 @@ Writes one ngspice batch deck for each arc and runs it. The arc is confirmed whe
      - Value
    * - ``cell``
      - a cell with a discovery
+   * - ``-jobs``
+     - number of decks run at once, the core count by default
    * - writes
      - ``build/confirm/CELL/ARC.sp`` and the report ``build/reports/confirm/CELL.txt``
    * - sets

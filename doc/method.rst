@@ -155,8 +155,10 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``) and the si
      - 3.7%
    * - ``signoff`` arcs items (delays, slews, constraints, pulse widths, capacitances)
      - 24 of 24 pass
-   * - transients, ngspice sessions and core-seconds of ``char_arcs``
-     - 273, 38 and 1816
+   * - transients, ngspice sessions and core-seconds of ``char_arcs`` (``.ci/run`` on 2 cores)
+     - 273, 38 and 1742
+   * - ``.ci/run`` on 2 cores: tests, sample build, sign-off, in all
+     - 583 s, 1272 s, 7 s, 1864 s
    * - grid after refinement, clear arc RESET_B to Q
      - 10 slews by 9 loads, worst centre 1.2% from bilinear interpolation
 

@@ -338,7 +338,7 @@ proc ::epocharc::compare_reference {args} {
 
     # report
     set report_path [expr {[info exists keys(-report)] ? $keys(-report)
-        : [home_path reports discovery $cell_name.txt]}]
+        : [::epocharc::reference::default_report $cell_name]}]
     lappend lines "Discovery of $cell_name compared with the kit Liberty $liberty_name,\
         which was read as a reference only. Functions are compared by truth table.\
         Written by compare_reference, run from [::epocharc::flow_name]."
@@ -374,4 +374,8 @@ proc ::epocharc::compare_reference {args} {
 
     set references($cell_name) $result
     return $result
+}
+
+proc ::epocharc::reference::default_report {cell_name} {
+    return [::epocharc::home_path reports discovery $cell_name.txt]
 }

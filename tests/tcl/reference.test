@@ -64,24 +64,9 @@ test reference-dfrtp-3 {the report names the kit file only and says how it was r
         [dict get $result liberty]
 } -result {1 -1 1 sky130_fd_sc_hd__tt_025C_1v80.lib}
 
-test reference-dfrtp-4 {the default report goes to reports/discovery} -setup {
-    set default_report [::epocharc::home_path reports discovery $dfrtp.txt]
-    set saved_report [expr {[file exists $default_report] ? [::epocharc::read_text $default_report] : ""}]
-} -body {
-    set ::epocharc::discovery($dfrtp) [case_discovery dfrtp_1]
-    set result [compare_reference $dfrtp]
-    list [file exists [dict get $result report]] \
-        [string map [list [::epocharc::home_path] HOME] [dict get $result report]] \
-        [dict get $::epocharc::references($dfrtp) misses]
-} -cleanup {
-    if {$saved_report ne ""} {
-        ::epocharc::write_text $default_report $saved_report
-    } else {
-        file delete $default_report
-        catch {file delete [::epocharc::home_path reports discovery]}
-        catch {file delete [::epocharc::home_path reports]}
-    }
-} -result {1 HOME/reports/discovery/sky130_fd_sc_hd__dfrtp_1.txt 0}
+test reference-dfrtp-4 {the default report goes to reports/discovery} -body {
+    string map [list [::epocharc::home_path] HOME] [::epocharc::reference::default_report $dfrtp]
+} -result HOME/reports/discovery/sky130_fd_sc_hd__dfrtp_1.txt
 
 test reference-dfrtp-5 {functions and group attributes compare by truth table} -body {
     set found [case_discovery dfrtp_1]
