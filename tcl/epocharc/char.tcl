@@ -1135,30 +1135,20 @@ proc ::epocharc::char::delay_tables {group} {
 proc ::epocharc::char::search_table {search values} {
     set stimuli [dict get $search stimuli]
     set labels [lmap stimulus $stimuli {side_label [dict get $stimulus side]}]
+    set pulse [expr {[dict get $search kind] eq "pulse"}]
+    set index_2 [expr {$pulse ? {} : [dict get $search index_2]}]
+    set columns [expr {$pulse ? 1 : [llength $index_2]}]
+
     set rows {}
     set sides {}
-    if {[dict get $search kind] eq "pulse"} {
-        set row {}
-        set side_row {}
-        for {set i 0} {$i < [llength [dict get $search index_1]]} {incr i} {
-            set candidates {}
-            for {set n 1} {$n <= [llength $stimuli]} {incr n} {
-                lappend candidates [list [dict get $values "$i $n"] [lindex $labels $n-1]]
-            }
-            lassign [slowest $candidates] value label
-            lappend row [format %.6g $value]
-            lappend side_row $label
-        }
-        return [dict create index_1 [dict get $search index_1] index_2 {} values [list $row] \
-            side [list $side_row]]
-    }
     for {set i 0} {$i < [llength [dict get $search index_1]]} {incr i} {
         set row {}
         set side_row {}
-        for {set j 0} {$j < [llength [dict get $search index_2]]} {incr j} {
+        for {set j 0} {$j < $columns} {incr j} {
             set candidates {}
             for {set n 1} {$n <= [llength $stimuli]} {incr n} {
-                lappend candidates [list [dict get $values "$i $j $n"] [lindex $labels $n-1]]
+                set where [expr {$pulse ? "$i $n" : "$i $j $n"}]
+                lappend candidates [list [dict get $values $where] [lindex $labels $n-1]]
             }
             lassign [slowest $candidates] value label
             lappend row [format %.6g $value]
@@ -1167,8 +1157,13 @@ proc ::epocharc::char::search_table {search values} {
         lappend rows $row
         lappend sides $side_row
     }
-    return [dict create index_1 [dict get $search index_1] index_2 [dict get $search index_2] \
-        values $rows side $sides]
+
+    # a pulse-width table is one row over the related-pin slews
+    if {$pulse} {
+        set rows [list [concat {*}$rows]]
+        set sides [list [concat {*}$sides]]
+    }
+    return [dict create index_1 [dict get $search index_1] index_2 $index_2 values $rows side $sides]
 }
 
 proc ::epocharc::char::cell {cell_name corner kit temp job_count} {

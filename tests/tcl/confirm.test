@@ -115,4 +115,44 @@ test confirm-3.2 {every dfrtp_1 arc is confirmed, and a wrong opposite fails} -b
     set ::epocharc::discovery($cell_name) $found
 } -result {7 1 0 1 1}
 
+# The confirmation figure is a second simulation of the clear arc: its delay
+# at 0.1 ns and 5 fF must match the committed sample's table there.
+proc sample_table {pin related timing_type table} {
+    set path [file join $::repo liberty hd_sample__tt_025C_1v80.lib]
+    set library [::epocharc::libread::read_library $path]
+    set cell [::epocharc::libread::group $library cell $::cell_name]
+    foreach timing [::epocharc::libread::groups [::epocharc::libread::group $cell pin $pin] timing] {
+        if {[::epocharc::libread::attribute $timing related_pin] eq $related &&
+                [::epocharc::libread::attribute $timing timing_type] eq $timing_type} {
+            set group [::epocharc::libread::group $timing $table]
+            set grid [::epocharc::libread::table $group]
+            set template [::epocharc::libread::group $library lu_table_template [::epocharc::libread::name $group]]
+            foreach axis {index_1 index_2} {
+                if {![llength [dict get $grid $axis]]} {
+                    dict set grid $axis [::epocharc::libread::numbers \
+                        [join [::epocharc::libread::attribute $template $axis]] $axis]
+                }
+            }
+            return $grid
+        }
+    }
+    error "the sample has no $pin $related $timing_type timing"
+}
+
+test confirm-3.3 {the clear arc's confirmation delay agrees with the sample table within 5%} -body {
+    set ::epocharc::discovery($cell_name) [dict replace $found arcs [list [arc Q/RESET_B/clear]]]
+    set result [confirm_arcs -jobs 1 $cell_name]
+    set figures [dict get $result arcs Q/RESET_B/clear case]
+    if {![regexp {crosses 50% falling ([0-9.]+) ns after} $figures -> confirmed]} {
+        error "no delay in '$figures'"
+    }
+    set grid [sample_table Q RESET_B clear cell_fall]
+    set table [::epocharc::interp::bilinear [dict get $grid index_1] [dict get $grid index_2] \
+        [dict get $grid values] $::epocharc::confirm::slew $::epocharc::confirm::load]
+    set error [expr {abs($confirmed - $table) / $table}]
+    list [dict get $result passed] [expr {$error <= 0.05 ? "within" : "off by [format %.1f [expr {100 * $error}]]%"}]
+} -cleanup {
+    set ::epocharc::discovery($cell_name) $found
+} -result {1 within}
+
 cleanupTests
