@@ -83,4 +83,4 @@ Libraries are judged by the ``signoff`` command with the configuration ``signoff
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, builds the sample afresh in an empty ``build/``, runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and checks it for gates. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and checks it for gates. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores.

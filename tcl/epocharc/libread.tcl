@@ -277,8 +277,18 @@ proc ::epocharc::libread::read_cell {path cell_name} {
         ::epocharc::fail LIBERTY "bad cell name '$cell_name'"
     }
     set pattern "\\n\[ \\t\]*cell\[ \\t\]*\\(\[ \\t\]*\"?${cell_name}\"?\[ \\t\]*\\)"
-    if {![regexp -indices $pattern $text match]} {
-        ::epocharc::fail LIBERTY "$path: no cell $cell_name"
+
+    # a match inside a comment is passed over
+    set from 0
+    while 1 {
+        if {![regexp -indices -start $from $pattern $text match]} {
+            ::epocharc::fail LIBERTY "$path: no cell $cell_name"
+        }
+        set opened [string last "/*" $text [lindex $match 0]]
+        if {$opened < 0 || [string first "*/" $text $opened] < [lindex $match 0]} {
+            break
+        }
+        set from [expr {[lindex $match 1] + 1}]
     }
     set start [expr {[lindex $match 0] + 1}]
     set first_line [expr {[regexp -all {\n} [string range $text 0 [lindex $match 0]]] + 1}]

@@ -3,8 +3,8 @@ import numpy as np
 from handsim import VDD, Session, constraint, crossing, pwl, ramp, sample_library
 
 
-# Second review of the plan, case 1: at the written hold and pulse-width
-# limits the clock-to-Q delay must stay within 1.10 times the undisturbed one.
+# Design review, second review, case 1: at the written hold and pulse-width
+# limits the clock-to-Q delay stays within 1.10 times the undisturbed one.
 
 def clock_to_q(session, params, stop, clock_edge, rising):
     time, waves = session.run(params, stop, ["v(q)"])

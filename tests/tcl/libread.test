@@ -143,6 +143,22 @@ test libread-kit-5 {a cell whose group is cut off fails} -body {
     removeFile cut.lib
 } -result [list {EPOCHARC LIBERTY} "cut.lib:45: missing \}"]
 
+test libread-kit-5.1 {a cell named inside an earlier comment is passed over} -body {
+    set text "library (l) \{\n/* moved:\ncell (cell_a) \{ area : 9;\n*/\n  cell (cell_a) \{\n    area : 2;\n  \}\n\}\n"
+    set path [makeFile $text commented.lib]
+    set cell [::epocharc::libread::read_cell $path cell_a]
+    ::epocharc::libread::attribute $cell area
+} -cleanup {
+    removeFile commented.lib
+} -result 2
+
+test libread-kit-5.2 {a cell named only inside a comment is missing} -body {
+    set path [makeFile "library (l) \{\n/*\ncell (cell_a) \{ \}\n*/\n\}\n" only_comment.lib]
+    error_of {::epocharc::libread::read_cell $path cell_a}
+} -cleanup {
+    removeFile only_comment.lib
+} -match glob -result {{EPOCHARC LIBERTY} {*: no cell cell_a}}
+
 test libread-kit-6 {the whole kit library parses, every cell with an area} -body {
     set library [::epocharc::libread::read_library $kit_liberty]
     set cells [::epocharc::libread::groups $library cell]
