@@ -143,7 +143,7 @@ The bounds are the specification's and are held in the locked limits file that t
 Results
 -------
 
-The figures below come from the sample flow (``flows/hd_sample.tcl``) and the sign-off run that ``.ci/run`` makes on it. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output.
+The figures below come from the sample flow (``flows/hd_sample.tcl``) and the sign-off run that ``.ci/run`` makes on it, in the CI run of commit 7638132 on a clean clone restricted to 2 cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +155,10 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``) and the si
      - 3.7%
    * - ``signoff`` arcs items (delays, slews, constraints, pulse widths, capacitances)
      - 24 of 24 pass
-   * - transients, ngspice sessions and core-seconds of ``char_arcs`` (``.ci/run`` on 2 cores)
-     - 273, 38 and 1742
-   * - ``.ci/run`` on 2 cores: tests, sample build, sign-off, in all
-     - 583 s, 1272 s, 7 s, 1864 s
+   * - transients, ngspice sessions and core-seconds of ``char_arcs``
+     - 273, 38 and 1456
+   * - ``.ci/run`` time budget: tests, sample build, sign-off, in all
+     - 576 s, 1120 s, 6 s, 1704 s
    * - grid after refinement, clear arc RESET_B to Q
      - 10 slews by 9 loads, worst centre 1.2% from bilinear interpolation
 
