@@ -25,6 +25,10 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``char_arcs -corner corner [-jobs count] [cell ...]``
    * - ``write_liberty``
      - ``write_liberty -corner corner [-cells cells] [-library name] [-comment text] path``
+   * - ``report_left_out``
+     - ``report_left_out [-corner corner] path``
+   * - ``report_grid``
+     - ``report_grid [-corner corner] path``
 
 read_kit
 --------
@@ -123,7 +127,7 @@ Splits the cell into stages, finds the storage loops, clocks and asynchronous pi
 confirm_arcs
 ------------
 
-Writes one ngspice batch deck for each arc and runs it. The arc is confirmed when its enabling side state makes the output switch and the opposite state does not (see the method).
+Writes one ngspice batch deck for each arc and runs it. The arc is confirmed when its enabling side state makes the output switch and the opposite state does not, or, for an arc whose case holds the output (removal, and a hold onto the stored value), when the case holds it and the same events in the other order move it (see the method). An arc for which no deck can be written, or whose deck fails to simulate, fails its confirmation and is named in the report with the reason. The command itself stops only when the cell has no discovery or no arcs.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +147,7 @@ Writes one ngspice batch deck for each arc and runs it. The arc is confirmed whe
 compare_reference
 -----------------
 
-Compares the discovery with the kit's shipped Liberty cell, read as a reference only. Groups, group attributes and functions are compared by truth table, and arcs by pin, related pin, timing type and sense. The report lists the arcs found in both, those found only by discovery and those only in the kit.
+Compares the discovery with the kit's shipped Liberty cell, read as a reference only. Groups, group attributes and functions are compared by truth table, and arcs by pin, related pin, timing type and sense. The report lists the arcs found in both, those found only by discovery and those only in the kit. The internal node of a statetable has no name in the netlist (discovery calls it ``IQ``, the kit's dlclkp_4 ``M0``), so the kit's name is replaced by the discovered one before the group, the statetable, the state functions and the internal pin are compared, and the report lists the renaming among the matches.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +165,9 @@ Compares the discovery with the kit's shipped Liberty cell, read as a reference 
 char_arcs
 ---------
 
-Characterises every arc of the named cells, or of every cell with a discovery, at one corner. Work is split into jobs that each run one ngspice session over many transients, and ``-jobs`` sets the number of workers.
+Characterises every confirmed arc of the named cells, or of every cell with a discovery, at one corner. An arc whose confirmation failed is neither characterised nor written. It is kept in ``omitted`` of the tables with the failing transient's reason, and ``write_liberty`` names it in the header comment. A cell that has not been through ``confirm_arcs`` stops the command. Work is split into jobs that each run one ngspice session over many transients, and ``-jobs`` sets the number of workers.
+
+A table whose run ends with an ngspice error, a missing measurement or a value outside the bracket is stopped. Its arc is left out, the other tables are kept, and the command then fails, so that no library is written from a broken run.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +180,13 @@ Characterises every arc of the named cells, or of every cell with a discovery, a
    * - ``-jobs``
      - number of workers, the core count by default
    * - reads
-     - the discovery, the cell's ``extracted`` netlist, the kit's combined models
+     - the discovery, ``confirmations(CELL)``, the cell's ``extracted`` netlist, the kit's combined models
    * - writes
      - ``build/char/CORNER/CELL.json``, worker folders under ``build/work/CORNER/CELL/``, cached runs in ``build/cache/``
    * - sets
-     - ``tables(CORNER,CELL)``
+     - ``tables(CORNER,CELL)``, with ``omitted`` holding each arc left out and its reason
    * - prints
-     - transients, ngspice sessions and core-seconds for each cell
+     - transients, ngspice sessions, core-seconds, grid centres over the midpoint limit and arcs left out for each cell
 
 write_liberty
 -------------
@@ -204,6 +210,16 @@ Writes one library for one corner from the discovery and the tables. The header 
    * - ``-comment``
      - text added to the header comment, such as the flow that wrote the file
 
+report_left_out
+---------------
+
+Writes the arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason (``epocharc:left_out:CELL/ARC  at CORNER, reason``). CI fails when a line is missing from the pending list, or when the list holds such a row that no line gives. The file is written, with its header line only, when nothing is left out.
+
+report_grid
+-----------
+
+Writes the delay grids that still have centres above the midpoint limit after the last refinement round, one line for each arc and edge, as the key ``epocharc:grid:CELL/ARC/EDGE`` and a reason naming each centre and its error. CI holds ``signoff/pending`` to it in the same way.
+
 Error codes
 -----------
 
@@ -225,3 +241,7 @@ Error codes
      - a program is not on ``PATH``
    * - ``EPOCHARC LIBERTY``
      - a library that cannot be written as asked
+   * - ``EPOCHARC CONFIRM``
+     - a cell without a discovery or without arcs
+   * - ``EPOCHARC CHAR``
+     - a corner that ngspice cannot run, a cell not confirmed, or stopped tables

@@ -129,3 +129,98 @@ A second reading of the plan worked six more cases through it without simulating
      - moderate
      - The uncertainty test is applied to the whole Eq. (12) difference, with the errors of both terms combined. Loop checks are not built yet.
      - ``epocharc:review:loop_sign_uncertainty`` on the pending list
+
+Review of the first landing
+---------------------------
+
+The first landing was run against its own code and against independent ngspice runs. The 25 C tables held (off-grid delays and slews of dfrtp_1 within 1% of ngspice, constraints within 1 ps of a second bisection), and the faults lay in the checks around them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``confirm_arcs`` wrote FAIL lines and ``char_arcs`` never read them, so an unconfirmed arc was characterised and written.
+     - serious
+     - ``char_arcs`` characterises confirmed arcs only and keeps the others in ``omitted`` with the failing reason. ``write_liberty`` leaves them out, ``report_left_out`` lists them as pending keys, and CI fails when the pending list does not match. The flow deletes its library and reports before it builds.
+     - tcltests ``gating-1.1`` to ``gating-1.5`` (a planted opposite that moves Q), ``char-6.4``, ``char-6.5``, ``pending-4.4`` and ``pending-5.1`` to ``pending-5.6``
+   * - 2
+     - dfrtp_1's removal was confirmed by two runs that both kept Q low, which shows nothing.
+     - serious
+     - A case that holds the output is paired with its events in the other order, which must move it (RESET_B released 2 ns before the clock lets it capture). Exactly one of the two runs must switch, and a pair that only holds is a failed confirmation.
+     - tcltests ``discover-1.11``, ``discover-2.*``, ``confirm-1.2`` and ``confirm-2.5``
+   * - 3
+     - Setup, recovery and pulse width had no second simulation, so a swap of setup's rise and fall tables or a pulse width at twice its value passed every test. The pin-capacitance check integrated current with the same rule as the product.
+     - serious
+     - Second, separately written ngspice decks and bisections re-measure one entry of each, with the 1.10 growth limit, two-sided within 2 ps or 2%. The pin capacitance is integrated by ngspice's own ``meas ... INTEG``.
+     - pytest ``test_setup_entry`` (rise and fall), ``test_recovery_entry``, ``test_clock_high_pulse_entry``, ``test_clock_low_pulse_entry``, ``test_reset_low_pulse_entry``, ``test_band_rejects_double_and_swapped_entries`` and ``test_clk_pin_capacitance_by_charge``
+   * - 4
+     - Pulse widths at 0.5 and 1.5 ns slews are the ramp length, taken because the lower end of the bracket already passed, and looked like measurements.
+     - minor
+     - Such entries are marked in ``floor`` of the table in the characterisation JSON, and the method says so.
+     - tcltests ``bisect-3.4.1``, ``char-3.10``, ``char-3.11`` and ``char-3.12``
+   * - 5
+     - ``compare_reference`` and ``write_liberty`` crashed on the discovered dlclkp_4, because discovery gave the statetable as rows and both read a key ``table`` that only a hand-written case had.
+     - serious
+     - Discovery writes the statetable in Liberty's own form (``table``) with an internal pin for its node, and the comparison renames the kit's node (``M0``) to the discovered one.
+     - tcltests ``reference-discovered-1`` to ``reference-discovered-3``, ``liberty-discovered-1`` and ``loops-2.4``, and pytest ``test_tables_read_back`` on a library written from the discovery
+   * - 6
+     - The pending check let any gate row stand whose reason began with "not built yet", so a measured unseen-point miss could stand.
+     - moderate
+     - Only ``epocharc:paths:timed`` may stand, and only while it is not built. The unseen points of the 125 C corner stand under its ``present`` row. Left-out arcs and grids over the midpoint limit are listed by name and held to the flow's reports.
+     - tcltests ``pending-1.*``, ``pending-2.1`` to ``pending-2.7`` and ``pending-4.1`` to ``pending-4.5``
+   * - 7
+     - Some tests could not fail on project code. One read a garbled file with liberty-parser, one damaged a library for OpenSTA, and ``char-5.3``, ``char-5.5`` and ``extract-1.2`` had bands that a factor of 2 passed.
+     - moderate
+     - The tests assert on the project's output. The written tables are read back entry by entry, OpenSTA's delay calculation at a grid point must give the written rise and fall entries, and the three bands are 2 ps or 2% of a stated value.
+     - pytest ``test_tables_read_back`` and ``test_sta_times_clock_to_q_from_the_written_tables``, tcltests ``char-5.3``, ``char-5.5`` and ``extract-1.2``
+   * - 8
+     - Six single-operator mutants of the checking code survived their own test files: the edge and the slack of both rail bands in ``criteria.tcl``, a single-corner node and a first-interval crossing in ``wave.tcl``, an empty solve in ``switch_path`` and the default step count of ``bisect.tcl``.
+     - moderate
+     - Cases on each edge: an output ending exactly on the band edge with its slack and one 1.5 uV past the plain edge, a node with one corner, a crossing in the first interval, an empty and a first-stage ``switch_path``, and a search on the default count.
+     - tcltests ``criteria-1.14`` to ``criteria-1.19``, ``criteria-5.7``, ``criteria-5.8``, ``wave-cross-1.11``, ``wave-synthetic-1.4``, ``switch-6.1``, ``switch-6.2`` and ``bisect-3.8``. The six survivors were tried again as 14 single-operator changes, each against its own test file, and every one failed at least one of these.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised for confirmation gating, the cost of characterisation, the timed-path gate and the measured budgets, and the revised parts were worked through with short ngspice runs on the committed dfrtp_1 extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A maximum step that follows the input ramp keeps delays but breaks light-load slews. On dfrtp_1's 0.01 ns CLK to Q fall row a 20 ps step kept delays within 1.2 ps of a 1 ps reference and moved the 0.5 fF slew from 30.1 to 34.1 ps, and the 1.5 ns row's light-load slew by 22%.
+     - serious
+     - The step stays at 5 ps. A longer step is allowed only in a deck whose loads all give slow edges, proved on slews. The cost benchmark is not built yet.
+     - ``epocharc:review:R11_light_load_step`` on the pending list
+   * - R12
+     - With confirmation gating, the dlxtn_1 polarity fault makes every arc fail. A flow that stopped would write no library, and a library left from an earlier build could pass ``logic`` and ``arcs``.
+     - serious
+     - The flow deletes its outputs first, writes the library with the failed arcs left out and lists them. The polarity fault itself needs dlxtn_1, which is not built yet.
+     - tcltests ``gating-1.1`` to ``gating-1.5``, and ``epocharc:faults:dlxtn_enable_polarity`` on the pending list
+   * - R13
+     - A path deck from ``write_path_spice`` has no ``.temp``, so a 125 C path would run at 27 C, and the kit's own path delay moves only 1.2% from 25 to 100 C, which the 10% bound cannot see.
+     - serious
+     - The project's model wrapper sets the model section and ``.temp``, and the check reads the temperature from ngspice's log. The timed-path check is not built yet.
+     - ``epocharc:review:R13_path_temperature`` on the pending list
+   * - R14
+     - CI does not fit in 60 minutes at the measured cost (tests 502 s and dfrtp_1 1309 s, with about 900 s for dlxtn_1 and 1300 s for a keeper-fault rebuild to come), and plain regula falsi on dfrtp_1's hold curve ends 1.6 ps off after 12 steps.
+     - serious
+     - The cost of a cell is cut to a third by a short preamble set with ``.ic``, an Illinois search, seeded brackets and parallel tests, and fault builds rebuild only what their patch moves. The cost work is not built yet.
+     - ``epocharc:review:R14_ci_budget`` on the pending list
+   * - R15
+     - A latch has no clock-to-output delay at its closing edge, so the growth rule of the hold criterion has nothing to measure and stops both hold tables of dlxtn_1.
+     - serious
+     - A latch-hold criterion: the output keeps its rail from the closing edge to the end of the transient. dlxtn_1 is not built yet.
+     - ``epocharc:review:R15_latch_hold`` on the pending list

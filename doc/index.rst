@@ -27,8 +27,10 @@ A flow is a Tcl script that a library engineer can read from top to bottom. The 
    compare_reference sky130_fd_sc_hd__dfrtp_1
    char_arcs -corner tt_025C_1v80 -jobs $jobs
    write_liberty -corner tt_025C_1v80 build/lib/hd_sample__tt_025C_1v80.lib
+   report_left_out build/reports/left_out.txt
+   report_grid build/reports/grid.txt
 
-The number of ngspice workers is taken from ``EPOCHARC_JOBS`` and defaults to the core count.
+The flow deletes the library and both reports before it starts, so a build that stops leaves nothing for ``signoff`` to judge. The number of ngspice workers is taken from ``EPOCHARC_JOBS`` and defaults to the core count.
 
 Files
 -----
@@ -78,9 +80,9 @@ Libraries are judged by the ``signoff`` command with the configuration ``signoff
    * - ``SIGNOFF FAIL``, ``SIGNOFF ERROR``
      - A check failed, or the configuration could not be read.
 
-``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet. An accuracy gate (the kit median, the delay and slew arcs, the unseen-point judge and timed paths) may stand on the list only while its reason starts with ``not built yet``. CI fails on any other gate row, and on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``.
+``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, arcs left out (``left_out``) and grids over the midpoint limit (``grid``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``) and the timed paths (``epocharc:paths``). The one exception is the row ``epocharc:paths:timed`` while its reason starts with ``not built yet``, because the path check does not exist yet. The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row. ``flows/check_pending.tcl`` fails on any other gate row, on a line of ``build/reports/left_out.txt`` or ``build/reports/grid.txt`` missing from the list, and on a ``left_out`` or ``grid`` row that neither report gives.
 
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and checks it for gates. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores.

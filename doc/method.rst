@@ -46,7 +46,7 @@ Grids
    * - minimum pulse width
      - one row over the related-pin slews
 
-Points are added in a counted number of rounds. The centre of each interval is simulated in both axes and compared with bilinear interpolation of its four corners, and the slew or load of a failing centre joins the index. Entries still above 2% after the last round are reported.
+Points are added in a counted number of rounds. The centre of each interval is simulated in both axes and compared with bilinear interpolation of its four corners, and the slew or load of a failing centre joins the index. Centres still above 2% after the last round are written by ``report_grid``, and each must stand on ``signoff/pending`` by name.
 
 An arc without a ``when`` condition is taken by STA for every side state, so each entry holds the slowest side state at that point. Delay and transition take their own slowest state, because the state with the largest delay can change across a table while the states differ in output slew by several percent (dfrtp_1's clear arc: 5% between CLK high and CLK low at 45 fF). The side state chosen is recorded for each entry.
 
@@ -72,18 +72,20 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
 Confirmation
 ------------
 
+Each deck runs the arc's case and a second transient selected by a parameter. For most arcs the case switches the output and the second run moves one side input to the opposite state. Removal, and a hold onto the stored value, keep the output where it is, so their second run is the same state with the two events in the other order, which must move the output (dfrtp_1's removal: RESET_B released 2 ns after the clock keeps Q cleared, and released 2 ns before it lets the clock capture D).
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
    * - Transient
      - Passes when
-   * - enabling side state
-     - the output crosses 50% of the supply
-   * - opposite side state
+   * - one that should switch
+     - the output crosses 50% of the supply and ends within 10% of the new rail
+   * - one that should hold
      - the output stays within 10% of its rail
 
-Both must pass, and a deck that fails to simulate is a failed confirmation.
+Both must pass, and exactly one of the two must be a switching run, so a pair that only holds the output is a failed confirmation. A deck that cannot be written or fails to simulate is a failed confirmation too. An arc that fails is neither characterised nor written. The sample flow deletes its library and reports before it starts, writes the library without the failed arcs, and lists them with ``report_left_out``, so a planted fault that breaks every arc of a cell is judged on a fresh library.
 
 Constraint criteria
 -------------------
@@ -117,6 +119,8 @@ Each constraint is found by bisection with its own pass criterion, so that a sea
      - 12 halvings, and the value written is the passing end of the last bracket
    * - pulse width
      - from the ramp length slew/0.6 (up to 2.5 ns) to 2 ns above it, and the ramp length itself where it passes
+
+A pulse width taken at the ramp length is the floor of a full-swing pulse, not a measured limit. Such entries (0.5 and 1.5 ns on dfrtp_1) are marked in ``floor`` of the table in ``build/char/CORNER/CELL.json``.
 
 Searches are limited by counts of steps, never by time. A run that ends with an ngspice error or a missing measurement stops its table with a message naming the deck, and nothing is written in its place.
 

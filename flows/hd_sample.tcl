@@ -4,6 +4,10 @@ cd $home
 package require epocharc
 
 set jobs [expr {[info exists env(EPOCHARC_JOBS)] ? $env(EPOCHARC_JOBS) : [exec nproc]}]
+set library build/lib/hd_sample__tt_025C_1v80.lib
+
+# A build that stops must not leave an older library for signoff to judge.
+file delete -force $library build/reports/left_out.txt build/reports/grid.txt
 
 read_kit sky130_fd_sc_hd -corner tt_025C_1v80
 
@@ -15,5 +19,6 @@ confirm_arcs sky130_fd_sc_hd__dfrtp_1
 compare_reference sky130_fd_sc_hd__dfrtp_1
 
 char_arcs -corner tt_025C_1v80 -jobs $jobs
-write_liberty -corner tt_025C_1v80 -comment "Made by the sample flow, flows/hd_sample.tcl." \
-    build/lib/hd_sample__tt_025C_1v80.lib
+write_liberty -corner tt_025C_1v80 -comment "Made by the sample flow, flows/hd_sample.tcl." $library
+report_left_out build/reports/left_out.txt
+report_grid build/reports/grid.txt

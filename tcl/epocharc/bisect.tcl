@@ -103,11 +103,13 @@ proc ::epocharc::bisect::search {ends steps judge where args} {
         dict set results $phase [judged $judge $phase $values $where]
         incr calls
     }
+    set floors {}
     dict for {key state} $states {
         set passed [dict get $results pass_end $key]
         set failed_end_passed [dict get $results fail_end $key]
         if {$lower eq "accept" && $passed && $failed_end_passed} {
             dict set states $key [settle $state [dict get $state fail]]
+            lappend floors $key
             continue
         }
         check_ends $passed $failed_end_passed "$where, entry $key"
@@ -135,7 +137,7 @@ proc ::epocharc::bisect::search {ends steps judge where args} {
     dict for {key state} $states {
         dict set found $key [value $state]
     }
-    return [dict create values $found calls $calls]
+    return [dict create values $found calls $calls floors $floors]
 }
 
 proc ::epocharc::bisect::judged {judge phase values where} {

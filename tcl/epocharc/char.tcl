@@ -722,7 +722,7 @@ proc ::epocharc::char::constraint_job {spec} {
         dict for {key value} [dict get $found values] {
             dict set values $key [expr {$value * 1e9}]
         }
-        dict create values $values calls [dict get $found calls]
+        dict create values $values calls [dict get $found calls] floors [dict get $found floors]
     }
 }
 
@@ -1132,7 +1132,9 @@ proc ::epocharc::char::delay_tables {group} {
     return $result
 }
 
-proc ::epocharc::char::search_table {search values} {
+# An entry whose search passed at the ramp length is marked as a floor,
+# because a full-swing pulse can be no shorter, so it is no measured limit.
+proc ::epocharc::char::search_table {search values {floors {}}} {
     set stimuli [dict get $search stimuli]
     set labels [lmap stimulus $stimuli {side_label [dict get $stimulus side]}]
     set pulse [expr {[dict get $search kind] eq "pulse"}]
@@ -1141,45 +1143,78 @@ proc ::epocharc::char::search_table {search values} {
 
     set rows {}
     set sides {}
+    set floor_rows {}
     for {set i 0} {$i < [llength [dict get $search index_1]]} {incr i} {
         set row {}
         set side_row {}
+        set floor_row {}
         for {set j 0} {$j < $columns} {incr j} {
             set candidates {}
             for {set n 1} {$n <= [llength $stimuli]} {incr n} {
                 set where [expr {$pulse ? "$i $n" : "$i $j $n"}]
-                lappend candidates [list [dict get $values $where] [lindex $labels $n-1]]
+                lappend candidates [list [dict get $values $where] [lindex $labels $n-1] \
+                    [expr {$where in $floors}]]
             }
-            lassign [slowest $candidates] value label
+            lassign [slowest $candidates] value label floor
             lappend row [format %.6g $value]
             lappend side_row $label
+            lappend floor_row $floor
         }
         lappend rows $row
         lappend sides $side_row
+        lappend floor_rows $floor_row
     }
 
     # a pulse-width table is one row over the related-pin slews
     if {$pulse} {
         set rows [list [concat {*}$rows]]
         set sides [list [concat {*}$sides]]
+        return [dict create index_1 [dict get $search index_1] index_2 $index_2 values $rows side $sides \
+            floor [list [concat {*}$floor_rows]]]
     }
     return [dict create index_1 [dict get $search index_1] index_2 $index_2 values $rows side $sides]
 }
 
+# arcs whose confirmation passed, and the others with the failing reason
+proc ::epocharc::char::confirmed {cell_name found} {
+    if {![info exists ::epocharc::confirmations($cell_name)]} {
+        ::epocharc::fail CHAR "char_arcs: $cell_name has no confirmation (run confirm_arcs first)"
+    }
+    set verdicts [dict get $::epocharc::confirmations($cell_name) arcs]
+    set kept {}
+    set left_out [dict create]
+    foreach arc [dict get $found arcs] {
+        set arc_id [dict get $arc id]
+        if {![dict exists $verdicts $arc_id]} {
+            ::epocharc::fail CHAR "char_arcs: $cell_name arc $arc_id has no confirmation (run confirm_arcs again)"
+        }
+        set verdict [dict get $verdicts $arc_id]
+        if {[dict get $verdict pass]} {
+            lappend kept $arc
+        } else {
+            dict set left_out $arc_id "confirmation failed: [dict get $verdict reason]"
+        }
+    }
+    return [list [dict replace $found arcs $kept] $left_out]
+}
+
 proc ::epocharc::char::cell {cell_name corner kit temp job_count} {
     variable rounds
-    set found $::epocharc::discovery($cell_name)
+    set discovered $::epocharc::discovery($cell_name)
+    lassign [confirmed $cell_name $discovered] found left_out
     set record [::epocharc::require_cell "char_arcs" $cell_name]
     set base_spec [dict create kit $kit temp $temp cell $record]
     set work [::epocharc::build_path work $corner $cell_name]
     file delete -force $work
     set stats [dict create]
 
+    # pin capacitance needs only a reachable state, so any discovered
+    # stimulus serves, confirmed or not
     set groups [delay_groups $found $cell_name]
     set searches [search_tables $found $cell_name]
     set pins [dict create]
     foreach pin [dict get $found inputs] {
-        dict set pins $pin [pincap_stimulus $found $pin]
+        dict set pins $pin [pincap_stimulus $discovered $pin]
     }
 
     # first round: pin caps, every constraint and pulse search, delay grids
@@ -1229,6 +1264,7 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count} {
                     dict set search failed [dict get $result error]
                 } else {
                     dict set search values [dict get $result values]
+                    dict set search floors [dict get $result floors]
                 }
                 lset searches $k $search
             } else {
@@ -1297,9 +1333,10 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count} {
             dict lappend stopped $arc_id "[dict get $search table]: [dict get $search failed]"
             continue
         }
-        dict set arcs $arc_id [dict get $search table] [search_table $search [dict get $search values]]
+        dict set arcs $arc_id [dict get $search table] [search_table $search [dict get $search values] \
+            [dict get $search floors]]
     }
-    set omitted [dict create]
+    set omitted $left_out
     dict for {arc_id reasons} $stopped {
         if {$arc_id eq "pin capacitance"} {
             continue
@@ -1370,7 +1407,7 @@ proc ::epocharc::char::lmap_points {merged} {
 
 proc ::epocharc::char::json {result} {
     set table {object {index_1 {list number} index_2 {list number} values {list {list number}}
-        side {list {list string}}}}
+        side {list {list string}} floor {list {list bool}}}}
     set type [list object [list cell string corner string \
         arcs [list dict [list dict $table]] \
         pins {dict {object {rise_capacitance number fall_capacitance number capacitance number
@@ -1443,7 +1480,7 @@ proc ::epocharc::char_arcs {args} {
         note "char_arcs $cell_name $corner: [dict get $stats transients] transients\
             ([dict get $stats cached] from the cache), [dict get $stats sessions] ngspice sessions,\
             [dict get $stats core_seconds] core-seconds, $misses grid centres above the midpoint limit,\
-            [dict size $stopped] stopped"
+            [dict size $stopped] stopped, [dict size [dict get $result omitted]] arcs left out"
         dict for {arc_id edges} [dict get $result grid] {
             dict for {edge grid} $edges {
                 foreach miss [dict get $grid misses] {

@@ -175,8 +175,8 @@ proc ::epocharc::confirm::judge {wave node stimulus form params stop vdd} {
         set verdict [::epocharc::criteria::stay $wave $node $spec]
         lassign [::epocharc::wave::extremes $wave $node $start [dict get $spec end]] low high
         set worst [expr {[dict get $stimulus from] ? $vdd - $low : $high}]
-        set figures [format "%s stays %s, %.3f V at most from the rail" $output \
-            [::epocharc::criteria::rail_name [dict get $stimulus from]] $worst]
+        set figures [format "%s moves %.3f V at most from its %s rail" $output $worst \
+            [::epocharc::criteria::rail_name [dict get $stimulus from]]]
         return [dict create pass [dict get $verdict pass] figures $figures reason [dict get $verdict reason]]
     }
     set verdict [::epocharc::criteria::capture $wave $node $spec]
@@ -211,6 +211,15 @@ proc ::epocharc::confirm::check {deck run vdd} {
             dict append result reason "$name: [dict get $verdict reason]. "
         }
     }
+
+    # a pair in which neither run moves the output shows no arc
+    set moving [lmap stimulus [dict get $deck stimuli] {
+        expr {[dict get $stimulus from] != [dict get $stimulus to]}
+    }]
+    if {$moving eq {0 0}} {
+        dict set result pass 0
+        dict append result reason "neither run switches [dict get $deck output], so the pair shows no arc."
+    }
     dict set result reason [string trim [dict get $result reason]]
     return $result
 }
@@ -233,12 +242,20 @@ proc ::epocharc::confirm_arcs {args} {
     file delete -force $folder
     file mkdir $folder
 
-    # decks
+    # decks; an arc that gets none is a failed confirmation, not a stop
     set decks {}
+    set refused [dict create]
     foreach arc [dict get $found arcs] {
-        lappend decks [::epocharc::confirm::write_deck $found $cell $kit $arc $folder]
+        if {[catch {::epocharc::confirm::write_deck $found $cell $kit $arc $folder} deck caught]} {
+            if {[lindex [dict get $caught -errorcode] 0] ne "EPOCHARC"} {
+                return -options $caught $deck
+            }
+            dict set refused [dict get $arc id] $deck
+            continue
+        }
+        lappend decks $deck
     }
-    if {![llength $decks]} {
+    if {![llength [dict get $found arcs]]} {
         fail CONFIRM "confirm_arcs: $cell_name has no arcs to confirm"
     }
 
@@ -256,12 +273,16 @@ proc ::epocharc::confirm_arcs {args} {
         }
         set options [list -jobs $keys(-jobs)]
     }
-    set runs [::epocharc::pool::run $jobs {*}$options]
+    set runs [expr {[llength $jobs] ? [::epocharc::pool::run $jobs {*}$options] : {}}]
 
     # verdicts
     set arcs [dict create]
     set lines {}
     set passed 0
+    dict for {arc_id reason} $refused {
+        dict set arcs $arc_id [dict create pass 0 case "" opposite "" reason "no deck: $reason" deck ""]
+        lappend lines "$arc_id FAIL: no deck: $reason"
+    }
     foreach deck $decks job $jobs {
         set result [::epocharc::confirm::check $deck [dict get $runs [dict get $job id]] [dict get $kit vdd]]
         dict set result deck [dict get $deck path]
@@ -277,9 +298,10 @@ proc ::epocharc::confirm_arcs {args} {
             lappend lines $line
         }
     }
-    set failed [expr {[llength $decks] - $passed}]
+    set total [dict size $arcs]
+    set failed [expr {$total - $passed}]
     set report [build_path reports confirm $cell_name.txt]
-    write_text $report "[join $lines \n]\n$cell_name: $passed of [llength $decks] arcs confirmed, $failed failed\n"
+    write_text $report "[join $lines \n]\n$cell_name: $passed of $total arcs confirmed, $failed failed\n"
     set confirmations($cell_name) [dict create cell $cell_name arcs $arcs passed $passed failed $failed \
         report $report]
     write_text [build_path confirm $cell_name.json] "[json_value $confirmations($cell_name) \

@@ -339,7 +339,10 @@ proc ::epocharc::discover::statetable {context clock enables} {
             }
         }
     }
-    return [dict create inputs [concat $clock $enables] internal IQ rows $rows]
+    set table [join [lmap row $rows {
+        format "%s : %s : %s" [join [lrange $row 0 end-2]] [lindex $row end-1] [lindex $row end]
+    }] ", "]
+    return [dict create inputs [concat $clock $enables] internal IQ table $table]
 }
 
 proc ::epocharc::discover::pg_pins {record} {
@@ -397,6 +400,13 @@ proc ::epocharc::discover::pins {context} {
         dict set entry related_power_pin $power
         dict set entry related_ground_pin $ground
         dict set pins $pin $entry
+    }
+
+    # the statetable's node, which state_function names
+    if {$kind eq "clock_gate"} {
+        set node [dict get $context group statetable internal]
+        dict set pins $node [dict create direction internal internal_node $node \
+            related_power_pin $power related_ground_pin $ground]
     }
     return $pins
 }
@@ -494,7 +504,7 @@ proc ::epocharc::discover::find_state {context vector output from events test {s
             set other [dict get [apply_events $model $values $vector $swapped] $output]
         }
         if {[{*}$test $from $after $other]} {
-            return [dict create steps $steps to $after]
+            return [dict create steps $steps to $after other $other]
         }
     }
     return {}
@@ -767,6 +777,7 @@ proc ::epocharc::discover::constraint_arc {context pin related related_edge chec
     }
     set related_event [dict create pin $related edge $related_edge role related]
     set cases {}
+    set swaps {}
     foreach edge $edges {
         set constrained_event [dict create pin $pin edge $edge role constrained]
         if {$check in {setup recovery}} {
@@ -793,19 +804,39 @@ proc ::epocharc::discover::constraint_arc {context pin related related_edge chec
                     break
                 }
             }
-            if {[dict size $found]} {
-                dict lappend cases $edge [stimulus $side [dict get $found steps] $events $observed \
-                    $from [dict get $found to]]
+            if {![dict size $found]} {
+                continue
             }
+            set to [dict get $found to]
+            set other [dict get $found other]
+            dict lappend cases $edge [stimulus $side [dict get $found steps] $events $observed $from $to]
+            set swap {}
+            if {$other in {0 1} && $other ne $to} {
+                set swap [stimulus $side [dict get $found steps] $swapped $observed $from $other]
+            }
+            dict lappend swaps $edge $swap
         }
     }
     if {![dict size $cases]} {
         return {}
     }
+
+    # A case that holds the output (removal, or a hold onto the stored
+    # value) is paired with its events in the other order, which move it.
+    foreach edge {rise fall} {
+        if {[dict exists $cases $edge]} {
+            set base [lindex [dict get $cases $edge] 0]
+            set swap [lindex [dict get $swaps $edge] 0]
+            break
+        }
+    }
+    if {[dict get $base from] == [dict get $base to] && [dict size $swap]} {
+        return [finish_constraint $context $pin $related $type $observed $cases $priority $swap]
+    }
     return [finish_constraint $context $pin $related $type $observed $cases $priority]
 }
 
-proc ::epocharc::discover::finish_constraint {context pin related type observed cases priority} {
+proc ::epocharc::discover::finish_constraint {context pin related type observed cases priority {opposite ""}} {
     set ordered {}
     set tables {}
     foreach key {rise fall} {
@@ -814,10 +845,12 @@ proc ::epocharc::discover::finish_constraint {context pin related type observed 
             lappend tables ${key}_constraint
         }
     }
-    set base [lindex [dict values $ordered] 0 0]
+    if {$opposite eq ""} {
+        set opposite [opposite $context [lindex [dict values $ordered] 0 0] $priority]
+    }
     return [dict create id [arc_id $pin $related $type ""] pin $pin related_pin $related \
         timing_type $type when "" related_output_pin $observed tables $tables cases $ordered \
-        opposite [opposite $context $base $priority]]
+        opposite $opposite]
 }
 
 # rise is a high pulse, fall a low one; every stimulus kept moves the
@@ -866,7 +899,7 @@ proc ::epocharc::discover::to_json {result} {
         recirculations {list {object {id string stages {list string} nodes {list string}}}} \
         clocks {dict {object {polarity string loops {list string}}}} \
         group {object {kind string names {list string} attributes {dict string}
-            statetable {object {inputs {list string} internal string rows {list {list string}}}}}} \
+            statetable {object {inputs {list string} internal string table string}}}} \
         pg_pins {dict {dict string}} pins {dict {dict string}} \
         arcs [list list $arc]]]
     set result [dict replace $result arcs [lmap item [dict get $result arcs] {

@@ -25,7 +25,7 @@ foreach area {
     libread kit reference liberty
     wave interp cache deck spice pool
     criteria bisect char confirm
-    extract
+    extract report
 } {
     source [file join [file dirname [info script]] $area.tcl]
 }
@@ -33,7 +33,7 @@ unset area
 
 namespace eval ::epocharc {
     namespace export read_kit define_cell extract_cell discover_arcs confirm_arcs \
-        compare_reference char_arcs write_liberty
+        compare_reference char_arcs write_liberty report_left_out report_grid
 }
 namespace import -force ::epocharc::*
 

@@ -172,6 +172,15 @@ proc ::epocharc::reference::statetable_map {statetable} {
     return $result
 }
 
+# a kit text with the statetable's node under its discovered name
+proc ::epocharc::reference::renamed {renamed text} {
+    if {![llength $renamed]} {
+        return $text
+    }
+    lassign $renamed from to
+    return [regsub -all "\\m$from\\M" $text $to]
+}
+
 proc ::epocharc::reference::same_statetable {first second} {
     if {[dict get $first inputs] ne [dict get $second inputs] ||
         [dict get $first internal] ne [dict get $second internal]} {
@@ -216,6 +225,22 @@ proc ::epocharc::compare_reference {args} {
     # state group
     set ours [dict get $found group]
     set theirs [::epocharc::reference::kit_group $cell]
+
+    # A statetable's internal node has no name in the netlist, so the kit's
+    # name is replaced by the discovered one before anything is compared.
+    set renamed {}
+    if {[dict exists $ours statetable] && [dict exists $theirs statetable]} {
+        set mine [dict get $ours statetable internal]
+        set kits [dict get $theirs statetable internal]
+        if {$mine ne $kits && [llength $mine] == 1 && [llength $kits] == 1} {
+            set renamed [list $kits $mine]
+            dict set theirs statetable internal $mine
+            if {[dict get $theirs names] eq $kits} {
+                dict set theirs names $mine
+            }
+            lappend matches "statetable internal node $mine, named $kits in the kit"
+        }
+    }
     foreach key {kind names} {
         set mine [expr {[dict exists $ours $key] ? [dict get $ours $key] : ""}]
         set kits [dict get $theirs $key]
@@ -272,7 +297,7 @@ proc ::epocharc::compare_reference {args} {
     # pins and output functions
     set kit_pins [dict create]
     foreach pin [::epocharc::libread::groups $cell pin] {
-        dict set kit_pins [::epocharc::libread::name $pin] $pin
+        dict set kit_pins [::epocharc::reference::renamed $renamed [::epocharc::libread::name $pin]] $pin
     }
     set our_pins [dict get $found pins]
     foreach pin_name [lsort -unique [concat [dict keys $our_pins] [dict keys $kit_pins]]] {
@@ -296,7 +321,8 @@ proc ::epocharc::compare_reference {args} {
             set in_kit [::epocharc::libread::has_attribute $kit_pin $attribute]
             if {$in_ours && $in_kit} {
                 set mine [dict get $pin $attribute]
-                set kits [::epocharc::libread::attribute $kit_pin $attribute]
+                set kits [::epocharc::reference::renamed $renamed \
+                    [::epocharc::libread::attribute $kit_pin $attribute]]
                 if {[::epocharc::reference::equivalent $mine $kits]} {
                     lappend matches "$pin_name $attribute $mine"
                 } else {

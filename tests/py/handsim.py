@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -81,16 +82,10 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / 0.6
 
 
-class Session:
-    """One ngspice in pipe mode serving many transients of one deck."""
-
-    def __init__(self, folder, body):
-        assert shutil.which("ngspice"), "ngspice is not on PATH"
-        assert NETLIST.exists(), f"{NETLIST} is missing"
-        self.folder = folder
-        deck = folder / "hand.sp"
-        deck.write_text(
-            "* hand check deck\n"
+def deck_text(body):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert NETLIST.exists(), f"{NETLIST} is missing"
+    return ("* hand check deck\n"
             f'.lib "{models()}" tt\n'
             f'.include "{NETLIST}"\n'
             ".option scale=1e-6\n"
@@ -101,10 +96,22 @@ class Session:
             f"x1 clk d rb vgnd vgnd vpwr vpwr q {CELL}\n"
             f"cq q 0 {LOAD}\n"
             ".end\n")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def environment():
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+class Session:
+    """One ngspice in pipe mode serving many transients of one deck."""
+
+    def __init__(self, folder, body):
+        self.folder = folder
+        deck = folder / "hand.sp"
+        deck.write_text(deck_text(body))
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment())
         self.count = 0
 
     def command(self, lines):
@@ -165,3 +172,64 @@ def search(session, bracket, judge, steps=8):
         else:
             failing = middle
     return passing
+
+
+def band(written):
+    return max(2e-12, 0.02 * abs(written))
+
+
+def agrees(measured, written):
+    return abs(measured - written) <= band(written)
+
+
+# delay from the named edge, None where Q does not switch
+def switch_delay(session, params, stop, edge, length, rising):
+    time, waves = session.run(params, stop, ["v(q)"])
+    q = waves["v(q)"]
+    start = edge - length / 2
+    before = np.interp(start, time, q)
+    assert (before < 0.1 * VDD) if rising else (before > 0.9 * VDD), f"Q is at {before:.3f} V before the edge"
+    middle = crossing(time, q, VDD / 2, rising, start)
+    if middle is None:
+        return None
+    ended = q[-1] > 0.9 * VDD if rising else q[-1] < 0.1 * VDD
+    return middle - edge if ended else None
+
+
+# growth limit over the undisturbed delay
+def limit(session, delay, safe, bracket, steps=9):
+    undisturbed = delay(safe)
+    assert undisturbed is not None, f"the undisturbed run at {safe} does not switch"
+
+    def judge(value):
+        found = delay(value)
+        return found is not None and found <= 1.10 * undisturbed
+
+    return search(session, bracket, judge, steps)
+
+
+# ngspice -b prints each .meas result as "name = value", with from= and to= for
+# an integral. A failed measure prints an error instead, and an integral whose
+# window misses the transient prints 0 with from= nan, so the window is checked too.
+def measure(folder, body, stop, measures):
+    lines = [body, f".tran {STEP:.3g} {stop:.6g}"]
+    lines += [f".meas tran {name} {expression}" for name, expression in measures.items()]
+    deck = folder / "batch.sp"
+    deck.write_text(deck_text("\n".join(lines)))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env=environment(), timeout=600)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"ngspice -b {deck} ended with {result.returncode}:\n{output[-2000:]}"
+
+    values = {}
+    for name in measures:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)(.*)$", output, re.MULTILINE | re.IGNORECASE)
+        assert len(found) == 1, f"ngspice gave {len(found)} results for {name}:\n{output[-2000:]}"
+        value, rest = found[0]
+        window = re.findall(r"(?:from|to)=\s*(\S+)", rest)
+        try:
+            values[name] = float(value)
+            assert all(np.isfinite(float(edge)) for edge in window), f"{name} has the window {rest.strip()}"
+        except ValueError:
+            raise AssertionError(f"{name} = {value}{rest} is not a number") from None
+    return values

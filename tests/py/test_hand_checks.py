@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from handsim import VDD, Session, constraint, crossing, pin_group, pwl, ramp, sample_cell, sample_library, search, text
+from handsim import (VDD, Session, constraint, crossing, measure, pin_group, pwl, ramp, sample_cell, sample_library,
+                     search, text)
 
 
 def test_clk_pin_capacitance_by_charge(tmp_path):
@@ -9,31 +10,21 @@ def test_clk_pin_capacitance_by_charge(tmp_path):
     written = {edge: float(text(clk[f"{edge}_capacitance"])) for edge in ("rise", "fall")}
 
     # D low, RESET_B released, then one clock pulse
+    rise, fall, r = 3e-9, 6e-9, ramp(0.1)
     body = "\n".join([
-        ".param tr=3n tf=6n r=0.2n",
         f"vrb rb 0 {pwl([(0, 0), ('0.5n', 0), ('0.55n', VDD)])}",
         "vd d 0 0",
-        f"vclk clk 0 PWL(0 0 {{tr-r/2}} 0 {{tr+r/2}} {VDD} {{tf-r/2}} {VDD} {{tf+r/2}} 0)",
+        f"vclk clk 0 {pwl([(0, 0), (rise - r / 2, 0), (rise + r / 2, VDD), (fall - r / 2, VDD), (fall + r / 2, 0)])}",
     ])
-    session = Session(tmp_path, body)
-    try:
-        params = {"tr": 3e-9, "tf": 6e-9, "r": ramp(0.1)}
-        time, waves = session.run(params, 9e-9, ["i(vclk)"])
-    finally:
-        session.close()
-    current = waves["i(vclk)"]
+    charges = measure(tmp_path, body, 7e-9, {
+        "rise_charge": f"integ i(vclk) from={rise - r / 2:.6g} to={rise + r / 2:.6g}",
+        "fall_charge": f"integ i(vclk) from={fall - r / 2:.6g} to={fall + r / 2:.6g}",
+    })
 
-    def charge(start, end):
-        mask = (time >= start) & (time <= end)
-        return abs(np.trapezoid(current[mask], time[mask]))
-
-    r = params["r"]
-    measured = {
-        "rise": charge(params["tr"] - r / 2, params["tr"] + r / 2) / VDD * 1e12,
-        "fall": charge(params["tf"] - r / 2, params["tf"] + r / 2) / VDD * 1e12,
-    }
-    for edge in ("rise", "fall"):
+    measured = {edge: abs(charges[f"{edge}_charge"]) / VDD * 1e12 for edge in ("rise", "fall")}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
         assert measured[edge] == pytest.approx(written[edge], rel=0.05), (edge, measured, written)
+        assert measured[edge] != pytest.approx(written[other], rel=0.05), (edge, measured, written)
 
 
 def test_hold_entry_by_second_search(tmp_path):

@@ -1,5 +1,6 @@
 import itertools
 import json
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -119,26 +120,39 @@ def equivalent(first, second):
     return True
 
 
-# a library written from the cases in tests/cases/liberty, and the committed
-# sample against a fresh discovery of its cells from the committed netlists
+# a library written from cells as discovered with synthetic tables, and the
+# committed sample against a fresh discovery of its cells from the committed
+# netlists
 @pytest.fixture(scope="module", params=["cases", "sample"])
 def written(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("liberty")
     json_path = folder / "discovery.json"
+    environment = dict(os.environ, EPOCHARC_BUILD=str(folder / "build"))
     if request.param == "cases":
         library_path = folder / "readback.lib"
         subprocess.run(
             ["tclsh", str(CASES / "write_case.tcl"), str(library_path), str(json_path), *CELLS],
-            check=True, capture_output=True, text=True, timeout=300)
+            check=True, capture_output=True, text=True, timeout=300, env=environment)
     else:
         library_path = SAMPLE
         assert library_path.exists(), f"{library_path} is missing; the sample flow writes it"
         subprocess.run(
             ["tclsh", str(CASES / "discovery_json.tcl"), str(json_path), *SAMPLE_CELLS],
-            check=True, capture_output=True, text=True, timeout=300)
+            check=True, capture_output=True, text=True, timeout=300, env=environment)
     library = parse_liberty(library_path.read_text())
     discovery = json.loads(json_path.read_text())
     return library_path, library, discovery
+
+
+@pytest.fixture(scope="module")
+def written_cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    library_path, json_path = folder / "tables.lib", folder / "tables.json"
+    subprocess.run(
+        ["tclsh", str(CASES / "write_case.tcl"), str(library_path), str(json_path), *CELLS],
+        check=True, capture_output=True, text=True, timeout=300,
+        env=dict(os.environ, EPOCHARC_BUILD=str(folder / "build")))
+    return parse_liberty(library_path.read_text()), json.loads(json_path.read_text())
 
 
 def test_evaluator_tells_functions_apart():
@@ -217,12 +231,37 @@ def test_timing_types_and_senses(written):
         assert sorted(written_arcs) == sorted(expected)
 
 
-def test_garbled_library_fails_to_read(written):
-    library_path, _, _ = written
-    whole = library_path.read_text()
-    unclosed = whole[:whole.rstrip().rfind("}")]
-    broken_string = whole.replace('"table_lookup";', '"table_lookup;', 1)
-    assert broken_string != whole
-    for garbled in (unclosed, broken_string):
-        with pytest.raises(Exception):
-            parse_liberty(garbled)
+def numbers(attribute):
+    return [float(x) for x in text(attribute[0]).strip('"').split(",")]
+
+
+def table_axis(library, group, name):
+    if group[name] is not None:
+        return numbers(group[name])
+    template = text(group.args[0]).strip('"')
+    for candidate in library.get_groups("lu_table_template"):
+        if text(candidate.args[0]).strip('"') == template and candidate[name] is not None:
+            return numbers(candidate[name])
+    return []
+
+
+# every entry of every table against the tables it was written from
+def test_tables_read_back(written_cases):
+    library, discovery = written_cases
+    checked = 0
+    for name, found in discovery.items():
+        cell = library.get_group("cell", name)
+        for arc in found["arcs"]:
+            pin = cell.get_group("pin", arc["pin"])
+            timings = [timing for timing in pin.get_groups("timing")
+                       if text(timing["related_pin"]).strip('"') == arc["related_pin"]
+                       and text(timing["timing_type"]).strip('"') == arc["timing_type"]]
+            assert len(timings) == 1, (name, arc["pin"], arc["timing_type"])
+            for table_name in arc["tables"]:
+                expected = found["tables"][arc["id"]][table_name]
+                group = timings[0].get_group(table_name)
+                assert table_axis(library, group, "index_1") == expected["index_1"]
+                assert table_axis(library, group, "index_2") == expected["index_2"]
+                assert group.get_array("values").tolist() == expected["values"], (name, arc, table_name)
+                checked += 1
+    assert checked == sum(len(arc["tables"]) for found in discovery.values() for arc in found["arcs"]) > 0

@@ -104,6 +104,12 @@ test bisect-3.4 {with -lower accept a passing lower end is the value} -setup res
     list [dict get $found values a] [expr {[dict get $found values b] >= 1.0}] [dict get $found calls]
 } -result {0.4 1 14}
 
+test bisect-3.4.1 {an entry taken at its lower end is listed as a floor, one searched is not} -setup reset_judge -body {
+    set found [::epocharc::bisect::search {a {pass 2.4 fail 0.4} b {pass 2.4 fail 0.4}} 12 \
+        {threshold_judge {a 1.0 b 0.1}} pulse.sp -lower accept]
+    list [dict get $found floors] [dict get $found values b]
+} -result {b 0.4}
+
 test bisect-3.5 {with -lower accept a failing far end still stops the search} -setup reset_judge -body {
     ::epocharc::bisect::search {a {pass 2.4 fail 0.4}} 12 {threshold_judge {a 3.0}} pulse.sp -lower accept
 } -returnCodes error -result {pulse.sp, entry a: both ends of the bracket fail}
@@ -117,5 +123,11 @@ test bisect-3.7 {a garbled verdict stops the search} -body {
     ::epocharc::bisect::search {a {pass 2.0 fail -2.0}} 12 \
         {apply {{phase values} {return {a maybe}}}} deck.sp
 } -returnCodes error -match glob -result {deck.sp: verdict 'maybe' for entry a is not 0 or 1}
+
+test bisect-3.8 {the default step count gives two ends and twelve halvings} -setup reset_judge -body {
+    set found [::epocharc::bisect::search {a {pass 2.0 fail -2.0}} $::epocharc::bisect::steps \
+        {threshold_judge {a 0.25}} deck.sp]
+    list $::judge_calls [dict get $found calls]
+} -result {14 14}
 
 cleanupTests

@@ -271,6 +271,30 @@ test char-3.8 {a missing centre value is an error} -body {
     ::epocharc::char::midpoint_misses {0.1 0.5} {0.001 0.01} $values
 } -returnCodes error -result {no simulated value at slew 0.3 ns, load 0.0055 pF}
 
+# pulse-width floors through the side-state pick
+
+proc pulse_search {} {
+    return [dict create kind pulse index_1 {0.01 0.5} \
+        stimuli [list [dict create side {D 0}] [dict create side {D 1}]]]
+}
+
+test char-3.10 {a floor is marked where the picked state sits at it, not where another state is slower} -body {
+    set values {{0 1} 0.15 {0 2} 0.19 {1 1} 0.833334 {1 2} 0.8}
+    set table [::epocharc::char::search_table [pulse_search] $values {{0 1} {1 1} {1 2}}]
+    list [dict get $table values] [dict get $table side] [dict get $table floor]
+} -result {{{0.19 0.833334}} {{D=1 D=0}} {{0 1}}}
+
+test char-3.11 {the same with the states in the other order} -body {
+    set values {{0 1} 0.19 {0 2} 0.15 {1 1} 0.8 {1 2} 0.833334}
+    set table [::epocharc::char::search_table [pulse_search] $values {{0 2} {1 1} {1 2}}]
+    list [dict get $table values] [dict get $table side] [dict get $table floor]
+} -result {{{0.19 0.833334}} {{D=0 D=1}} {{0 1}}}
+
+test char-3.12 {a constraint table carries no floor} -body {
+    set search [dict create kind constraint index_1 {0.01} index_2 {0.01} stimuli [list [dict create side {}]]]
+    dict exists [::epocharc::char::search_table $search {{0 0 1} 0.07}] floor
+} -result 0
+
 # pin capacitance stimulus
 
 test char-4.1 {pin caps hold other pins low and the clear inactive} -body {
@@ -336,7 +360,9 @@ test char-5.2 {an output that does not switch stops the delay table, naming the 
         [dict get $result error]]
 } -result {0 1}
 
-test char-5.3 {a hold entry searches both ends and twelve steps and lands inside its bracket} -body {
+# The committed sample holds -0.12793 ns at this entry, and the pytest hand
+# checks hold that library to a second simulation.
+test char-5.3 {a hold entry searches both ends and twelve steps and lands within 2 ps of the sample} -body {
     set entry [dict create stimulus [first_case D/CLK/hold_rising fall] related_slew 0.5 \
         constrained_slew 0.5 load 0.0005]
     in_folder hold {
@@ -345,8 +371,9 @@ test char-5.3 {a hold entry searches both ends and twelve steps and lands inside
         set log [split [string trim [::epocharc::read_text search.log]] \n]
     }
     set value [dict get $result values {1 1 1}]
-    list [dict get $result ok] [dict get $result calls] [llength $log] [expr {$value > -0.5 && $value < 0.2}]
-} -result {1 14 14 1}
+    list [dict get $result ok] [dict get $result calls] [llength $log] \
+        [expr {abs($value - -0.12793) <= 0.002 ? "within" : $value}]
+} -result {1 14 14 within}
 
 test char-5.4 {a search whose passing end fails stops the table, naming the deck} -body {
     set stimulus [dict get [arc D/CLK/hold_rising] opposite]
@@ -362,7 +389,9 @@ test char-5.4 {a search whose passing end fails stops the table, naming the deck
     list [dict get $result ok] [dict get $result error]
 } -result [list 0 "[file join $scratch held constraint.sp], entry 0 0 1: both ends of the bracket fail"]
 
-test char-5.5 {pin capacitance of every input is positive and near a few fF} -body {
+# the committed sample's values, which the pytest hand check of CLK holds
+# to a charge integrated by ngspice itself
+test char-5.5 {pin capacitance of every input is within 2% of the sample, rise and fall apart} -body {
     set pins [dict create]
     foreach pin {CLK D RESET_B} {
         dict set pins $pin [::epocharc::char::pincap_stimulus $found $pin]
@@ -370,11 +399,15 @@ test char-5.5 {pin capacitance of every input is positive and near a few fF} -bo
     in_folder pincap {
         set result [::epocharc::char::pincap_job [job_spec pins $pins title "pins"]]
     }
+    set sample {
+        CLK {0.001878912 0.001683174} D {0.00208087 0.00185736} RESET_B {0.00373777 0.003738193}
+    }
     set checks {}
     dict for {pin caps} [dict get $result pins] {
+        lassign [dict get $sample $pin] rise fall
         dict with caps {
-            lappend checks $pin [expr {$rise_capacitance > 0.0005 && $rise_capacitance < 0.01 &&
-                $fall_capacitance > 0.0005 && $fall_capacitance < 0.01 &&
+            lappend checks $pin [expr {abs($rise_capacitance - $rise) <= 0.02 * $rise &&
+                abs($fall_capacitance - $fall) <= 0.02 * $fall &&
                 abs($capacitance - ($rise_capacitance + $fall_capacitance) / 2) < 1e-12}]
         }
     }
@@ -391,8 +424,18 @@ proc small_grid {cell_name pin related timing_type table} {
     }
 }
 
-proc with_small_grid {arcs script} {
+# every arc confirmed unless a verdict is given for it
+proc with_small_grid {arcs script {verdicts {}}} {
     set ::epocharc::discovery($::cell_name) [dict replace $::found arcs $arcs]
+    set confirmed [dict create]
+    foreach arc $arcs {
+        set verdict {pass 1 reason ""}
+        if {[dict exists $verdicts [dict get $arc id]]} {
+            set verdict [dict get $verdicts [dict get $arc id]]
+        }
+        dict set confirmed [dict get $arc id] $verdict
+    }
+    set ::epocharc::confirmations($::cell_name) [dict create cell $::cell_name arcs $confirmed]
     rename ::epocharc::kit::cell_grid ::kit_cell_grid
     proc ::epocharc::kit::cell_grid {args} {small_grid {*}$args}
     try {
@@ -442,6 +485,26 @@ test char-6.2 {a stopped table leaves its arc out, keeps the others and fails th
     list $status $message [dict keys [dict get $result arcs]] \
         [string match "*constraint.sp, entry * both ends of the bracket fail" [dict get $result omitted D/CLK/hold_rising]]
 } -result {1 {char_arcs: stopped tables, none written: sky130_fd_sc_hd__dfrtp_1 D/CLK/hold_rising} RESET_B/CLK/recovery_rising 1}
+
+test char-6.4 {an arc whose confirmation failed is neither characterised nor written, and is named} -body {
+    set rising [arc Q/CLK/rising_edge]
+    dict set rising cases [dict create rise [dict get $rising cases rise]]
+    dict set rising tables {cell_rise rise_transition}
+    with_small_grid [list $rising [arc RESET_B/CLK/recovery_rising]] {
+        char_arcs -corner tt_025C_1v80 -jobs 2 $cell_name
+    } {RESET_B/CLK/recovery_rising {pass 0 reason "opposite: output leaves the low rail band"}}
+    set result $::epocharc::tables(tt_025C_1v80,$cell_name)
+    set json [::json::json2dict [::epocharc::read_text [::epocharc::build_path char tt_025C_1v80 $cell_name.json]]]
+    list [dict keys [dict get $result arcs]] [dict get $result omitted] [dict get $json omitted]
+} -result {Q/CLK/rising_edge {RESET_B/CLK/recovery_rising {confirmation failed: opposite: output leaves the low rail band}} {RESET_B/CLK/recovery_rising {confirmation failed: opposite: output leaves the low rail band}}}
+
+test char-6.5 {a cell never confirmed, or an arc the confirmation lacks, stops char_arcs} -body {
+    set ::epocharc::discovery($cell_name) [dict replace $found arcs [list [arc RESET_B/CLK/recovery_rising]]]
+    unset -nocomplain ::epocharc::confirmations($cell_name)
+    set none [list [catch {char_arcs -corner tt_025C_1v80 $cell_name} message] $message]
+    set ::epocharc::confirmations($cell_name) [dict create arcs {Q/CLK/rising_edge {pass 1 reason ""}}]
+    list $none [catch {char_arcs -corner tt_025C_1v80 $cell_name} message] $message
+} -result {{1 {char_arcs: sky130_fd_sc_hd__dfrtp_1 has no confirmation (run confirm_arcs first)}} 1 {char_arcs: sky130_fd_sc_hd__dfrtp_1 arc RESET_B/CLK/recovery_rising has no confirmation (run confirm_arcs again)}}
 
 test char-6.3 {char_arcs refuses a corner it cannot run and a cell without discovery} -body {
     list [catch {char_arcs -corner tt_125C_1v80_scaled $cell_name} one] $one \

@@ -34,19 +34,20 @@ test confirm-1.1 {a deck holds both transients and drives the pins from either s
         [regexp -all -line {^eclk_0_(case|opposite) } $text] [regexp -all -line {^x0 } $text]
 } -result {Q_CLK_rising_edge.sp * 2 1 2 1}
 
-test confirm-1.2 {setup and removal edges sit well inside the passing side} -body {
+test confirm-1.2 {setup and removal edges sit well inside the passing side, the removal opposite before the clock} -body {
     set result {}
     foreach id {D/CLK/setup_rising RESET_B/CLK/removal_rising} {
         set deck [::epocharc::confirm::write_deck $found $cell $kit [arc $id] $scratch]
         set params [dict get $deck params]
-        set events [dict get [dict get $deck forms] 1 events]
-        foreach event $events {
-            set time([dict get $event role]) [dict get $params [dict get $event time]]
+        foreach index {1 2} {
+            foreach event [dict get [dict get $deck forms] $index events] {
+                set time([dict get $event role]) [dict get $params [dict get $event time]]
+            }
+            lappend result [format %.3g [expr {($time(constrained) - $time(related)) * 1e9}]]
         }
-        lappend result [format %.3g [expr {($time(constrained) - $time(related)) * 1e9}]]
     }
     set result
-} -result {-2 2}
+} -result {-2 -2 2 -2}
 
 test confirm-1.3 {an arc without an opposite stimulus is refused} -body {
     set arc [arc Q/CLK/rising_edge]
@@ -80,11 +81,37 @@ test confirm-2.2 {a case output that stays fails} -body {
 
 test confirm-2.3 {an opposite output that stays passes} -body {
     judged 0 0 {{0 0} {3e-9 0} {3.2e-9 0.15} {3.4e-9 0} {10e-9 0}}
-} -result {1 {Q stays low, 0.150 V at most from the rail}}
+} -result {1 {Q moves 0.150 V at most from its low rail}}
 
 test confirm-2.4 {an opposite output that switches fails} -body {
     judged 0 0 {{0 0} {2.25e-9 0} {2.35e-9 1.8} {10e-9 1.8}}
-} -result {0 {Q stays low, 1.800 V at most from the rail}}
+} -result {0 {Q moves 1.800 V at most from its low rail}}
+
+# a pair of runs in which neither switches confirms nothing
+proc pair_check {first second} {
+    set nodes {v(q_0)}
+    set corners {{0 0} {10e-9 0}}
+    set data {}
+    foreach name {case opposite} {
+        set path [file join $::scratch pair_$name.txt]
+        ::epocharc::wave::write_file $path [::epocharc::wave::synthetic v(q_0) $corners] $nodes
+        lappend data $path
+    }
+    set form [dict create events {{pin CLK edge rise role related time tev_1_1 ramp rmp_1_1}}]
+    set deck [dict create arc test nodes $nodes data $data output Q stop 10e-9 \
+        forms [dict create 1 $form 2 $form] params {tev_1_1 2e-9 rmp_1_1 1e-10} \
+        stimuli [list [dict create output Q from 0 to $first] [dict create output Q from 0 to $second]]]
+    set result [::epocharc::confirm::check $deck {ok 1} 1.8]
+    list [dict get $result pass] [dict get $result reason]
+}
+
+test confirm-2.5 {two runs that both stay fail the confirmation} -body {
+    pair_check 0 0
+} -result {0 {neither run switches Q, so the pair shows no arc.}}
+
+test confirm-2.6 {a case that switches fails when its output stays, whichever run it is} -body {
+    list [lindex [pair_check 1 0] 0] [lindex [pair_check 0 1] 0]
+} -result {0 0}
 
 # runs
 

@@ -85,6 +85,33 @@ test criteria-1.13 {capture needs a change} -body {
     verdict capture [edge_wave 0 0 2.4] [spec 0 0]
 } -returnCodes error -match glob -result {capture: the output must change*}
 
+# band edges; the slack edges repeat the arithmetic of in_band, so that
+# they match it to the last bit
+
+test criteria-1.14 {capture passes a falling output ending exactly on the low band edge with slack} -body {
+    lindex [verdict capture [edge_wave 1.8 [expr {$::epocharc::criteria::band * $vdd + 1e-6}] 2.4] [spec 1 0]] 0
+} -result 1
+
+test criteria-1.15 {capture fails a falling output ending 1.5 uV over the low band edge} -body {
+    lindex [verdict capture [edge_wave 1.8 [expr {0.1 * $vdd + 1.5e-6}] 2.4] [spec 1 0]] 0
+} -result 0
+
+test criteria-1.16 {capture passes a falling output ending on the plain low band edge} -body {
+    lindex [verdict capture [edge_wave 1.8 [expr {0.1 * $vdd}] 2.4] [spec 1 0]] 0
+} -result 1
+
+test criteria-1.17 {capture passes a rising output ending exactly on the high band edge with slack} -body {
+    lindex [verdict capture [edge_wave 0 [expr {(1.0 - $::epocharc::criteria::band) * $vdd - 1e-6}] 2.4] [spec 0 1]] 0
+} -result 1
+
+test criteria-1.18 {capture fails a rising output ending 1.5 uV under the high band edge} -body {
+    lindex [verdict capture [edge_wave 0 [expr {0.9 * $vdd - 1.5e-6}] 2.4] [spec 0 1]] 0
+} -result 0
+
+test criteria-1.19 {capture passes a rising output ending on the plain high band edge} -body {
+    lindex [verdict capture [edge_wave 0 [expr {0.9 * $vdd}] 2.4] [spec 0 1]] 0
+} -result 1
+
 # keep
 
 test criteria-2.1 {keep passes a falling output that stays low} -body {
@@ -205,6 +232,22 @@ test criteria-5.5 {a missing cause is an error} -body {
 test criteria-5.6 {a garbled undisturbed delay is an error} -body {
     ::epocharc::criteria::capture [edge_wave 0 1.8 2.4] q [spec 0 1 reference -1]
 } -returnCodes error -match glob -result {*undisturbed delay '-1' is not a positive number}
+
+# rail bands
+
+test criteria-5.7 {in_band takes the low band edge with its slack and refuses 1.5 uV more} -body {
+    set band $::epocharc::criteria::band
+    list [::epocharc::criteria::in_band [expr {$band * $vdd + 1e-6}] 0 $vdd] \
+        [::epocharc::criteria::in_band [expr {0.1 * $vdd}] 0 $vdd] \
+        [::epocharc::criteria::in_band [expr {0.1 * $vdd + 1.5e-6}] 0 $vdd]
+} -result {1 1 0}
+
+test criteria-5.8 {in_band takes the high band edge with its slack and refuses 1.5 uV less} -body {
+    set band $::epocharc::criteria::band
+    list [::epocharc::criteria::in_band [expr {(1.0 - $band) * $vdd - 1e-6}] 1 $vdd] \
+        [::epocharc::criteria::in_band [expr {0.9 * $vdd}] 1 $vdd] \
+        [::epocharc::criteria::in_band [expr {0.9 * $vdd - 1.5e-6}] 1 $vdd]
+} -result {1 1 0}
 
 test criteria-6.1 {each constraint kind has its own criterion} -body {
     lmap type {setup_rising recovery_falling hold_rising removal_rising min_pulse_width} {

@@ -140,6 +140,12 @@ test discover-1.8 {dfrtp_1 recovery and removal} -body {
         [outline [dict get $removal cases rise]] [events [first $removal rise]]
 } -result {{{{D 1} Q 0 1}} {{RESET_B rise constrained} {CLK rise related}} {{{D 1} Q 0 0}} {{CLK rise related} {RESET_B rise constrained}}}
 
+test discover-1.11 {the removal opposite releases before the clock, so the clock captures} -body {
+    set removal [arc dfrtp_1 RESET_B/CLK/removal_rising]
+    list [outline [list [dict get $removal opposite]]] [events [dict get $removal opposite]] \
+        [expr {[dict get $removal opposite steps] eq [dict get [first $removal rise] steps]}]
+} -result {{{{D 1} Q 0 1}} {{RESET_B rise constrained} {CLK rise related}} 1}
+
 test discover-1.9 {dfrtp_1 pulse widths} -body {
     set clock [arc dfrtp_1 CLK/CLK/min_pulse_width]
     set reset [arc dfrtp_1 RESET_B/RESET_B/min_pulse_width]
@@ -153,7 +159,8 @@ test discover-1.10 {dfrtp_1 pins and power pins} -body {
     list [dict get $found(dfrtp_1) pins] [dict get $found(dfrtp_1) pg_pins] [dict get $found(dfrtp_1) clocks]
 } -result {{CLK {direction input clock true related_power_pin VPWR related_ground_pin VGND} D {direction input clock false related_power_pin VPWR related_ground_pin VGND} RESET_B {direction input clock false related_power_pin VPWR related_ground_pin VGND} Q {direction output function IQ related_power_pin VPWR related_ground_pin VGND}} {VGND {pg_type primary_ground related_bias_pin VNB voltage_name VGND} VNB {pg_type pwell physical_connection device_layer voltage_name VNB} VPB {pg_type nwell physical_connection device_layer voltage_name VPB} VPWR {pg_type primary_power related_bias_pin VPB voltage_name VPWR}} {CLK {polarity rising loops {L0 L1}}}}
 
-# every stimulus of every cell replays in the switch-level model
+# every stimulus replays in the switch-level model, and of the two
+# confirmation runs exactly one switches the output
 foreach cell $cells {
     test discover-2.$cell "stimuli of $cell replay" -body {
         set problems {}
@@ -174,8 +181,12 @@ foreach cell $cells {
                 foreach problem [replay sky130_fd_sc_hd__$cell $found($cell) $opposite] {
                     lappend problems "[dict get $arc id] opposite: $problem"
                 }
-                if {[dict get $opposite from] != [dict get $opposite to]} {
-                    lappend problems "[dict get $arc id] opposite switches"
+                set case [lindex [dict get $arc cases] 1 0]
+                set switching [lmap stimulus [list $case $opposite] {
+                    expr {[dict get $stimulus from] != [dict get $stimulus to]}
+                }]
+                if {$switching ni {{1 0} {0 1}}} {
+                    lappend problems "[dict get $arc id] case and opposite switch as $switching"
                 }
             }
         }

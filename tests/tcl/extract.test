@@ -68,14 +68,15 @@ test extract-1.1 {dfrtp_1 gives a flat netlist in the kit port order} -setup {
     \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/extract.tcl" \
     [list ".subckt $dfrtp $kit_ports"] 28 1]
 
-# the default style gives about 15 fF, the wrong one about 1 pF
-test extract-1.2 {dfrtp_1 capacitance lies between 5 and 100 fF} -setup {
+# the reference manual gives 14.8 fF for dfrtp_1; the wrong style gives
+# about 1 pF
+test extract-1.2 {dfrtp_1 capacitance is within 2% of 14.78 fF} -setup {
     use_kit
     define_stub $dfrtp
 } -body {
     set result [extract_cell -out [file join $scratch b.spice] -work [file join $scratch b] $dfrtp]
     set capacitance [dict get $result capacitance]
-    expr {$capacitance > 0.005 && $capacitance < 0.1}
+    expr {abs($capacitance - 0.01478) <= 0.02 * 0.01478}
 } -result 1
 
 test extract-1.3 {two extractions are identical} -setup {

@@ -331,6 +331,29 @@ test liberty-omitted {an arc listed as omitted is left out and named in the comm
             [::epocharc::read_text $path]]
 } -result {setup_rising 1}
 
+# cells as discovered from their netlists, with synthetic tables
+
+source [file join $cases synthetic_tables.tcl]
+
+test liberty-discovered-1 {dfrtp_1 and dlclkp_4 as discovered write and read back whole} -setup {
+    array unset ::epocharc::discovery
+    array unset ::epocharc::tables
+    set repo [file dirname [file dirname $cases]]
+    define_cell $dfrtp -netlist [file join [file dirname $repo] netlists $dfrtp.spice]
+    define_cell $dlclkp -netlist [file join $repo fixtures sky130_fd_sc_hd $dlclkp.spice]
+    foreach cell [list $dfrtp $dlclkp] {
+        set ::epocharc::tables($corner,$cell) [synthetic_tables [discover_arcs $cell] $corner]
+    }
+} -body {
+    set path [file join $folder discovered.lib]
+    write_liberty -corner $corner $path
+    set library [::epocharc::libread::read_library $path]
+    set gate [::epocharc::libread::group $library cell $dlclkp]
+    list [readback_mismatches $library $dfrtp] [readback_mismatches $library $dlclkp] \
+        [::epocharc::libread::attribute [::epocharc::libread::group $gate statetable] table] \
+        [::epocharc::libread::attribute [::epocharc::libread::group $gate pin IQ] direction]
+} -result {{} {} {L L : - : L, L H : - : H, H - : - : N} internal}
+
 # refusals leave no file
 
 proc refused {script} {

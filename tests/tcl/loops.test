@@ -60,7 +60,7 @@ test loops-2.3 {dlxtn_1 is a latch open while GATE_N is low} -body {
 
 test loops-2.4 {dlclkp_4 is a clock gate} -body {
     dict get [discover_arcs [dict get [fixture dlclkp_4] name]] group
-} -result {kind clock_gate names IQ attributes {clock_gating_integrated_cell latch_posedge} statetable {inputs {CLK GATE} internal IQ rows {{L L - L} {L H - H} {H - - N}}}}
+} -result {kind clock_gate names IQ attributes {clock_gating_integrated_cell latch_posedge} statetable {inputs {CLK GATE} internal IQ table {L L : - : L, L H : - : H, H - : - : N}}}
 
 test loops-2.5 {sdfxtp_1 selects scan data} -body {
     set group [dict get [discover_arcs [dict get [fixture sdfxtp_1] name]] group]

@@ -30,11 +30,15 @@ proc reversed_copy {file} {
 foreach {key expected} {
     hd_sample:reference 1
     hd_sample:reference:tt_025C_1v80 1
+    hd_full:reference 1
     hd_sample:arcs:sky130_fd_sc_hd__dfrtp_1 1
     epocharc:judge:unseen_points 1
     epocharc:paths:timed 1
     hd_sample:liberty:tt_125C_1v80_scaled/present 0
     arcs:sky130_fd_sc_hd__dfrtp_1/Q/CLK/rising_edge 0
+    epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/Q/CLK/rising_edge 0
+    epocharc:grid:sky130_fd_sc_hd__dfrtp_1/Q/RESET_B/clear/fall 0
+    epocharc:reference:anything 0
     epocharc:fits:devices 0
     other:judge:unseen_points 0
     hd_sample:logic 0
@@ -45,9 +49,9 @@ foreach {key expected} {
 }
 
 # rows
-test pending-2.1 {gates not built yet may stand} -body {
+test pending-2.1 {of the gates not built yet only the timed paths may stand} -body {
     gate_keys unbuilt.pending
-} -result {}
+} -result {hd_sample:reference:tt_125C_1v80_scaled hd_sample:arcs:tt_125C_1v80_scaled epocharc:judge:unseen_points}
 
 test pending-2.2 {gates with a measured miss are reported} -body {
     gate_keys measured.pending
@@ -57,17 +61,53 @@ test pending-2.3 {the same rows in the other order} -body {
     lsort [lmap row [::pending::gate_rows [reversed_copy measured.pending]] {lindex $row 0}]
 } -result {epocharc:judge:unseen_points epocharc:paths:timed hd_sample:arcs:sky130_fd_sc_hd__dfrtp_1 hd_sample:reference}
 
-test pending-2.4 {a reason just short of "not built yet" counts as a miss} -body {
+test pending-2.4 {a reason or key just short of the exception counts as a gate} -body {
     gate_keys just_past.pending
-} -result {epocharc:judge:unseen_points epocharc:paths:timed epocharc:judge:histograms}
+} -result {epocharc:judge:unseen_points epocharc:paths:timed epocharc:paths:timed_125C hd_full:reference}
 
 test pending-2.5 {an empty list has no gates} -body {
     gate_keys empty.pending
 } -result {}
 
-test pending-2.6 {the project's own list has no gate with a measured miss} -body {
+test pending-2.6 {the project's own list has no gate row} -body {
     ::pending::gate_rows [file join $home signoff pending]
 } -result {}
+
+test pending-2.7 {left-out arcs, grid misses and parts not built are no gates} -body {
+    gate_keys allowed.pending
+} -result {}
+
+# rows held to the flow's reports
+proc unmatched {pending args} {
+    global cases
+    lassign [::pending::unmatched_rows [file join $cases $pending] \
+        [lmap report $args {file join $cases $report}]] missing stale
+    list [lmap row $missing {lindex $row 0}] [lmap row $stale {lindex $row 0}]
+}
+
+test pending-5.1 {a reported arc missing from the list and a row no report holds are both named} -body {
+    unmatched listed.pending left_out.report grid.report
+} -result {epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/RESET_B/CLK/removal_rising epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/D/CLK/hold_rising}
+
+test pending-5.2 {the same with the reports in the other order} -body {
+    unmatched listed.pending grid.report left_out.report
+} -result {epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/RESET_B/CLK/removal_rising epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/D/CLK/hold_rising}
+
+test pending-5.3 {a grid row without its report is stale} -body {
+    unmatched listed.pending left_out.report
+} -result {epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/RESET_B/CLK/removal_rising {epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/D/CLK/hold_rising epocharc:grid:sky130_fd_sc_hd__dfrtp_1/Q/RESET_B/clear/fall}}
+
+test pending-5.4 {a list that matches its reports leaves nothing over} -body {
+    unmatched allowed.pending grid.report
+} -result {{} epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/Q/CLK/rising_edge}
+
+test pending-5.5 {a missing report fails} -body {
+    unmatched listed.pending none.report
+} -returnCodes error -match glob -result {check_pending: no report *none.report}
+
+test pending-5.6 {a report line without a reason fails} -body {
+    unmatched listed.pending garbled.report
+} -returnCodes error -match glob -result {check_pending: line 1 of *garbled.report is not a key and a reason*}
 
 # lists that cannot be read
 test pending-3.1 {a missing list fails} -body {
@@ -83,18 +123,32 @@ test pending-3.3 {a key without a colon fails} -body {
 } -returnCodes error -match glob -result {check_pending: line 1 of *}
 
 # the script as CI runs it
-test pending-4.1 {exit status 1 and one line for each gate} -body {
+proc run_check {args} {
+    global home cases
     set status [catch {exec [info nameofexecutable] [file join $home flows check_pending.tcl] \
-        [file join $cases measured.pending]} output]
-    list $status [llength [lsearch -all [split $output \n] {accuracy gate on the pending list: *}]]
-} -result {1 4}
+        {*}[lmap name $args {file join $cases $name}]} output]
+    set lines [lsearch -all -inline -not [split $output \n] {child process exited abnormally}]
+    list $status [lmap line $lines {lindex [split $line :] 0}]
+}
 
-test pending-4.2 {exit status 0 on gates not built yet} -body {
-    exec [info nameofexecutable] [file join $home flows check_pending.tcl] [file join $cases unbuilt.pending]
-} -result {}
+test pending-4.1 {exit status 1 and one line for each gate} -body {
+    run_check measured.pending
+} -result {1 {{accuracy gate on the pending list} {accuracy gate on the pending list} {accuracy gate on the pending list} {accuracy gate on the pending list}}}
+
+test pending-4.2 {exit status 0 on rows that may stand} -body {
+    run_check allowed.pending
+} -result {0 {}}
 
 test pending-4.3 {exit status 1 on a missing list} -body {
-    catch {exec [info nameofexecutable] [file join $home flows check_pending.tcl] [file join $cases none.pending]}
+    lindex [run_check none.pending] 0
+} -result 1
+
+test pending-4.4 {exit status 1 and a line for a reported row missing and for a stale row} -body {
+    run_check listed.pending left_out.report grid.report
+} -result {1 {{left open by the flow but not on the pending list} {on the pending list but not left open by the flow}}}
+
+test pending-4.5 {exit status 1 on a missing report} -body {
+    lindex [run_check allowed.pending none.report] 0
 } -result 1
 
 cleanupTests

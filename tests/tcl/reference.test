@@ -94,6 +94,28 @@ test reference-dlclkp-3 {a statetable with one next state changed is a miss} -bo
     list [dict get $result misses] [string range [lindex [dict get $result miss_list] 0] 0 11]
 } -result {1 {statetable: }}
 
+# discoveries from the netlists
+
+set repo [file dirname [file dirname $cases]]
+define_cell $dfrtp -netlist [file join [file dirname $repo] netlists $dfrtp.spice]
+define_cell $dlclkp -netlist [file join $repo fixtures sky130_fd_sc_hd $dlclkp.spice]
+
+test reference-discovered-1 {dfrtp_1 as discovered has no misses} -body {
+    set result [compare $dfrtp [discover_arcs $dfrtp]]
+    list [dict get $result misses] [llength [dict get $result both]]
+} -result {0 8}
+
+test reference-discovered-2 {dlclkp_4 as discovered matches with its node renamed} -body {
+    set result [compare $dlclkp [discover_arcs $dlclkp]]
+    list [dict get $result miss_list] [lsearch -inline -all [dict get $result matches] {*state*}]
+} -result {{} {{statetable internal node IQ, named M0 in the kit} {statetable L L : - : L,L H : - : H,H - : - : N} {GCLK state_function CLK&IQ}}}
+
+test reference-discovered-3 {a discovered statetable with a changed row is a miss} -body {
+    set found [discover_arcs $dlclkp]
+    dict set found group statetable table {L L : - : H, L H : - : H, H - : - : N}
+    dict get [compare $dlclkp $found] miss_list
+} -result {{statetable: discovery 'L L : - : H, L H : - : H, H - : - : N', kit 'L L : - : L,L H : - : H,H - : - : N'}}
+
 # named misses
 
 test reference-miss-1 {one arc removed and one sense flipped are named misses} -body {

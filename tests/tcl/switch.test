@@ -145,4 +145,17 @@ test switch-5.4 {no keeper path while the clock is low} -body {
         [::epocharc::switch_path $model $values a_543_47#]
 } -result {1 {} {X23 X8}}
 
+# paths in small models
+test switch-6.1 {a model with nothing to solve gives no path} -body {
+    set model [dict create solve {}]
+    list [::epocharc::switch_path $model {Y 0} Y] [::epocharc::switch_path $model {Y 1} Y]
+} -result {{} {}}
+
+test switch-6.2 {the output of the first stage has a path} -body {
+    set model [case_model case_chain3 inverter_chain_3.spice]
+    lmap input {0 1} {
+        ::epocharc::switch_path $model [::epocharc::switch_eval $model [list A $input]] n1
+    }
+} -result {X1 X0}
+
 cleanupTests

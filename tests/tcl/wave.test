@@ -121,6 +121,12 @@ test wave-cross-1.10 {bad edge, count and option fail} -body {
         [catch {::epocharc::wave::cross $ramp v(a) half rise}]
 } -result {1 1 1 1 1}
 
+test wave-cross-1.11 {a rise and a fall in the first sample interval are found} -body {
+    set step [::epocharc::wave::synthetic v(up) {{0 0} {1e-9 1.8} {2e-9 1.8}} v(down) {{0 1.8} {1e-9 0}}]
+    list [near [::epocharc::wave::cross $step v(up) 0.45 rise] 0.25e-9] \
+        [near [::epocharc::wave::cross $step v(down) 0.45 fall] 0.75e-9]
+} -result {1 1}
+
 # values, extremes and charge
 
 test wave-value-1.0 {value between samples} -body {
@@ -199,5 +205,10 @@ test wave-synthetic-1.2 {a corner without a value fails} -body {
 test wave-synthetic-1.3 {odd arguments fail} -body {
     ::epocharc::wave::synthetic v(a)
 } -returnCodes error -match glob -result {*pairs*}
+
+test wave-synthetic-1.4 {a node with a single corner holds its value throughout} -body {
+    set wave [::epocharc::wave::synthetic a {{0 0} {1 1}} b {{0.5 0.7}}]
+    list [dict get $wave time] [dict get $wave a] [dict get $wave b]
+} -result {{0.0 0.5 1.0} {0.0 0.5 1.0} {0.7 0.7 0.7}}
 
 cleanupTests

@@ -1,0 +1,76 @@
+namespace eval ::epocharc::report {}
+
+# Each line is a signoff/pending key and its reason, so that CI can hold the
+# list to what the flow left open.
+
+proc ::epocharc::report::measured_cells {pattern} {
+    variable ::epocharc::tables
+    set found {}
+    foreach key [lsort [array names tables $pattern]] {
+        lappend found $tables($key)
+    }
+    return $found
+}
+
+proc ::epocharc::report::one_line {text} {
+    return [join [split $text \n] " "]
+}
+
+proc ::epocharc::report::write {command path lines what} {
+    set header "# $what, from $command in [::epocharc::flow_name]"
+    ::epocharc::write_text $path "[join [concat [list $header] $lines] \n]\n"
+    ::epocharc::note "$command: [llength $lines] $what, listed in $path"
+    return [llength $lines]
+}
+
+::epocharc::define_cmd_args "report_left_out" {[-corner corner] path}
+
+proc ::epocharc::report_left_out {args} {
+    parse_key_args "report_left_out" args keys {-corner} flags {}
+    check_argc "report_left_out" $args 1
+    set pattern [expr {[info exists keys(-corner)] ? "$keys(-corner),*" : "*"}]
+    set lines {}
+    foreach measured [report::measured_cells $pattern] {
+        if {![dict exists $measured omitted]} {
+            continue
+        }
+        dict for {arc_id reason} [dict get $measured omitted] {
+            lappend lines "epocharc:left_out:[dict get $measured cell]/$arc_id  at\
+                [dict get $measured corner], [report::one_line $reason]"
+        }
+    }
+    return [report::write report_left_out [lindex $args 0] $lines "arcs left out of the written libraries"]
+}
+
+::epocharc::define_cmd_args "report_grid" {[-corner corner] path}
+
+# grid centres still over the midpoint limit after the last round
+proc ::epocharc::report_grid {args} {
+    parse_key_args "report_grid" args keys {-corner} flags {}
+    check_argc "report_grid" $args 1
+    set pattern [expr {[info exists keys(-corner)] ? "$keys(-corner),*" : "*"}]
+    set limit [expr {100.0 * $::epocharc::char::midpoint_limit}]
+    set lines {}
+    foreach measured [report::measured_cells $pattern] {
+        if {![dict exists $measured grid]} {
+            continue
+        }
+        dict for {arc_id edges} [dict get $measured grid] {
+            dict for {edge grid} $edges {
+                set misses [dict get $grid misses]
+                if {![llength $misses]} {
+                    continue
+                }
+                set centres [lmap miss $misses {
+                    lassign $miss slew load error
+                    format "%s ns and %s pF by %.1f%%" $slew $load [expr {100.0 * $error}]
+                }]
+                lappend lines [format "epocharc:grid:%s/%s/%s  at %s, %d centres miss bilinear interpolation\
+                    by more than %g%% after %d rounds: %s" [dict get $measured cell] $arc_id $edge \
+                    [dict get $measured corner] [llength $misses] $limit [dict get $grid rounds] \
+                    [join $centres {, }]]
+            }
+        }
+    }
+    return [report::write report_grid [lindex $args 0] $lines "delay grids over the midpoint limit"]
+}

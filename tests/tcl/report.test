@@ -1,0 +1,60 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require epocharc
+
+set scratch [::epocharc::build_path tests report]
+file delete -force $scratch
+file mkdir $scratch
+
+proc lines_of {path} {
+    lsearch -all -inline -not [split [string trim [::epocharc::read_text $path]] \n] #*
+}
+
+proc measured {cell corner grid omitted} {
+    return [dict create cell $cell corner $corner arcs {} pins {} grid $grid omitted $omitted]
+}
+
+array unset ::epocharc::tables
+set ::epocharc::tables(tt_025C_1v80,cell_a) [measured cell_a tt_025C_1v80 {
+    Q/CLK/rising_edge {rise {rounds 3 slews 9 loads 9 worst 0.0231 misses {{0.755 0.0874 0.0231} {1.1275 0.0874 0.0207}}}
+                       fall {rounds 2 slews 7 loads 7 worst 0.011 misses {}}}
+} {D/CLK/hold_rising {confirmation failed: opposite: output leaves the low rail band}}]
+set ::epocharc::tables(tt_125C_1v80,cell_b) [measured cell_b tt_125C_1v80 {} \
+    {Q/RESET_B/clear "worst error 7.1%\nat 125 C"}]
+
+test report-1.1 {each grid over the limit after the last round is one pending key naming every centre} -body {
+    set path [file join $scratch grid.txt]
+    list [report_grid $path] [lines_of $path]
+} -result {1 {{epocharc:grid:cell_a/Q/CLK/rising_edge/rise  at tt_025C_1v80, 2 centres miss bilinear interpolation by more than 2% after 3 rounds: 0.755 ns and 0.0874 pF by 2.3%, 1.1275 ns and 0.0874 pF by 2.1%}}}
+
+test report-1.2 {left-out arcs of every corner, a reason kept on one line} -body {
+    set path [file join $scratch left_out.txt]
+    list [report_left_out $path] [lines_of $path]
+} -result {2 {{epocharc:left_out:cell_a/D/CLK/hold_rising  at tt_025C_1v80, confirmation failed: opposite: output leaves the low rail band} {epocharc:left_out:cell_b/Q/RESET_B/clear  at tt_125C_1v80, worst error 7.1% at 125 C}}}
+
+test report-1.3 {one corner only} -body {
+    set path [file join $scratch left_out_125.txt]
+    list [report_left_out -corner tt_125C_1v80 $path] [lindex [lines_of $path] 0 0]
+} -result {1 epocharc:left_out:cell_b/Q/RESET_B/clear}
+
+test report-1.4 {the header names the command} -body {
+    string match "# arcs left out of the written libraries, from report_left_out in *" \
+        [lindex [split [::epocharc::read_text [file join $scratch left_out.txt]] \n] 0]
+} -result 1
+
+test report-2.1 {a grid entry without its misses fails} -setup {
+    set saved $::epocharc::tables(tt_025C_1v80,cell_a)
+    dict unset ::epocharc::tables(tt_025C_1v80,cell_a) grid Q/CLK/rising_edge rise misses
+} -body {
+    report_grid [file join $scratch broken.txt]
+} -cleanup {
+    set ::epocharc::tables(tt_025C_1v80,cell_a) $saved
+} -returnCodes error -match glob -result {*misses*}
+
+test report-2.2 {usage} -body {
+    catch {report_left_out} message options
+    lindex [dict get $options -errorcode] 1
+} -result USAGE
+
+cleanupTests

@@ -15,6 +15,7 @@ confirm_arcs sky130_fd_sc_hd__dfrtp_1
 compare_reference sky130_fd_sc_hd__dfrtp_1
 char_arcs -corner tt_025C_1v80 -jobs 8
 write_liberty -corner tt_025C_1v80 build/lib/hd_sample__tt_025C_1v80.lib
+report_left_out build/reports/left_out.txt
 ```
 
 ## Set-up and use
@@ -30,7 +31,7 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 
 | target | action |
 |---|---|
-| `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib` |
+| `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib`, with the arcs it left out in `build/reports/left_out.txt` and the grids over the midpoint limit in `build/reports/grid.txt` |
 | `make test` | runs `tclsh tests/all.tcl` and `python3 -m pytest -q tests/py` |
 | `make signoff` | runs `signoff run signoff/hd_sample.toml` on the built sample |
 | `make netlists` | extracts the sample cells again into `netlists/` |
@@ -40,7 +41,7 @@ The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is 
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the libraries it builds. The configuration is `signoff/hd_sample.toml`, and the locked limits it includes must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR` or an accuracy gate on the pending list.
+The project needs the `signoff` command, which judges the libraries it builds. The configuration is `signoff/hd_sample.toml`, and the locked limits it includes must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
 
 The committed netlists in `netlists/` and the sample library in `liberty/` are held equal to a fresh build by the sign-off run.
 
