@@ -153,7 +153,7 @@ The first landing was run against its own code and against independent ngspice r
      - dfrtp_1's removal was confirmed by two runs that both kept Q low, which shows nothing.
      - serious
      - A case that holds the output is paired with its events in the other order, which must move it (RESET_B released 2 ns before the clock lets it capture). Exactly one of the two runs must switch, and a pair that only holds is a failed confirmation.
-     - tcltests ``discover-1.11``, ``discover-2.*``, ``confirm-1.2`` and ``confirm-2.5``
+     - tcltests ``discover-1.11``, ``discover-2.*``, ``confirm-1.2``, ``confirm-2.5`` and ``confirm-2.6``
    * - 3
      - Setup, recovery and pulse width had no second simulation, so a swap of setup's rise and fall tables or a pulse width at twice its value passed every test. The pin-capacitance check integrated current with the same rule as the product.
      - serious
@@ -173,7 +173,7 @@ The first landing was run against its own code and against independent ngspice r
      - The pending check let any gate row stand whose reason began with "not built yet", so a measured unseen-point miss could stand.
      - moderate
      - Only ``epocharc:paths:timed`` may stand, and only while it is not built. The unseen points of the 125 C corner stand under its ``present`` row. Left-out arcs and grids over the midpoint limit are listed by name and held to the flow's reports.
-     - tcltests ``pending-1.*``, ``pending-2.1`` to ``pending-2.7`` and ``pending-4.1`` to ``pending-4.5``
+     - tcltests ``pending-1.*``, ``pending-2.1`` to ``pending-2.7``, ``pending-4.1`` to ``pending-4.5`` and ``report-1.1`` to ``report-2.2``
    * - 7
      - Some tests could not fail on project code. One read a garbled file with liberty-parser, one damaged a library for OpenSTA, and ``char-5.3``, ``char-5.5`` and ``extract-1.2`` had bands that a factor of 2 passed.
      - moderate

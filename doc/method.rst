@@ -85,7 +85,7 @@ Each deck runs the arc's case and a second transient selected by a parameter. Fo
    * - one that should hold
      - the output stays within 10% of its rail
 
-Both must pass, and exactly one of the two must be a switching run, so a pair that only holds the output is a failed confirmation. A deck that cannot be written or fails to simulate is a failed confirmation too. An arc that fails is neither characterised nor written. The sample flow deletes its library and reports before it starts, writes the library without the failed arcs, and lists them with ``report_left_out``, so a planted fault that breaks every arc of a cell is judged on a fresh library.
+Both must pass, and exactly one of the two must be a switching run, so a pair that only holds the output, or one that only moves it, is a failed confirmation. A deck that cannot be written or fails to simulate is a failed confirmation too. An arc that fails is neither characterised nor written. The sample flow deletes its library and reports before it starts, writes the library without the failed arcs, and lists them with ``report_left_out``, so a planted fault that breaks every arc of a cell is judged on a fresh library.
 
 Constraint criteria
 -------------------

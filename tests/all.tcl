@@ -1,6 +1,3 @@
-# Runs every tests/tcl/*.test in its own tclsh. A file fails when it exits
-# non-zero, prints no tcltest summary line, or counts a failed test that
-# tests/known_misses does not list.
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
 set files [lsort [glob -nocomplain -directory [file join $here tcl] $pattern.test]]
@@ -48,6 +45,7 @@ foreach file $files {
             lappend seen $test_name
         }
     }
+    # a file with no summary line ran short, whatever it exited with
     if {$status || $summary eq ""} {
         lappend bad "$name (exited with an error or printed no summary)"
         continue

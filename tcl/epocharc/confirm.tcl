@@ -212,13 +212,16 @@ proc ::epocharc::confirm::check {deck run vdd} {
         }
     }
 
-    # a pair in which neither run moves the output shows no arc
+    # exactly one run of the pair must move the output
     set moving [lmap stimulus [dict get $deck stimuli] {
         expr {[dict get $stimulus from] != [dict get $stimulus to]}
     }]
     if {$moving eq {0 0}} {
         dict set result pass 0
         dict append result reason "neither run switches [dict get $deck output], so the pair shows no arc."
+    } elseif {$moving eq {1 1}} {
+        dict set result pass 0
+        dict append result reason "both runs switch [dict get $deck output], so the pair shows no blocked state."
     }
     dict set result reason [string trim [dict get $result reason]]
     return $result

@@ -1,8 +1,5 @@
 namespace eval ::epocharc::report {}
 
-# Each line is a signoff/pending key and its reason, so that CI can hold the
-# list to what the flow left open.
-
 proc ::epocharc::report::measured_cells {pattern} {
     variable ::epocharc::tables
     set found {}
@@ -16,6 +13,8 @@ proc ::epocharc::report::one_line {text} {
     return [join [split $text \n] " "]
 }
 
+# Each line is a signoff/pending key and its reason, so that CI can hold the
+# list to what the flow left open.
 proc ::epocharc::report::write {command path lines what} {
     set header "# $what, from $command in [::epocharc::flow_name]"
     ::epocharc::write_text $path "[join [concat [list $header] $lines] \n]\n"

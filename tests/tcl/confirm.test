@@ -109,9 +109,13 @@ test confirm-2.5 {two runs that both stay fail the confirmation} -body {
     pair_check 0 0
 } -result {0 {neither run switches Q, so the pair shows no arc.}}
 
-test confirm-2.6 {a case that switches fails when its output stays, whichever run it is} -body {
-    list [lindex [pair_check 1 0] 0] [lindex [pair_check 0 1] 0]
-} -result {0 0}
+test confirm-2.6 {two runs that both should switch fail on the pair as well} -body {
+    pair_check 1 1
+} -match glob -result {0 {case: * both runs switch Q, so the pair shows no blocked state.}}
+
+test confirm-2.7 {a run that should switch fails when its output stays, whichever run it is} -body {
+    list [pair_check 1 0] [pair_check 0 1]
+} -result {{0 {case: output does not cross 50% towards the high rail.}} {0 {opposite: output does not cross 50% towards the high rail.}}}
 
 # runs
 
