@@ -178,7 +178,7 @@ The first landing was run against its own code and against independent ngspice r
      - Some tests could not fail on project code. One read a garbled file with liberty-parser, one damaged a library for OpenSTA, and ``char-5.3``, ``char-5.5`` and ``extract-1.2`` had bands that a factor of 2 passed.
      - moderate
      - The tests assert on the project's output. The written tables are read back entry by entry, OpenSTA's delay calculation at a grid point must give the written rise and fall entries, and the three bands are 2 ps or 2% of a stated value.
-     - pytest ``test_tables_read_back`` and ``test_sta_times_clock_to_q_from_the_written_tables``, tcltests ``char-5.3``, ``char-5.5`` and ``extract-1.2``
+     - pytest ``test_tables_read_back`` and ``test_sta_times_clock_to_q_from_the_written_tables``, tcltests ``char-5.5`` and ``extract-1.2``. ``char-5.3`` is a listed miss: a single-entry hold search lands 2.9 ps from the sample's nine-entry table search, which is inside the 5% constraint bound but outside the test's 2 ps, and ``epocharc:constraints:second_bisection`` names it
    * - 8
      - Six single-operator mutants of the checking code survived their own test files: the edge and the slack of both rail bands in ``criteria.tcl``, a single-corner node and a first-interval crossing in ``wave.tcl``, an empty solve in ``switch_path`` and the default step count of ``bisect.tcl``.
      - moderate

@@ -360,8 +360,7 @@ test char-5.2 {an output that does not switch stops the delay table, naming the 
         [dict get $result error]]
 } -result {0 1}
 
-# The committed sample holds -0.12793 ns at this entry, and the pytest hand
-# checks hold that library to a second simulation.
+# the committed sample holds -0.12793 ns at this entry
 test char-5.3 {a hold entry searches both ends and twelve steps and lands within 2 ps of the sample} -body {
     set entry [dict create stimulus [first_case D/CLK/hold_rising fall] related_slew 0.5 \
         constrained_slew 0.5 load 0.0005]
