@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
-.PHONY: all setup test sample sample-commit netlists signoff clean
+.PHONY: all setup test sample sample-commit netlists signoff bench clean
 
 all: test sample
 
@@ -24,8 +24,15 @@ setup:
 	done; \
 	if [ -n "$$missing" ]; then echo "setup: not on PATH:$$missing" >&2; exit 1; fi
 
+# pytest runs beside the Tcl files and its output is printed after theirs
 test: setup
-	$(TCLSH) tests/all.tcl && $(PYTHON) -m pytest -q tests/py
+	@mkdir -p build/tests
+	@$(PYTHON) -m pytest -q tests/py >build/tests/pytest.log 2>&1 & pytest=$$!; \
+	$(TCLSH) tests/all.tcl; tcl=$$?; \
+	wait $$pytest; python=$$?; \
+	cat build/tests/pytest.log; \
+	echo "make test: all.tcl exited with $$tcl, pytest with $$python"; \
+	[ $$tcl -eq 0 ] && [ $$python -eq 0 ]
 
 sample: setup
 	$(TCLSH) flows/hd_sample.tcl
@@ -36,6 +43,9 @@ sample-commit: sample
 
 netlists: setup
 	$(TCLSH) flows/netlists.tcl
+
+bench: setup
+	$(TCLSH) flows/bench.tcl
 
 signoff: setup
 	signoff run signoff/hd_sample.toml

@@ -11,6 +11,7 @@ vvgnd vgnd 0 0
 {{INSTANCES}}
 
 .control
+set num_threads=1
 tran {{STEP}} {{STOP}}
 wrdata {{CASE_DATA}} {{NODES}}
 alterparam sel=0

@@ -22,7 +22,7 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
    * - ``compare_reference``
      - ``compare_reference cell [-report path]``
    * - ``char_arcs``
-     - ``char_arcs -corner corner [-jobs count] [cell ...]``
+     - ``char_arcs -corner corner [-jobs count] [-preamble long|short] [-stop fixed|follow] [-search halving|illinois] [-arcs arc_ids] [cell ...]``
    * - ``write_liberty``
      - ``write_liberty -corner corner [-cells cells] [-library name] [-comment text] path``
    * - ``report_left_out``
@@ -179,10 +179,18 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
      - corner name
    * - ``-jobs``
      - number of workers, the core count by default
+   * - ``-preamble``
+     - ``short`` (default) sets the stored state of delay rows by ``.ic`` on the storage-loop nodes and plays the steps of searches and pin capacitance 0.2 ns apart with 0.5 ns to settle, ``long`` plays every stimulus's steps 1 ns apart and settles 4 ns
+   * - ``-stop``
+     - ``follow`` (default) stops each row after the settling of the row before and places constraint edges from the start of the deck, ``fixed`` stops 5 ns after the last edge and places every constraint edge 2 ns after the start
+   * - ``-search``
+     - ``illinois`` (default) seeds each constraint entry from the first entry of its table, ``halving`` takes 12 halvings of the full bracket for every entry
+   * - ``-arcs``
+     - arc identifiers to characterise, each as ``ID`` or ``ID:rise`` or ``ID:fall`` for one edge's tables; every confirmed arc by default
    * - reads
-     - the discovery, ``confirmations(CELL)``, the cell's ``extracted`` netlist, the kit's combined models
+     - the discovery, ``confirmations(CELL)``, the cell's ``extracted`` netlist, the kit's combined models through the model wrapper
    * - writes
-     - ``build/char/CORNER/CELL.json``, worker folders under ``build/work/CORNER/CELL/``, cached runs in ``build/cache/``
+     - ``build/char/CORNER/CELL.json``, worker folders under ``build/work/CORNER/CELL/``, cached runs in ``build/cache/``, the model wrapper in ``build/models/``
    * - sets
      - ``tables(CORNER,CELL)``, with ``omitted`` holding each arc left out and its reason
    * - prints

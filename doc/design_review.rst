@@ -224,3 +224,43 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
      - serious
      - A latch-hold criterion: the output keeps its rail from the closing edge to the end of the transient. dlxtn_1 is not built yet.
      - ``epocharc:review:R15_latch_hold`` on the pending list
+
+Review of the cost work
+-----------------------
+
+The cost of a cell was cut with the settings in the reference manual's method chapter, and each saving was held to the reference decks of ``make bench`` and to single-entry runs on the committed dfrtp_1 extraction. These findings came out of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Loading the kit's whole tt section takes about 10 s in every ngspice session, longer than most transients of a short deck.
+     - moderate
+     - Decks load a wrapper that keeps every parameter of the section and only the devices the cell uses. Each wrapper is checked once against the whole section by the drain currents of every device kind, to the last digit written, before any deck uses it.
+     - tcltests ``models-1.1`` to ``models-3.3``, pytest ``test_hand_models_match_the_kit``, and the bench's reference decks, which load the whole section
+   * - C2
+     - With steps 1 ns apart and 4 ns to settle, an output that the last step switches into 175 fF is still 3% short of its rail when the measured edge starts. dfrtp_1's clear arc with CLK and D high measured 665.7 ps at (0.01 ns, 175 fF) against 697.0 ps after 12 ns of settling, and the table's slowest state was 4.7 ps fast.
+     - serious
+     - Delay rows set the stored state by ``.ic`` on the loop nodes, so every output starts at its rail. The bench's reference decks settle 12 ns.
+     - tcltests ``stimulus-1.1`` to ``stimulus-3.1`` and the bench's delay and slew figures
+   * - C3
+     - Set by ``.ic`` alone, nodes of the reset path that float after the steps start at their DC values instead of the charge the steps leave. Single-entry searches on the extraction moved by 23 ps (setup fall at 1.5 ns and 1.5 ns) and 19 ps (hold fall at 0.01 ns and 1.5 ns), while steps 0.2 ns apart agreed with steps 1 ns apart within 1 ps.
+     - serious
+     - Searches and pin capacitance play the steps 0.2 ns apart with 0.5 ns to settle. Only delay rows use ``.ic``.
+     - tcltest ``search-3.1``
+   * - C4
+     - The Illinois update saves about 16% of the steps on dfrtp_1's recorded setup curve, costs about 5% on its hold curve, and saves nothing from the plus and minus 2 ns bracket, where the failing end has no delay to measure. Seeding every entry from the first one misses by up to 0.55 ns across the constrained slews.
+     - moderate
+     - The first entry of each side state takes 12 halvings from the full bracket. The first row and column are seeded from it and the inner entries from the sum of their row and column, each bracket widened at most 3 times. A falsi step is taken only while the steps left could still halve the bracket to 1 ps.
+     - tcltests ``bisect-6.1`` to ``bisect-8.3``, ``search-2.1`` and ``search-2.2``
+   * - C5
+     - A reference deck at a 1 ps step stopped with "Timestep too small" at the corner of a source's ramp and printed no measure, which the first version of the bench took as a failing setup and so ended its search 37 ps off.
+     - serious
+     - The bench runs such a deck again with a step 0.1% shorter, and stops when a deck prints no final value.
+     - the bench's setup figure

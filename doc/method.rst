@@ -60,8 +60,18 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
      - one for each load of a table row, each with its own sources, so one transient gives the row
    * - transient step
      - 5 ps for delay, slew and pin capacitance, 10 ps for constraint searches
-   * - preamble
-     - the stimulus steps 1 ns apart with 50 ps edges, then 4 ns to settle before the first measured edge
+   * - stored state of a delay row
+     - both nodes of every storage loop set by ``.ic`` to their levels after the stimulus steps in the switch-level model, every input at its level after the steps, and 0.1 ns before the first measured edge
+   * - preamble of a search or pin capacitance
+     - the stimulus steps 0.2 ns apart with 50 ps edges, then 0.5 ns to settle before the first edge
+   * - stop of a delay row
+     - a first guess of 20 ns/pF times the largest load, then 1.25 times the settling of the row before (from the end of the input ramp to the output's entry into its 10% band), run again at twice the length where an output ends outside its band, 3 runs at most
+   * - loads of a delay deck
+     - every load of the row in the first row, then two decks that split the loads where the instance count times the settling adds up least
+   * - stop of a constraint run
+     - 1 ns after the last edge, the earlier edge placed at the end of the preamble, and the entries seeded from the first one split into a deck of short edges and one of long edges where that costs less
+   * - models
+     - a wrapper of the kit's model section that keeps every parameter and only the devices the cell uses, checked against the whole section by drain currents of every device kind before it is used
    * - constraint and pulse-width load
      - 0.5 fF on the observed output
    * - pin capacitance
@@ -90,7 +100,7 @@ Both must pass, and exactly one of the two must be a switching run, so a pair th
 Constraint criteria
 -------------------
 
-Each constraint is found by bisection with its own pass criterion, so that a search can only land on its own contour. The undisturbed delay is that of the same stimulus with the constrained edge at the safe end of the bracket.
+Each constraint is found by a bracketing search with its own pass criterion, so that a search can only land on its own contour. The undisturbed delay is that of the same stimulus with the constrained edge at the safe end of the full bracket, run before the search of every entry.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +123,14 @@ Each constraint is found by bisection with its own pass criterion, so that a sea
 
    * - Search
      - Rule
-   * - bracket
-     - -2 ns to +2 ns, both ends checked first (the pass end must pass and the fail end must fail)
-   * - steps
-     - 12 halvings, and the value written is the passing end of the last bracket
+   * - first entry of each side state
+     - 12 halvings of the bracket -2 ns to +2 ns, both ends checked first (the pass end must pass and the fail end must fail)
+   * - other entries
+     - a bracket of plus and minus 0.15 ns about the first entry's value, doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 1 ps limited to 12
+   * - step
+     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and steps are left to spare, otherwise the midpoint
+   * - value
+     - the passing end of the last bracket
    * - pulse width
      - from the ramp length slew/0.6 (up to 2.5 ns) to 2 ns above it, and the ramp length itself where it passes
 

@@ -116,8 +116,8 @@ library ("hd_sample__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001781043;
-            rise_capacitance : 0.001878912;
+            capacitance : 0.001781191;
+            rise_capacitance : 0.001879208;
             fall_capacitance : 0.001683174;
             max_transition : 1.5;
             related_power_pin : "VPWR";
@@ -137,8 +137,8 @@ library ("hd_sample__tt_025C_1v80") {
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001969115;
-            rise_capacitance : 0.00208087;
+            capacitance : 0.001966215;
+            rise_capacitance : 0.00207507;
             fall_capacitance : 0.00185736;
             max_transition : 1.5;
             related_power_pin : "VPWR";
@@ -147,28 +147,28 @@ library ("hd_sample__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("vio_3_3_1") {
-                    values ("0.0761719, 0.19043, 0.267578", \
-                        "0.00195312, 0.106445, 0.168945", \
-                        "-0.00488281, 0.0947266, 0.15332");
+                    values ("0.0761719, 0.189946, 0.267417", \
+                        "0.00192188, 0.10649, 0.169179", \
+                        "-0.00535919, 0.09475, 0.152426");
                 }
                 fall_constraint ("vio_3_3_1") {
-                    values ("0.113281, 0.335938, 0.669922", \
-                        "0.0107422, 0.225586, 0.552734", \
-                        "-0.0576172, 0.15625, 0.477539");
+                    values ("0.112305, 0.334682, 0.668273", \
+                        "0.00772213, 0.224358, 0.551114", \
+                        "-0.0593396, 0.154715, 0.475816");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("vio_3_3_1") {
-                    values ("-0.0361328, -0.138672, -0.188477", \
-                        "0.0214844, -0.0751953, -0.121094", \
-                        "0.0263672, -0.0683594, -0.114258");
+                    values ("-0.0351563, -0.139193, -0.188866", \
+                        "0.0213606, -0.0748288, -0.121455", \
+                        "0.02635, -0.0684663, -0.114734");
                 }
                 fall_constraint ("vio_3_3_1") {
-                    values ("-0.0253906, -0.227539, -0.46875", \
-                        "0.0761719, -0.12793, -0.401367", \
-                        "0.138672, -0.0625, -0.34082");
+                    values ("-0.0273438, -0.226546, -0.470457", \
+                        "0.0757468, -0.12824, -0.401766", \
+                        "0.137982, -0.0633196, -0.341036");
                 }
             }
         }
@@ -183,40 +183,40 @@ library ("hd_sample__tt_025C_1v80") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("del_1_7_7") {
-                    values ("0.299873, 0.309152, 0.32988, 0.376746, 0.492681, 0.795857, 1.59836", \
-                        "0.304852, 0.314135, 0.334863, 0.381723, 0.497661, 0.80084, 1.60334", \
-                        "0.316097, 0.325375, 0.346103, 0.392971, 0.508905, 0.812081, 1.61458", \
-                        "0.341468, 0.350752, 0.37148, 0.418346, 0.534276, 0.837458, 1.63996", \
-                        "0.387872, 0.397146, 0.417874, 0.464747, 0.580678, 0.883858, 1.68636", \
-                        "0.451163, 0.460446, 0.481179, 0.52805, 0.643978, 0.947166, 1.74967", \
-                        "0.524076, 0.533371, 0.554116, 0.600989, 0.716915, 1.02011, 1.82263");
+                    values ("0.298629, 0.307906, 0.328628, 0.375483, 0.491416, 0.794592, 1.59709", \
+                        "0.303612, 0.312889, 0.333608, 0.380468, 0.496395, 0.799572, 1.60207", \
+                        "0.314836, 0.324114, 0.344836, 0.39169, 0.507625, 0.810799, 1.61329", \
+                        "0.340174, 0.349446, 0.370165, 0.41703, 0.532958, 0.836133, 1.63863", \
+                        "0.386518, 0.395796, 0.41652, 0.46338, 0.579313, 0.882489, 1.68499", \
+                        "0.449903, 0.459179, 0.479907, 0.526776, 0.642704, 0.945886, 1.74839", \
+                        "0.523135, 0.532423, 0.553162, 0.600036, 0.71596, 1.01916, 1.82167");
                 }
                 rise_transition ("del_1_7_7") {
-                    values ("0.0330005, 0.0412746, 0.0622992, 0.119185, 0.277878, 0.707515, 1.85056", \
-                        "0.0329698, 0.0413253, 0.0622851, 0.119162, 0.277878, 0.707517, 1.85057", \
-                        "0.033036, 0.0412501, 0.0622976, 0.11919, 0.277877, 0.707514, 1.85056", \
-                        "0.0330395, 0.0413187, 0.0622806, 0.119164, 0.277873, 0.707515, 1.85057", \
-                        "0.0331006, 0.0412207, 0.0623141, 0.1192, 0.277875, 0.707512, 1.85057", \
-                        "0.0331086, 0.041277, 0.0623365, 0.119195, 0.277874, 0.707516, 1.85057", \
-                        "0.0331285, 0.0413867, 0.0623682, 0.119222, 0.27789, 0.707518, 1.85057");
+                    values ("0.0329643, 0.0412983, 0.0622404, 0.11913, 0.277871, 0.707516, 1.85057", \
+                        "0.0329981, 0.041278, 0.0622481, 0.119143, 0.277865, 0.707514, 1.85057", \
+                        "0.0329446, 0.0412957, 0.0622537, 0.119141, 0.277872, 0.707516, 1.85057", \
+                        "0.0330532, 0.0412024, 0.062285, 0.119175, 0.277862, 0.707509, 1.85057", \
+                        "0.0329363, 0.0412767, 0.0622819, 0.119169, 0.277875, 0.707515, 1.85057", \
+                        "0.0330725, 0.0412156, 0.0623008, 0.119194, 0.277874, 0.707513, 1.85057", \
+                        "0.0331675, 0.0413143, 0.0623713, 0.119232, 0.277884, 0.707513, 1.85057");
                 }
                 cell_fall ("del_1_7_7") {
-                    values ("0.346991, 0.355176, 0.371703, 0.402903, 0.463873, 0.600565, 0.950969", \
-                        "0.35194, 0.360089, 0.376644, 0.407835, 0.468801, 0.605494, 0.955898", \
-                        "0.362968, 0.371153, 0.38768, 0.418879, 0.479849, 0.616541, 0.966946", \
-                        "0.387882, 0.396062, 0.412591, 0.443806, 0.504772, 0.641464, 0.991868", \
-                        "0.432892, 0.441037, 0.457591, 0.488784, 0.54975, 0.686444, 1.03685", \
-                        "0.493573, 0.501752, 0.518282, 0.549491, 0.610458, 0.747154, 1.09756", \
-                        "0.561963, 0.570119, 0.586666, 0.617877, 0.678841, 0.815535, 1.16594");
+                    values ("0.3469, 0.35508, 0.371605, 0.402808, 0.463776, 0.600468, 0.950872", \
+                        "0.35185, 0.359995, 0.376548, 0.40774, 0.468705, 0.605397, 0.9558", \
+                        "0.362876, 0.371058, 0.387583, 0.418784, 0.479753, 0.616444, 0.966848", \
+                        "0.387789, 0.39597, 0.412497, 0.44371, 0.504676, 0.641367, 0.991771", \
+                        "0.432806, 0.440948, 0.4575, 0.488694, 0.549659, 0.686351, 1.03675", \
+                        "0.493504, 0.501684, 0.518213, 0.54942, 0.610387, 0.747081, 1.09749", \
+                        "0.561961, 0.570114, 0.58666, 0.617869, 0.678832, 0.815526, 1.16593");
                 }
                 fall_transition ("del_1_7_7") {
-                    values ("0.0303116, 0.035244, 0.0460067, 0.069938, 0.129423, 0.292933, 0.748663", \
-                        "0.0304006, 0.0352972, 0.0459408, 0.0699944, 0.129419, 0.292935, 0.748666", \
-                        "0.0303082, 0.0352497, 0.046008, 0.0699409, 0.129423, 0.292933, 0.748663", \
-                        "0.0304905, 0.0354034, 0.0459897, 0.0700406, 0.129381, 0.292932, 0.748666", \
-                        "0.0304087, 0.035306, 0.0459398, 0.0699992, 0.129417, 0.292935, 0.748666", \
-                        "0.0304915, 0.0354038, 0.045988, 0.0700301, 0.129374, 0.292937, 0.748666", \
-                        "0.0304583, 0.0353592, 0.0459195, 0.0700271, 0.129405, 0.292938, 0.748667");
+                    values ("0.0303182, 0.0352334, 0.0459998, 0.0699343, 0.129422, 0.292932, 0.748663", \
+                        "0.030405, 0.0353022, 0.0459372, 0.0699967, 0.129415, 0.292934, 0.748666", \
+                        "0.0303148, 0.0352355, 0.0460012, 0.0699337, 0.129422, 0.292932, 0.748663", \
+                        "0.0304869, 0.0354011, 0.0459915, 0.0700371, 0.12938, 0.29293, 0.748665", \
+                        "0.0304125, 0.0353106, 0.0459357, 0.0700011, 0.129414, 0.292935, 0.748666", \
+                        "0.0304885, 0.0354016, 0.0459888, 0.0700276, 0.12937, 0.292936, 0.748666", \
+                        "0.0304548, 0.0353565, 0.0459161, 0.0700249, 0.129403, 0.292937, 0.748667");
                 }
             }
             timing () {
@@ -224,37 +224,37 @@ library ("hd_sample__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("del_1_10_9") {
-                    values ("0.159734, 0.168178, 0.185421, 0.203696, 0.219448, 0.254223, 0.282771, 0.420137, 0.77174", \
-                        "0.164883, 0.173347, 0.190563, 0.208857, 0.224613, 0.259406, 0.287965, 0.425373, 0.776934", \
-                        "0.177565, 0.186016, 0.203158, 0.22146, 0.237217, 0.272034, 0.300594, 0.438103, 0.789594", \
-                        "0.208884, 0.217311, 0.234416, 0.252669, 0.26842, 0.303245, 0.331826, 0.469645, 0.820854", \
-                        "0.284291, 0.292708, 0.309775, 0.327998, 0.343727, 0.378529, 0.407102, 0.545628, 0.896091", \
-                        "0.327296, 0.335812, 0.353057, 0.371337, 0.387111, 0.42192, 0.450486, 0.589336, 0.939492", \
-                        "0.367259, 0.376316, 0.394439, 0.413149, 0.429144, 0.464094, 0.492638, 0.631812, 0.981758", \
-                        "0.43842, 0.448528, 0.468615, 0.489059, 0.506214, 0.542428, 0.571123, 0.710971, 1.06063", \
-                        "0.57571, 0.587783, 0.611933, 0.635982, 0.655802, 0.695082, 0.724501, 0.867636, 1.21697", \
-                        "0.691507, 0.705148, 0.732665, 0.759812, 0.782101, 0.824172, 0.854117, 1.00067, 1.35015");
+                    values ("0.159163, 0.16777, 0.185419, 0.203694, 0.219446, 0.254223, 0.282771, 0.417687, 0.769875", \
+                        "0.164294, 0.172917, 0.190562, 0.208856, 0.224613, 0.259406, 0.287965, 0.422935, 0.775069", \
+                        "0.176924, 0.185511, 0.203156, 0.221459, 0.237215, 0.272034, 0.300594, 0.435653, 0.787732", \
+                        "0.208182, 0.216781, 0.234414, 0.252667, 0.268418, 0.303244, 0.331826, 0.46716, 0.819003", \
+                        "0.283754, 0.292291, 0.309773, 0.327997, 0.343725, 0.378529, 0.407102, 0.543311, 0.894268", \
+                        "0.326775, 0.335442, 0.353056, 0.371336, 0.38711, 0.42192, 0.450486, 0.587124, 0.937661", \
+                        "0.366716, 0.375945, 0.394438, 0.413148, 0.429143, 0.464094, 0.492638, 0.629614, 0.979846", \
+                        "0.437879, 0.448179, 0.468613, 0.489057, 0.506212, 0.542427, 0.571123, 0.708571, 1.05842", \
+                        "0.575259, 0.587591, 0.611931, 0.635981, 0.655801, 0.695082, 0.724502, 0.864602, 1.21405", \
+                        "0.691207, 0.705145, 0.732662, 0.759809, 0.782098, 0.82417, 0.854116, 0.997119, 1.34668");
                 }
                 fall_transition ("del_1_10_9") {
-                    values ("0.0321463, 0.0374883, 0.0494315, 0.0635599, 0.0758668, 0.103556, 0.131075, 0.299608, 0.748922", \
-                        "0.0321449, 0.0375105, 0.049441, 0.0635879, 0.0759021, 0.103557, 0.131087, 0.299608, 0.748882", \
-                        "0.0321516, 0.0375607, 0.0493866, 0.0635599, 0.0758935, 0.103601, 0.131087, 0.299598, 0.748814", \
-                        "0.0321886, 0.0375365, 0.0495053, 0.0636378, 0.0759544, 0.103657, 0.131247, 0.299507, 0.748522", \
-                        "0.0322215, 0.0376261, 0.0494823, 0.0637001, 0.0760252, 0.103607, 0.131736, 0.299181, 0.747712", \
-                        "0.0335928, 0.038631, 0.0502896, 0.0642668, 0.0763999, 0.103739, 0.132294, 0.29894, 0.747365", \
-                        "0.0365196, 0.0415786, 0.0528506, 0.0661974, 0.0778268, 0.104457, 0.133372, 0.298795, 0.747127", \
-                        "0.0420262, 0.0475692, 0.0592273, 0.0726645, 0.0835678, 0.108216, 0.137746, 0.299109, 0.746885", \
-                        "0.0528914, 0.0594033, 0.0726047, 0.0867115, 0.0967322, 0.119439, 0.149251, 0.302644, 0.746917", \
-                        "0.0620268, 0.0693069, 0.0841104, 0.0991754, 0.108444, 0.131021, 0.159728, 0.306004, 0.74745");
+                    values ("0.0321463, 0.0374883, 0.0494316, 0.0635599, 0.0758668, 0.103556, 0.130687, 0.299691, 0.749477", \
+                        "0.0321449, 0.0375105, 0.0494415, 0.0635879, 0.0759021, 0.103557, 0.130693, 0.299682, 0.749424", \
+                        "0.0321527, 0.0375608, 0.0493866, 0.0635599, 0.0758935, 0.103601, 0.130758, 0.299658, 0.749365", \
+                        "0.0321886, 0.037537, 0.0495059, 0.063638, 0.0759544, 0.103657, 0.130826, 0.299628, 0.749127", \
+                        "0.0322217, 0.0376269, 0.0494828, 0.0637005, 0.0760252, 0.103607, 0.131232, 0.299352, 0.748193", \
+                        "0.0335932, 0.0386318, 0.0502901, 0.0642673, 0.0763999, 0.103739, 0.131675, 0.29919, 0.747749", \
+                        "0.0365203, 0.0415795, 0.0528513, 0.0661981, 0.0778268, 0.104457, 0.132675, 0.299107, 0.747435", \
+                        "0.042027, 0.0475699, 0.059228, 0.0726651, 0.0835678, 0.108216, 0.136888, 0.299604, 0.747108", \
+                        "0.052892, 0.0594039, 0.0726053, 0.0867117, 0.0967322, 0.118689, 0.148268, 0.303534, 0.747098", \
+                        "0.0620275, 0.0693076, 0.0841111, 0.0991755, 0.108444, 0.129939, 0.159049, 0.307365, 0.747635");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
             clock : "false";
-            capacitance : 0.003737982;
-            rise_capacitance : 0.00373777;
-            fall_capacitance : 0.003738193;
+            capacitance : 0.003731131;
+            rise_capacitance : 0.003724129;
+            fall_capacitance : 0.003738134;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -262,18 +262,18 @@ library ("hd_sample__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("vio_3_3_1") {
-                    values ("-0.202148, -0.0644531, 0.261719", \
-                        "-0.344727, -0.222656, 0.0566406", \
-                        "-0.447266, -0.334961, -0.0849609");
+                    values ("-0.202148, -0.0650611, 0.26321", \
+                        "-0.344694, -0.222779, 0.0560062", \
+                        "-0.447449, -0.335373, -0.0857429");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("vio_3_3_1") {
-                    values ("0.277344, 0.421875, 0.699219", \
-                        "0.404297, 0.545898, 0.81543", \
-                        "0.500977, 0.636719, 0.899414");
+                    values ("0.277344, 0.421484, 0.698633", \
+                        "0.403906, 0.545703, 0.81582", \
+                        "0.500586, 0.636914, 0.899219");
                 }
             }
             timing () {
@@ -281,7 +281,7 @@ library ("hd_sample__tt_025C_1v80") {
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
                 fall_constraint ("constraint_3_0_1") {
-                    values ("0.299871, 0.833334, 2.5");
+                    values ("0.296941, 0.833334, 2.5");
                 }
             }
         }

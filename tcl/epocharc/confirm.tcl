@@ -112,7 +112,8 @@ proc ::epocharc::confirm::write_deck {found cell kit arc folder} {
     }
     set text [::epocharc::deck::fill confirm [dict create \
         TITLE "$arc_id of [dict get $cell name]" \
-        HEADER [::epocharc::deck::header $kit [dict get $kit temp] $cell_file] \
+        HEADER [::epocharc::deck::header $kit [dict get $kit temp] $cell_file \
+            [::epocharc::models::cell_devices $cell]] \
         VDD $vdd \
         PARAMS [join [::epocharc::char::param_lines $params] \n] \
         INSTANCES [join [instance_lines $cell $forms $output] \n] \

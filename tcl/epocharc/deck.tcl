@@ -34,9 +34,11 @@ proc ::epocharc::deck::fill {template map} {
     return $text
 }
 
-# give the cell file relative to the deck folder, to keep machine paths
-# out of the deck text and so out of its cache key
-proc ::epocharc::deck::header {kit temperature cell_file} {
+# The cell file is given relative to the deck folder, to keep machine
+# paths out of the deck text and so out of its cache key. Given the cell's
+# devices, the deck loads the models through a wrapper that holds only
+# those, because the kit's whole section takes about ten seconds to load.
+proc ::epocharc::deck::header {kit temperature cell_file {devices {}}} {
     variable options
     foreach key {models model_section} {
         if {![dict exists $kit $key] || [dict get $kit $key] eq ""} {
@@ -49,8 +51,12 @@ proc ::epocharc::deck::header {kit temperature cell_file} {
     if {$cell_file eq ""} {
         ::epocharc::fail DECK "no cell netlist named for the deck"
     }
+    set models [dict get $kit models]
+    if {[llength $devices]} {
+        set models [::epocharc::models::wrapper $kit $devices]
+    }
     set lines [list \
-        ".lib \"[dict get $kit models]\" [dict get $kit model_section]" \
+        ".lib \"$models\" [dict get $kit model_section]" \
         ".include \"$cell_file\"" \
         ".temp $temperature"]
     lappend lines {*}$options

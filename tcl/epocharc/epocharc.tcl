@@ -23,8 +23,8 @@ foreach area {
     cmdargs util
     netlist cell stages switch logic loops discover
     libread kit reference liberty
-    wave interp cache deck spice pool
-    criteria bisect char confirm
+    wave interp cache models deck spice pool
+    criteria bisect char stimulus delay search pincap confirm
     extract report
 } {
     source [file join [file dirname [info script]] $area.tcl]

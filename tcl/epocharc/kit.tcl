@@ -3,6 +3,7 @@ namespace eval ::epocharc::kit {
         sky130_fd_sc_hd {
             pdk sky130A
             models libs.tech/combined/sky130.lib.spice
+            device_prefix sky130_fd_pr__
             magicrc libs.tech/magic/sky130A.magicrc
         }
     }
@@ -74,6 +75,7 @@ proc ::epocharc::read_kit {args} {
     dict set result models [::epocharc::kit::require_file "model library" \
         [file join $pdk_dir [dict get $layout models]]]
     dict set result model_section [dict get $conditions process]
+    dict set result device_prefix [dict get $layout device_prefix]
     set liberty [::epocharc::kit::require_file "Liberty file for corner $corner" \
         [file join $kit_dir lib ${kit_name}__$corner.lib]]
     dict set result liberty $liberty

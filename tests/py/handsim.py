@@ -78,15 +78,51 @@ def models():
     return path
 
 
+# The kit's tt section spends about eight seconds loading legacy discrete
+# models, of which the cell uses only the special FETs. Hand decks load the
+# continuous models and those FETs alone, and test_hand_models_match_the_kit
+# holds the two libraries to the same waveform.
+def hand_models(folder):
+    kit = models()
+    lines, inside, special = [], False, 0
+    for line in kit.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", "tt"]:
+            inside = True
+        elif not inside:
+            continue
+        elif words[:2] == [".endl", "tt"]:
+            break
+        elif words[:1] == [".include"]:
+            path = kit.parent / words[1].strip('"')
+            if path.parent.name == "continuous":
+                lines.append(f'.include "{path}"')
+            elif path == kit.parent / "corners" / "tt.spice":
+                for corner_line in path.read_text().splitlines():
+                    corner_words = corner_line.split()
+                    name = corner_words[1].strip('"') if corner_words[:1] == [".include"] else ""
+                    if Path(name).name.startswith("sky130_fd_pr__special_"):
+                        lines.append(f'.include "{(path.parent / name).resolve()}"')
+                        special += 1
+        else:
+            lines.append(line)
+    assert inside and special, f"{kit} has no tt section with special FET models"
+    path = folder / "hand.lib"
+    path.write_text(".lib tt\n" + "\n".join(lines) + "\n.endl tt\n")
+    return path
+
+
 def ramp(slew_ns):
     return slew_ns * 1e-9 / 0.6
 
 
-def deck_text(body):
+# ngspice takes its thread count from num_threads and keeps a second busy
+# thread when only OMP_NUM_THREADS is set, so the deck sets both
+def deck_text(body, library):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert NETLIST.exists(), f"{NETLIST} is missing"
     return ("* hand check deck\n"
-            f'.lib "{models()}" tt\n'
+            f'.lib "{library}" tt\n'
             f'.include "{NETLIST}"\n'
             ".option scale=1e-6\n"
             ".temp 25\n"
@@ -95,6 +131,7 @@ def deck_text(body):
             f"{body}\n"
             f"x1 clk d rb vgnd vgnd vpwr vpwr q {CELL}\n"
             f"cq q 0 {LOAD}\n"
+            ".control\nset num_threads=1\n.endc\n"
             ".end\n")
 
 
@@ -105,10 +142,10 @@ def environment():
 class Session:
     """One ngspice in pipe mode serving many transients of one deck."""
 
-    def __init__(self, folder, body):
+    def __init__(self, folder, body, library=None):
         self.folder = folder
         deck = folder / "hand.sp"
-        deck.write_text(deck_text(body))
+        deck.write_text(deck_text(body, library or hand_models(folder)))
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment())
@@ -215,7 +252,7 @@ def measure(folder, body, stop, measures):
     lines = [body, f".tran {STEP:.3g} {stop:.6g}"]
     lines += [f".meas tran {name} {expression}" for name, expression in measures.items()]
     deck = folder / "batch.sp"
-    deck.write_text(deck_text("\n".join(lines)))
+    deck.write_text(deck_text("\n".join(lines), hand_models(folder)))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                             env=environment(), timeout=600)
     output = result.stdout + result.stderr

@@ -1,8 +1,31 @@
 import numpy as np
 import pytest
 
-from handsim import (VDD, Session, constraint, crossing, measure, pin_group, pwl, ramp, sample_cell, sample_library,
-                     search, text)
+from handsim import (VDD, Session, constraint, crossing, measure, models, pin_group, pwl, ramp, sample_cell,
+                     sample_library, search, text)
+
+
+def test_hand_models_match_the_kit(tmp_path):
+    # Q loaded with 1, then with 0
+    clock = [(0, 0), ("1.5n", 0), ("1.55n", VDD), ("3.5n", VDD), ("3.55n", 0), ("4.5n", 0), ("4.55n", VDD)]
+    body = "\n".join([
+        f"vrb rb 0 {pwl([(0, 0), ('0.5n', 0), ('0.55n', VDD)])}",
+        f"vd d 0 {pwl([(0, VDD), ('2.5n', VDD), ('2.55n', 0)])}",
+        f"vclk clk 0 {pwl(clock)}",
+    ])
+    written = []
+    for name, library in (("kit", models()), ("hand", None)):
+        folder = tmp_path / name
+        folder.mkdir()
+        session = Session(folder, body, library)
+        try:
+            _, waves = session.run({}, 6e-9, ["v(q)", "i(vclk)", "i(vd)"])
+        finally:
+            session.close()
+        q = waves["v(q)"]
+        assert q.max() > 0.9 * VDD and q[-1] < 0.1 * VDD, f"Q does not rise and fall with the {name} models"
+        written.append((folder / "run1.txt").read_bytes())
+    assert written[0] == written[1], "the hand models give another waveform than the kit's section"
 
 
 def test_clk_pin_capacitance_by_charge(tmp_path):

@@ -360,7 +360,7 @@ test char-5.2 {an output that does not switch stops the delay table, naming the 
         [dict get $result error]]
 } -result {0 1}
 
-# the committed sample holds -0.12793 ns at this entry
+# the committed sample holds -0.12824 ns at this entry
 test char-5.3 {a hold entry searches both ends and twelve steps and lands within 2 ps of the sample} -body {
     set entry [dict create stimulus [first_case D/CLK/hold_rising fall] related_slew 0.5 \
         constrained_slew 0.5 load 0.0005]
@@ -371,7 +371,7 @@ test char-5.3 {a hold entry searches both ends and twelve steps and lands within
     }
     set value [dict get $result values {1 1 1}]
     list [dict get $result ok] [dict get $result calls] [llength $log] \
-        [expr {abs($value - -0.12793) <= 0.002 ? "within" : $value}]
+        [expr {abs($value - -0.12824) <= 0.002 ? "within" : $value}]
 } -result {1 14 14 within}
 
 test char-5.4 {a search whose passing end fails stops the table, naming the deck} -body {
@@ -386,7 +386,7 @@ test char-5.4 {a search whose passing end fails stops the table, naming the deck
             entries [dict create {0 0 1} $entry] title "held in reset"]]
     }
     list [dict get $result ok] [dict get $result error]
-} -result [list 0 "[file join $scratch held constraint.sp], entry 0 0 1: both ends of the bracket fail"]
+} -result [list 0 "[file join $scratch held constraint_all.sp], entry 0 0 1: both ends of the bracket fail"]
 
 # the committed sample's values, which the pytest hand check of CLK holds
 # to a charge integrated by ngspice itself
@@ -482,7 +482,7 @@ test char-6.2 {a stopped table leaves its arc out, keeps the others and fails th
     } message]
     set result $::epocharc::tables(tt_025C_1v80,$cell_name)
     list $status $message [dict keys [dict get $result arcs]] \
-        [string match "*constraint.sp, entry * both ends of the bracket fail" [dict get $result omitted D/CLK/hold_rising]]
+        [string match "*constraint_first.sp, entry * both ends of the bracket fail" [dict get $result omitted D/CLK/hold_rising]]
 } -result {1 {char_arcs: stopped tables, none written: sky130_fd_sc_hd__dfrtp_1 D/CLK/hold_rising} RESET_B/CLK/recovery_rising 1}
 
 test char-6.4 {an arc whose confirmation failed is neither characterised nor written, and is named} -body {
@@ -509,5 +509,18 @@ test char-6.3 {char_arcs refuses a corner it cannot run and a cell without disco
     list [catch {char_arcs -corner tt_125C_1v80_scaled $cell_name} one] $one \
         [catch {char_arcs -corner tt_025C_1v80 sky130_fd_sc_hd__nocell_1} two] $two
 } -result {1 {char_arcs: tt_125C_1v80_scaled is not a corner that ngspice runs directly} 1 {char_arcs: sky130_fd_sc_hd__nocell_1 has no discovery (run discover_arcs first)}}
+
+test char-6.6 {a setting outside its choices is a usage error} -body {
+    list [catch {char_arcs -corner tt_025C_1v80 -preamble clocked $cell_name} one] $one \
+        [catch {char_arcs -corner tt_025C_1v80 -search regula $cell_name} two] [string match *-search* $two]
+} -match glob -result {1 {*-preamble must be long or short*} 1 1}
+
+test char-6.7 {an arc selection keeps the named arcs and edges, in both orders, and refuses an unknown arc} -body {
+    set picked [::epocharc::char::selected $found {D/CLK/setup_rising:rise Q/CLK/rising_edge} test]
+    set reversed [::epocharc::char::selected $found {Q/CLK/rising_edge D/CLK/setup_rising:rise} test]
+    list [lmap arc [dict get $picked arcs] {list [dict get $arc id] [dict keys [dict get $arc cases]]}] \
+        [expr {$picked eq $reversed}] \
+        [catch {::epocharc::char::selected $found {Q/CLK/falling_edge} test} message] $message
+} -result {{{Q/CLK/rising_edge {rise fall}} {D/CLK/setup_rising rise}} 1 1 {char_arcs: test has no confirmed arc Q/CLK/falling_edge}}
 
 cleanupTests

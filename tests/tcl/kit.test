@@ -104,7 +104,7 @@ test kit-fake-1 {header values from a small kit} -setup {
     dict remove $kit pdk_root spice mag_dir magicrc models liberty header
 } -cleanup {
     restore_root
-} -result {name sky130_fd_sc_hd corner tt_025C_1v80 pdk sky130A model_section tt vdd 1.8 temp 25.0 process_number 1.0 thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0 slew_lower_rise 20.0 slew_upper_rise 80.0 slew_lower_fall 20.0 slew_upper_fall 80.0 slew_derate 1.0} defines driver_model capacitive_load_unit {1.0 pf} voltage_map {VGND 0.0 VPWR 1.8} operating_conditions {name tt_025C_1v80 voltage 1.8 process 1.0 temperature 25.0 tree_type balanced_tree} driver_waveform {name ramp index_1 {0.01 1.5} index_2 {0.0 0.5 1.0} values {{0.0 0.008333333 0.01666667} {0.0 1.25 2.5}}} delay_slews {0.015 1.25} constraint_slews {0.02 1.0}}
+} -result {name sky130_fd_sc_hd corner tt_025C_1v80 pdk sky130A model_section tt device_prefix sky130_fd_pr__ vdd 1.8 temp 25.0 process_number 1.0 thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0 slew_lower_rise 20.0 slew_upper_rise 80.0 slew_lower_fall 20.0 slew_upper_fall 80.0 slew_derate 1.0} defines driver_model capacitive_load_unit {1.0 pf} voltage_map {VGND 0.0 VPWR 1.8} operating_conditions {name tt_025C_1v80 voltage 1.8 process 1.0 temperature 25.0 tree_type balanced_tree} driver_waveform {name ramp index_1 {0.01 1.5} index_2 {0.0 0.5 1.0} values {{0.0 0.008333333 0.01666667} {0.0 1.25 2.5}}} delay_slews {0.015 1.25} constraint_slews {0.02 1.0}}
 
 test kit-fake-2 {a Liberty whose conditions differ from its corner name fails} -setup {
     fake_kit tt_100C_1v80 $header_text

@@ -5,13 +5,14 @@ package require epocharc
 
 set here [file dirname [file normalize [info script]]]
 set template [file join [file dirname $here] cases decks inverter.sp]
+source [file join [file dirname $here] cases decks cell_models.tcl]
 set scratch [::epocharc::build_path test engine spice]
 file delete -force $scratch
 file mkdir $scratch
 ::epocharc::cache::folder [file join $scratch cache]
 
 set kit [dict create name sky130_fd_sc_hd model_section tt \
-    models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]
+    models [cell_models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt $scratch]]
 set ::epocharc::cells(sky130_fd_sc_hd__inv_1) [dict create name sky130_fd_sc_hd__inv_1 extracted "" \
     netlist [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
 
@@ -60,7 +61,10 @@ test spice-run-1.1 {the delays are an inverter's, slower for the slower edge} -b
     list [expr {$fast_delay > 10e-12 && $fast_delay < 150e-12}] [expr {$slow_delay > $fast_delay}]
 } -result {1 1}
 
+# the models load in a fraction of a second, so a long transient gives
+# ngspice the second of work that the count needs
 test spice-run-1.2 {ngspice runs on one core} -body {
+    ::epocharc::spice::tran $first -stop 100e-9 -step 1e-12 -max 1e-12 -nodes {v(y)}
     set pid [dict get [::epocharc::spice::info $first] pid]
     set cpu [cpu_seconds $pid]
     set busy [dict get [::epocharc::spice::stats] core_seconds]

@@ -1,0 +1,26 @@
+* epoch-arc reference setup: {{TITLE}}
+.lib "{{MODELS}}" {{SECTION}}
+.include "{{CELL_FILE}}"
+.temp {{TEMP}}
+.option method=gear
+
+* supplies
+vvpwr vpwr 0 {{VDD}}
+vvgnd vgnd 0 0
+
+* inputs: the state clocked in 1 ns a step, then the data edge the setup
+* time ahead of the clock edge
+{{SOURCES}}
+
+* cell and load
+x1 {{PORTS}} {{CELL}}
+cload {{OUTPUT}} 0 {{LOAD}}
+
+.tran {{STEP}} {{STOP}}
+
+* clock to output, and where the output ends
+.meas tran delay trig v({{RELATED}}) val={{HALF}} {{RELATED_EDGE}}=1 td={{EVENT_START}}
++ targ v({{OUTPUT}}) val={{HALF}} {{OUTPUT_EDGE}}=1 td={{EVENT_START}}
+.meas tran final find v({{OUTPUT}}) at={{LAST}}
+
+.end

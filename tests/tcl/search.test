@@ -1,0 +1,123 @@
+package require tcltest
+namespace import ::tcltest::*
+set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $repo tcl]
+package require epocharc
+
+read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+set cell_name sky130_fd_sc_hd__dfrtp_1
+define_cell $cell_name -netlist [file join $repo netlists $cell_name.spice]
+set record $::epocharc::cells($cell_name)
+set found [::epocharc::read_text [file join $repo tests cases stimuli $cell_name.arcs]]
+set model [::epocharc::switch_model $record]
+set inputs {CLK D RESET_B}
+set outputs {Q}
+
+proc first_case {id edge} {
+    foreach arc [dict get $::found arcs] {
+        if {[dict get $arc id] eq $id} {
+            set stimulus [lindex [dict get $arc cases $edge] 0]
+            dict set stimulus state [::epocharc::char::stored_state $::model [dict get $::found loops] $stimulus test]
+            return $stimulus
+        }
+    }
+    error "no arc $id"
+}
+
+# start of the earliest edge and the related edge's 50% time
+proc placed {id edge value} {
+    set stimulus [first_case $id $edge]
+    set form [::epocharc::char::stimulus_pwl $stimulus 1 $::inputs $::outputs 1.8 test ic]
+    set entry [dict create related_slew 0.5 constrained_slew 0.01]
+    set params [::epocharc::char::search_params $entry $form 1 $value constraint follow]
+    lassign [::epocharc::char::event_window $form $params] start finish related
+    set constrained ""
+    foreach event [dict get $form events] {
+        if {[dict get $event role] eq "constrained"} {
+            set constrained [dict get $params [dict get $event time]]
+        }
+    }
+    return [list [format %.4g $start] [format %.4g [expr {$related - $constrained}]]]
+}
+
+# follow placement
+
+test search-1.1 {a setup edge ahead of the clock starts at the base, the clock the value later} -body {
+    placed D/CLK/setup_rising rise 3e-10
+} -result {1e-10 3e-10}
+
+test search-1.2 {a setup edge after the clock leaves the clock edge first at the base} -body {
+    placed D/CLK/setup_rising rise -3e-10
+} -result {1e-10 -3e-10}
+
+test search-1.3 {a hold edge after the clock is placed the value after it} -body {
+    placed D/CLK/hold_rising rise 3e-10
+} -result {1e-10 -3e-10}
+
+test search-1.4 {a hold edge before the clock starts at the base} -body {
+    placed D/CLK/hold_rising rise -3e-10
+} -result {1e-10 3e-10}
+
+test search-1.5 {an unknown placement fails} -body {
+    set form [::epocharc::char::stimulus_pwl [first_case D/CLK/setup_rising rise] 1 $inputs $outputs 1.8 test ic]
+    ::epocharc::char::search_params {related_slew 0.5 constrained_slew 0.5} $form 1 0 constraint late
+} -returnCodes error -result {event placement 'late' is not fixed or follow}
+
+# seeded search against halving, in ngspice
+
+set scratch [::epocharc::build_path tests search]
+file delete -force $scratch
+
+proc searched {name search stop preamble entries} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set result [::epocharc::char::constraint_job [dict create kit $::epocharc::kit temp 25.0 \
+            cell $::record kind constraint criterion capture entries $entries title $name \
+            preamble $preamble stop $stop search $search]]
+    } finally {
+        cd $here
+    }
+    if {![dict get $result ok]} {
+        error [dict get $result error]
+    }
+    return $result
+}
+
+set setup_entries [dict create \
+    {0 0 1} [dict create stimulus [first_case D/CLK/setup_rising rise] related_slew 0.01 constrained_slew 0.01 load 0.0005] \
+    {0 1 1} [dict create stimulus [first_case D/CLK/setup_rising rise] related_slew 0.01 constrained_slew 1.5 load 0.0005]]
+
+test search-2.1 {a seeded Illinois search lands within 1 ps of full halving, widening where the seed misses} -body {
+    set halving [searched halving halving follow brief $setup_entries]
+    set seeded [searched seeded illinois follow brief $setup_entries]
+    set differences {}
+    foreach key {{0 0 1} {0 1 1}} {
+        set difference [expr {abs([dict get $seeded values $key] - [dict get $halving values $key])}]
+        lappend differences [expr {$difference <= 0.001 ? "within" : $difference}]
+    }
+    set log [split [string trim [::epocharc::read_text [file join $scratch seeded search.log]]] \n]
+    list {*}$differences [dict get $halving calls] [llength [lsearch -all -glob $log {widen 0 1 1 *}]]
+} -result {within within 14 1}
+
+test search-2.2 {the seeded deck takes its undisturbed delay at the wide bracket end first} -body {
+    set log [split [string trim [::epocharc::read_text [file join $scratch seeded search.log]]] \n]
+    list [lindex [lsearch -all -inline -glob $log {reference *}] 0] \
+        [llength [lsearch -all -glob $log {pass_end *}]]
+} -match glob -result {{reference 0 1 1 2 ns pass: *} 2}
+
+# preambles of a search, on the slow-edge corner of the setup fall table
+
+set slow_entry [dict create {0 0 1} [dict create stimulus [first_case D/CLK/setup_rising fall] \
+    related_slew 1.5 constrained_slew 1.5 load 0.0005]]
+
+test search-3.1 {steps played 0.2 ns apart give the setup of steps 1 ns apart within 1 ps} -body {
+    set long [searched slow_long halving follow clocked $slow_entry]
+    set brief [searched slow_brief halving follow brief $slow_entry]
+    set difference [expr {abs([dict get $brief values {0 0 1}] - [dict get $long values {0 0 1}])}]
+    list [expr {$difference <= 0.001 ? "within" : $difference}] [expr {[dict get $long values {0 0 1}] > 0.3}]
+} -result {within 1}
+
+cleanupTests

@@ -1,0 +1,117 @@
+package require tcltest
+namespace import ::tcltest::*
+set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $repo tcl]
+package require epocharc
+
+read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+set cell_name sky130_fd_sc_hd__dfrtp_1
+define_cell $cell_name -netlist [file join $repo netlists $cell_name.spice]
+set record $::epocharc::cells($cell_name)
+set found [::epocharc::read_text [file join $repo tests cases stimuli $cell_name.arcs]]
+set model [::epocharc::switch_model $record]
+set loops [dict get $found loops]
+set inputs {CLK D RESET_B}
+set outputs {Q}
+
+proc first_case {id edge} {
+    foreach arc [dict get $::found arcs] {
+        if {[dict get $arc id] eq $id} {
+            return [lindex [dict get $arc cases $edge] 0]
+        }
+    }
+    error "no arc $id"
+}
+
+proc with_state {stimulus} {
+    dict set stimulus state [::epocharc::char::stored_state $::model $::loops $stimulus test]
+    return $stimulus
+}
+
+# stored state from the switch-level model
+
+test stimulus-1.1 {a clock-to-Q fall holds Q high in the slave and D low in the open master} -body {
+    ::epocharc::char::stored_state $model $loops [first_case Q/CLK/rising_edge fall] test
+} -result {a_543_47# 1 a_761_289# 0 a_1283_21# 0 a_1108_47# 1}
+
+test stimulus-1.2 {a clock-to-Q rise holds the cleared value in the slave} -body {
+    ::epocharc::char::stored_state $model $loops [first_case Q/CLK/rising_edge rise] test
+} -result {a_543_47# 0 a_761_289# 1 a_1283_21# 1 a_1108_47# 0}
+
+test stimulus-1.3 {steps that never store a value leave a loop node unknown, which fails} -body {
+    set stimulus [first_case Q/CLK/rising_edge rise]
+    dict set stimulus steps {{CLK 0 D 1 RESET_B 1}}
+    ::epocharc::char::stored_state $model $loops $stimulus "unclocked"
+} -returnCodes error -match glob -result {unclocked: the steps leave loop node a_1283_21# at X}
+
+# the ic preamble
+
+test stimulus-2.1 {every input starts at its level after the steps, the events follow the short settle} -body {
+    set form [::epocharc::char::stimulus_pwl [with_state [first_case Q/CLK/rising_edge fall]] 1 \
+        $inputs $outputs 1.8 test ic]
+    list [dict get $form base] [dict get $form corners D] [dict get $form corners RESET_B] \
+        [lrange [dict get $form corners CLK] 0 0] [dict get $form state]
+} -result {1e-10 {{0 0.0}} {{0 1.8}} {{0 0.0}} {a_543_47# 1.8 a_761_289# 0.0 a_1283_21# 0.0 a_1108_47# 1.8}}
+
+test stimulus-2.2 {the clocked preamble keeps its steps 1 ns apart and sets no state} -body {
+    set form [::epocharc::char::stimulus_pwl [with_state [first_case Q/CLK/rising_edge fall]] 1 \
+        $inputs $outputs 1.8 test clocked]
+    list [dict get $form base] [dict get $form state] [llength [dict get $form corners CLK]]
+} -result {8.05e-9 {} 7}
+
+test stimulus-2.3 {the instance sets both nodes of every loop by .ic} -body {
+    set form [::epocharc::char::stimulus_pwl [with_state [first_case Q/CLK/rising_edge fall]] 3 \
+        $inputs $outputs 1.8 test ic]
+    lsearch -inline -glob [::epocharc::char::instance_lines $record $form 3 Q] .ic*
+} -result {.ic v(x3.a_543_47#)=1.8 v(x3.a_761_289#)=0 v(x3.a_1283_21#)=0 v(x3.a_1108_47#)=1.8}
+
+test stimulus-2.4 {the ic preamble without a stored state fails} -body {
+    ::epocharc::char::stimulus_pwl [first_case Q/CLK/rising_edge fall] 1 $inputs $outputs 1.8 nostate ic
+} -returnCodes error -result {nostate: the ic preamble needs the stored state of the stimulus}
+
+test stimulus-2.5 {a garbled stored level fails} -body {
+    set stimulus [first_case Q/CLK/rising_edge fall]
+    dict set stimulus state {a_543_47# X}
+    ::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 garbled ic
+} -returnCodes error -result {garbled: loop node a_543_47# is at 'X', not 0 or 1}
+
+test stimulus-2.6 {an unknown preamble fails} -body {
+    ::epocharc::char::stimulus_pwl [first_case Q/CLK/rising_edge fall] 1 $inputs $outputs 1.8 test long
+} -returnCodes error -result {test: preamble 'long' is not clocked, brief or ic}
+
+test stimulus-2.7 {a sequential cell without loops cannot have its state set} -body {
+    ::epocharc::char::with_states [dict remove $found loops] $model
+} -returnCodes error -result {char_arcs: sky130_fd_sc_hd__dfrtp_1 is a ff with no storage loop to set}
+
+# the ic preamble against the clocked one, in ngspice
+
+set scratch [::epocharc::build_path tests stimulus]
+file delete -force $scratch
+
+proc row {preamble stimulus} {
+    set folder [file join $::scratch $preamble]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set result [::epocharc::char::delay_job [dict create kit $::epocharc::kit temp 25.0 cell $::record \
+            stimulus [with_state $stimulus] count 1 rows {{0.01 {0.0005}}} title "$preamble row" \
+            preamble $preamble stop fixed]]
+    } finally {
+        cd $here
+    }
+    if {![dict get $result ok]} {
+        error [dict get $result error]
+    }
+    return [lindex [dict get $result points] 0]
+}
+
+test stimulus-3.1 {set by .ic, the clock-to-Q fall and its slew are those of the clocked state within 0.5 ps} -body {
+    lassign [row clocked [first_case Q/CLK/rising_edge fall]] - - clocked_delay clocked_slew
+    lassign [row ic [first_case Q/CLK/rising_edge fall]] - - ic_delay ic_slew
+    list [expr {abs($ic_delay - $clocked_delay) <= 5e-4 ? 1 : "$ic_delay $clocked_delay"}] \
+        [expr {abs($ic_slew - $clocked_slew) <= 5e-4 ? 1 : "$ic_slew $clocked_slew"}] \
+        [expr {$clocked_delay > 0.2 && $clocked_slew > 0.01}]
+} -result {1 1 1}
+
+cleanupTests

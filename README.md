@@ -36,6 +36,7 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 | `make signoff` | runs `signoff run signoff/hd_sample.toml` on the built sample |
 | `make netlists` | extracts the sample cells again into `netlists/` |
 | `make sample-commit` | builds the sample and copies it to `liberty/` |
+| `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
 
 The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is set.
 
