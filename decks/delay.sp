@@ -1,11 +1,26 @@
 * epoch-arc delay rows: {{TITLE}}
+* models, cell netlist and temperature
 {{HEADER}}
 
+* supplies
 vvpwr vpwr 0 {{VDD}}
 vvgnd vgnd 0 0
 
+* edge times, ramps and loads, altered between runs
 {{PARAMS}}
 
-{{INSTANCES}}
+* input sources, one instance for each load of a row
+{{SOURCES}}
 
+* cells
+{{CELLS}}
+
+* loads
+{{LOADS}}
+
+* stored state
+{{STATE}}
+
+* analysis: tran {{STEP}} up to each run's stop time, run from the ngspice
+* session after the parameters are altered
 .end

@@ -85,4 +85,4 @@ Libraries are judged by the ``signoff`` command with the configuration ``signoff
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.

@@ -19,6 +19,7 @@ namespace eval ::bench {
     variable gap 1e-9
     variable step_ramp 5e-11
     variable settle 1.2e-8
+    variable setup_settle 4e-9
     variable after 5e-9
     variable bracket 2e-9
     variable step 1e-12
@@ -30,9 +31,10 @@ proc ::bench::ramp {slew} {
 }
 
 # PWL sources from the discovered steps, 1 ns apart, then the events at the
-# times given, as an engineer would clock the state in by hand. The settle
-# before the events is 12 ns, because an output that a step switches into
-# 175 fF is still 3% short of its rail 4 ns later.
+# times given, as an engineer would clock the state in by hand. A delay deck
+# settles 12 ns before its edge, because an output that a step switches
+# into 175 fF is still 3% short of its rail 4 ns later. A setup deck drives
+# 0.5 fF and settles 4 ns.
 proc ::bench::sources {stimulus inputs vdd events} {
     variable gap
     variable step_ramp
@@ -66,10 +68,12 @@ proc ::bench::sources {stimulus inputs vdd events} {
     return [join $lines \n]
 }
 
-proc ::bench::preamble_end {stimulus} {
+proc ::bench::preamble_end {stimulus {settle ""}} {
     variable gap
     variable step_ramp
-    variable settle
+    if {$settle eq ""} {
+        set settle $::bench::settle
+    }
     return [expr {([llength [dict get $stimulus steps]] - 1) * $gap + $step_ramp + $settle}]
 }
 
@@ -215,7 +219,7 @@ proc ::bench::setup_searches {kit record found folder entries jobs} {
             lassign $entry i j
             set related [::bench::ramp [lindex [dict get $grid index_1] $i]]
             set constrained [::bench::ramp [lindex [dict get $grid index_2] $j]]
-            set start [::bench::preamble_end $stimulus]
+            set start [::bench::preamble_end $stimulus $::bench::setup_settle]
             set clock [expr {$start + $::bench::bracket + ($related + $constrained) / 2.0}]
             set data [expr {$clock - $value}]
             set events {}
@@ -337,8 +341,13 @@ set measured [::bench::run [lmap deck $delay_decks {lindex $deck 3}] $jobs]
 set setup_reference [::bench::setup_searches $::epocharc::kit $record $found $folder $setup_entries $jobs]
 
 # report
+if {[catch {exec git -C $home rev-parse --short HEAD} commit]} {
+    set commit "no commit"
+} elseif {![catch {exec git -C $home status --porcelain -- tcl decks flows} changes] && $changes ne ""} {
+    append commit " with changes to tcl, decks or flows"
+}
 set lines [list "epoch-arc cost benchmark, written by flows/bench.tcl" \
-    "cell $cell at $corner, arcs [join $arcs {, }], $jobs jobs" ""]
+    "run of commit $commit, cell $cell at $corner, arcs [join $arcs {, }], $jobs jobs" ""]
 lappend lines [format "%-9s %10s %9s %13s" settings transients sessions core-seconds]
 foreach {name method} $methods {
     set stats [dict get $results $name stats]

@@ -62,6 +62,27 @@ if {![info exists env(EPOCHARC_MODELS)] || $env(EPOCHARC_MODELS) eq ""} {
     set env(EPOCHARC_MODELS) [file join $root build tests model_wrappers]
 }
 
+# dfrtp_1's wrapper is made before the files start, so that the first
+# files do not each make it at once
+set wrapper_script {
+    lappend auto_path [file join [lindex $argv 0] tcl]
+    package require epocharc
+    read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+    define_cell sky130_fd_sc_hd__dfrtp_1 -netlist [file join [lindex $argv 0] netlists sky130_fd_sc_hd__dfrtp_1.spice]
+    ::epocharc::models::wrapper $::epocharc::kit \
+        [::epocharc::models::cell_devices [::epocharc::require_cell tests sky130_fd_sc_hd__dfrtp_1]]
+}
+set env(EPOCHARC_BUILD) [file join $root build tests wrapper build]
+file mkdir $env(EPOCHARC_BUILD)
+set wrapper_path [file join $env(EPOCHARC_BUILD) wrapper.tcl]
+set channel [open $wrapper_path w]
+puts $channel $wrapper_script
+close $channel
+if {[catch {exec [info nameofexecutable] $wrapper_path $root 2>@1} message]} {
+    puts stderr "all.tcl: the model wrapper could not be made: $message"
+    exit 1
+}
+
 set totals [dict create Total 0 Passed 0 Skipped 0 Failed 0]
 set bad {}
 set missed {}

@@ -3,8 +3,7 @@ namespace eval ::epocharc::bisect {
     variable bracket 2.0
 }
 
-# One entry's bracket. With resolution 0 it takes exactly its count of
-# steps; with a resolution it stops once the bracket is that narrow.
+# one entry's bracket; resolution 0 takes every step of the count
 proc ::epocharc::bisect::start {pass_end fail_end steps {resolution 0} {method halving}} {
     foreach {name value} [list pass $pass_end fail $fail_end] {
         if {![string is double -strict $value]} {
@@ -49,10 +48,10 @@ proc ::epocharc::bisect::falsi {pass_end pass_score fail_end fail_score} {
     return [expr {$pass_end - $pass_score * ($fail_end - $pass_end) / double($fail_score - $pass_score)}]
 }
 
-# True while the steps left could halve the bracket to its resolution with
-# one step to spare, or where there is no resolution to reach. Without that
-# spare every step is a halving, so that a search whose count suffices for
-# halving never runs out.
+# A falsi step can shrink the bracket less than halving does, so it is
+# taken only while the steps left could still halve the bracket to its
+# resolution with one to spare. A count that suffices for halving then
+# always suffices.
 proc ::epocharc::bisect::spare {state} {
     set resolution [dict get $state resolution]
     if {$resolution <= 0} {
@@ -62,11 +61,10 @@ proc ::epocharc::bisect::spare {state} {
     return [expr {[width $state] / pow(2.0, $left - 1) <= $resolution}]
 }
 
-# The midpoint, or with Illinois the regula falsi point where both ends
-# have a score and a step to spare. After two steps in a row that did not
-# halve the bracket the midpoint is taken instead. A falsi point within a tenth of the
-# bracket of an end is moved out to a tenth from it, so that a probe
-# near the limit either cuts the bracket to a tenth or moves an end by one.
+# Two slow steps in a row fall back to the midpoint. A falsi point within a
+# tenth of the bracket of an end is moved out to a tenth, because a probe
+# that close to an end barely shrinks the bracket when it lands on the far
+# side of the limit.
 proc ::epocharc::bisect::probe {state} {
     if {[finished $state]} {
         if {[dict get $state taken] >= [dict get $state steps]} {
@@ -94,8 +92,8 @@ proc ::epocharc::bisect::probe {state} {
     return $point
 }
 
-# Under Illinois an end kept for the second step in a row has its score
-# halved, so that the next falsi point moves past the limit.
+# Illinois update: an end kept twice in a row has its score halved, which
+# moves the next falsi point past the limit.
 proc ::epocharc::bisect::record {state passed {score ""}} {
     set point [probe $state]
     set before [width $state]
@@ -125,8 +123,7 @@ proc ::epocharc::bisect::settle {state value} {
     return $state
 }
 
-# A bracket still wider than its resolution has no value: a search limited
-# by count never returns a value it did not reach.
+# a bracket still wider than its resolution has no value
 proc ::epocharc::bisect::value {state} {
     if {![finished $state]} {
         ::epocharc::fail BISECT "bisection: [dict get $state taken] of [dict get $state steps] steps\
@@ -152,11 +149,9 @@ proc ::epocharc::bisect::check_ends {pass_result fail_result where} {
     return 1
 }
 
-# Doubles a bracket that missed on one side, moving it outward there. The
-# end that gave the wrong verdict becomes the other end, with its verdict
-# and score, and the end on the missed side moves out, never below the
-# floor. Returns the state and the value to judge, or "" where the floor
-# leaves no room.
+# A bracket that missed is doubled outward on the side that missed. The
+# end with the wrong verdict becomes the other end, and the moved end never
+# goes below the floor ("" where the floor leaves no room).
 proc ::epocharc::bisect::widen {state side floor} {
     set other [expr {$side eq "pass" ? "fail" : "pass"}]
     set from [dict get $state $side]
@@ -176,16 +171,11 @@ proc ::epocharc::bisect::widen {state side floor} {
     return [list $state $moved]
 }
 
-# Every entry is searched together, one judge call a phase, because one
-# transient serves them all. The judge is called as
-# {*}$judge phase values state and returns verdicts and its next state.
-# Options: -method halving or illinois, -steps the step calls an entry may
-# take, -resolution the bracket width that finishes an entry (0: take all
-# steps), -widen the widenings a bracket that missed may take, -lower
-# accept to take a fail end that passes at the -floor (or anywhere, with
-# no floor; a bracket may carry its own floor) as the value, and -state the
-# judge's first state. An error
-# raised here carries the judge's last state under -state of its options.
+# Every entry is searched in the same judge call, because one transient
+# serves them all. The judge is called as {*}$judge phase values state and
+# returns its verdicts and next state. With -lower accept a fail end that
+# passes at its floor is the value. An error carries the judge's last
+# state under -state of its options, so the caller can still log it.
 proc ::epocharc::bisect::search {ends judge where args} {
     variable steps
     set options [dict create method halving steps $steps resolution 0 widen 0 lower error floor "" state ""]
@@ -328,7 +318,7 @@ proc ::epocharc::bisect::search {ends judge where args} {
         state [dict get $tally state]]
 }
 
-# the value, or an error naming the entry
+# value, or an error naming the entry
 proc ::epocharc::bisect::value_of {state where} {
     try {
         return [value $state]
@@ -337,10 +327,7 @@ proc ::epocharc::bisect::value_of {state where} {
     }
 }
 
-# Which side of a bracket must move outward: pass where both ends fail,
-# fail where both pass, "" where the bracket holds the limit, or floor
-# where a passing fail end is the value. A reversed bracket, or one whose
-# widenings are spent, is an error.
+# side to move outward: pass, fail, "" for a good bracket, or floor
 proc ::epocharc::bisect::missed {state verdicts lower floor widened widen where} {
     set passed [dict get $verdicts pass]
     set fail_passed [dict get $verdicts fail]
@@ -362,9 +349,7 @@ proc ::epocharc::bisect::missed {state verdicts lower floor widened widen where}
     return [expr {$passed ? "fail" : "pass"}]
 }
 
-# One judge call. Every probed entry needs a verdict whose pass is a
-# boolean and whose score is a number or "". The count of calls and the
-# judge's state are kept in the caller's variable named by counts.
+# one judge call, every probed entry with a well-formed verdict
 proc ::epocharc::bisect::judged {judge phase values where counts} {
     upvar 1 $counts tally
     set reply [{*}$judge $phase $values [dict get $tally state]]

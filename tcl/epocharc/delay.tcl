@@ -281,7 +281,8 @@ proc ::epocharc::char::delay_job {spec} {
                     }
                     if {![dict exists $decks $name]} {
                         set deck [write_deck delay [dict get $spec title] $spec \
-                            [lrepeat $size [dict create stimulus $stimulus load 1]] $params {} $name]
+                            [lrepeat $size [dict create stimulus $stimulus load 1]] $params \
+                            [dict create STEP [format %.6g $delay_step]] $name]
                         dict set deck session [::epocharc::spice::open [dict get $deck path]]
                         dict set decks $name $deck
                     }

@@ -198,13 +198,21 @@ proc ::epocharc::models::check {kit devices wrapper folder} {
     foreach library [list [dict get $kit models] $wrapper] name {kit wrapper} {
         set deck [file join $folder check_$name.sp]
         set data [file join $folder check_$name.data]
-        file delete $data
-        ::epocharc::write_text $deck "[join [list [lindex $lines 0] \
+        set text "[join [list [lindex $lines 0] \
             ".lib \"$library\" [dict get $kit model_section]" \
             {*}[lrange $lines 1 end] \
             .control "set wr_singlescale" "set numdgt=12" "set num_threads=1" \
             "dc vg 0 $vdd [expr {$vdd / 18.0}] vd 0.05 $vdd [expr {$vdd - 0.05}]" \
             "wrdata $data [join $nodes]" .endc .end] \n]\n"
+
+        # the kit's own currents are kept beside their deck and reused
+        if {$name eq "kit" && [file exists $deck] && [file exists $data]
+                && [::epocharc::read_text $deck] eq $text} {
+            lappend results [::epocharc::read_text $data]
+            continue
+        }
+        file delete $data
+        ::epocharc::write_text $deck $text
         if {[catch {exec env OMP_NUM_THREADS=1 ngspice -n -b -D ngbehavior=hsa -D ng_nomodcheck $deck 2>@1} output]
                 && ![file exists $data]} {
             ::epocharc::fail MODELS "model check deck $deck did not run: [string range $output end-400 end]"

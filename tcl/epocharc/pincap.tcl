@@ -91,7 +91,8 @@ proc ::epocharc::char::pincap_job {spec} {
                 tev_${index}_2 [expr {$first + $gap}] rmp_${index}_2 $rmp]]
             set stop [expr {max($stop, $first + 2.0 * $gap)}]
         }
-        set deck [write_deck pincap [dict get $spec title] $spec $instances $params]
+        set deck [write_deck pincap [dict get $spec title] $spec $instances $params \
+            [dict create STEP [format %.6g $pincap_step]]]
         set path [dict get $deck path]
         set nodes {}
         set index 0

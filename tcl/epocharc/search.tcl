@@ -255,7 +255,8 @@ proc ::epocharc::char::search_deck {spec name entries ends wide options log_var}
     set start_values [dict map {key bracket_ends} $ends {dict get $bracket_ends pass}]
     set title "[dict get $spec title] ($name)"
     set deck [write_deck constraint $title $spec $instances \
-        [all_search_params $entries $forms $start_values $kind $place] {} constraint_$name]
+        [all_search_params $entries $forms $start_values $kind $place] \
+        [dict create STEP [format %.6g $constraint_step]] constraint_$name]
     set path [dict get $deck path]
     set nodes [lmap key $keys {wave_key [node [dict get $entries $key stimulus output] [dict get $forms $key index]]}]
 

@@ -329,14 +329,26 @@ proc ::epocharc::char::write_deck {template title spec instances params {extra {
         lappend lines {*}[instance_lines $cell $pwl $index $output]
         pwl_times [dict get $pwl corners] $params "$title, instance $index"
     }
+    set parts [dict create SOURCES {} CELLS {} LOADS {} STATE {}]
+    foreach line $lines {
+        switch -glob -- $line {
+            v* { dict lappend parts SOURCES $line }
+            x* { dict lappend parts CELLS $line }
+            .ic* { dict lappend parts STATE $line }
+            default { dict lappend parts LOADS $line }
+        }
+    }
+    if {![llength [dict get $parts STATE]]} {
+        dict set parts STATE [list "* none, the preamble plays the steps"]
+    }
     set map [dict merge [dict create \
         TITLE $title \
         CELL [dict get $cell name] \
         HEADER [::epocharc::deck::header $kit [dict get $spec temp] $cell_file \
             [::epocharc::models::cell_devices $cell]] \
         VDD [dict get $kit vdd] \
-        PARAMS [join [param_lines $params] \n] \
-        INSTANCES [join $lines \n]] $extra]
+        PARAMS [join [param_lines $params] \n]] \
+        [dict map {key part} $parts {join $part \n}] $extra]
     set text [::epocharc::deck::fill $template $map]
     set path [file join [pwd] [expr {$name eq "" ? $template : $name}].sp]
     ::epocharc::write_text $path $text

@@ -33,12 +33,16 @@ dict set planted to 1
 dict set clear opposite $planted
 set ::epocharc::discovery($cell_name) [dict replace $found arcs [list $rising $clear]]
 
+# two slews and two loads, and no refinement, which gating does not need
 rename ::epocharc::kit::cell_grid ::kit_cell_grid
 proc ::epocharc::kit::cell_grid {args} {
     return {index_1 {0.01 1.5} index_2 {0.0005 0.174876}}
 }
+set rounds $::epocharc::char::rounds
+set ::epocharc::char::rounds 1
 set confirmed [confirm_arcs -jobs 2 $cell_name]
 char_arcs -corner $corner -jobs 2 $cell_name
+set ::epocharc::char::rounds $rounds
 rename ::epocharc::kit::cell_grid {}
 rename ::kit_cell_grid ::epocharc::kit::cell_grid
 set library_path [file join $scratch gated.lib]

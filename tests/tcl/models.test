@@ -68,20 +68,23 @@ test models-2.5 {a subcircuit with no end fails} -body {
 
 # the wrapper against the kit's own section, in ngspice
 
+# dfrtp_1's wrapper, which the test runner may have made already
 set scratch [::epocharc::build_path test models]
 file delete -force $scratch
 file mkdir $scratch
-set ::env(EPOCHARC_MODELS) $scratch
 read_kit sky130_fd_sc_hd -corner tt_025C_1v80
-define_cell sky130_fd_sc_hd__inv_1
-set devices [::epocharc::models::cell_devices [::epocharc::require_cell test sky130_fd_sc_hd__inv_1]]
+set repo [file dirname [file dirname $here]]
+define_cell sky130_fd_sc_hd__dfrtp_1 -netlist [file join $repo netlists sky130_fd_sc_hd__dfrtp_1.spice]
+set devices [::epocharc::models::cell_devices [::epocharc::require_cell test sky130_fd_sc_hd__dfrtp_1]]
 
-test models-3.1 {the inverter's wrapper holds its two devices and passes the current check} -body {
+test models-3.1 {dfrtp_1's wrapper holds its three devices and no others, and passes the current check} -body {
     set path [::epocharc::models::wrapper $::epocharc::kit $devices]
     set text [::epocharc::read_text $path]
-    list [lsort [names [split $text \n]]] [file exists $path] \
-        [llength [glob -nocomplain -directory $scratch *.[pid]]]
-} -match glob -result {{*sky130_fd_pr__nfet_01v8 *sky130_fd_pr__pfet_01v8_hvt*} 1 0}
+    set kept [names [split $text \n]]
+    list [lmap device {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__special_nfet_01v8
+            sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_01v8_lvt} {expr {$device in $kept}}] \
+        [file exists $path] [llength [glob -nocomplain -directory [file dirname $path] *.[pid]]]
+} -result {{1 1 1 0 0} 1 0}
 
 test models-3.2 {a wrapper with one model value changed fails the check} -body {
     set path [::epocharc::models::wrapper $::epocharc::kit $devices]

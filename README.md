@@ -32,13 +32,13 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 | target | action |
 |---|---|
 | `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib`, with the arcs it left out in `build/reports/left_out.txt` and the grids over the midpoint limit in `build/reports/grid.txt` |
-| `make test` | runs `tclsh tests/all.tcl` and `python3 -m pytest -q tests/py` |
+| `make test` | runs `tclsh tests/all.tcl`, which runs the Tcl test files on every core, beside `python3 -m pytest -q tests/py` |
 | `make signoff` | runs `signoff run signoff/hd_sample.toml` on the built sample |
 | `make netlists` | extracts the sample cells again into `netlists/` |
 | `make sample-commit` | builds the sample and copies it to `liberty/` |
 | `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
 
-The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is set.
+The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is set, and the number of test files run at once is the core count, or `EPOCHARC_TEST_JOBS`. Decks load the kit's models through a wrapper that holds only the devices of the cell, written to `build/models/` (or `EPOCHARC_MODELS`) and checked against the kit's whole model section before first use.
 
 ## Sign-off
 
