@@ -180,11 +180,11 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
    * - ``-jobs``
      - number of workers, the core count by default
    * - ``-preamble``
-     - ``short`` (default) sets the stored state of delay rows by ``.ic`` on the storage-loop nodes and plays the steps of searches and pin capacitance 0.2 ns apart with 0.5 ns to settle, ``long`` plays every stimulus's steps 1 ns apart and settles 4 ns
+     - ``short`` (default) plays the stimulus steps 0.2 ns apart with 0.5 ns to settle, and sets the stored state by ``.ic`` on the storage-loop nodes for a delay row whose steps move the output, ``long`` plays every stimulus's steps 1 ns apart and settles 4 ns
    * - ``-stop``
      - ``follow`` (default) stops each row after the settling of the row before and places constraint edges from the start of the deck, ``fixed`` stops 5 ns after the last edge and places every constraint edge 2 ns after the start
    * - ``-search``
-     - ``illinois`` (default) seeds each constraint entry from the first entry of its table, ``halving`` takes 12 halvings of the full bracket for every entry
+     - ``illinois`` (default) halves the first entry of each table from the full bracket and seeds the others from it and from their row and column, ``halving`` takes 12 halvings of the full bracket for every entry
    * - ``-arcs``
      - arc identifiers to characterise, each as ``ID`` or ``ID:rise`` or ``ID:fall`` for one edge's tables; every confirmed arc by default
    * - reads

@@ -183,22 +183,22 @@ library ("hd_sample__tt_025C_1v80") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("del_1_7_7") {
-                    values ("0.298629, 0.307906, 0.328628, 0.375483, 0.491416, 0.794592, 1.59709", \
-                        "0.303612, 0.312889, 0.333608, 0.380468, 0.496395, 0.799572, 1.60207", \
-                        "0.314836, 0.324114, 0.344836, 0.39169, 0.507625, 0.810799, 1.61329", \
-                        "0.340174, 0.349446, 0.370165, 0.41703, 0.532958, 0.836133, 1.63863", \
-                        "0.386518, 0.395796, 0.41652, 0.46338, 0.579313, 0.882489, 1.68499", \
-                        "0.449903, 0.459179, 0.479907, 0.526776, 0.642704, 0.945886, 1.74839", \
-                        "0.523135, 0.532423, 0.553162, 0.600036, 0.71596, 1.01916, 1.82167");
+                    values ("0.299873, 0.309152, 0.32988, 0.376747, 0.492681, 0.795857, 1.59837", \
+                        "0.304852, 0.314135, 0.334864, 0.381723, 0.497662, 0.800839, 1.60335", \
+                        "0.316097, 0.325375, 0.346103, 0.392972, 0.508905, 0.812082, 1.61459", \
+                        "0.341469, 0.350752, 0.37148, 0.418346, 0.534277, 0.837458, 1.63996", \
+                        "0.387872, 0.397146, 0.417874, 0.464747, 0.580679, 0.883858, 1.68636", \
+                        "0.451163, 0.460447, 0.481179, 0.528051, 0.643978, 0.947165, 1.74967", \
+                        "0.524076, 0.533371, 0.554116, 0.600989, 0.716915, 1.02011, 1.82263");
                 }
                 rise_transition ("del_1_7_7") {
-                    values ("0.0329643, 0.0412983, 0.0622404, 0.11913, 0.277871, 0.707516, 1.85057", \
-                        "0.0329981, 0.041278, 0.0622481, 0.119143, 0.277865, 0.707514, 1.85057", \
-                        "0.0329446, 0.0412957, 0.0622537, 0.119141, 0.277872, 0.707516, 1.85057", \
-                        "0.0330532, 0.0412024, 0.062285, 0.119175, 0.277862, 0.707509, 1.85057", \
-                        "0.0329363, 0.0412767, 0.0622819, 0.119169, 0.277875, 0.707515, 1.85057", \
-                        "0.0330725, 0.0412156, 0.0623008, 0.119194, 0.277874, 0.707513, 1.85057", \
-                        "0.0331675, 0.0413143, 0.0623713, 0.119232, 0.277884, 0.707513, 1.85057");
+                    values ("0.0330005, 0.0412746, 0.0622992, 0.119185, 0.277878, 0.707515, 1.85056", \
+                        "0.0329698, 0.0413253, 0.0622851, 0.119162, 0.277878, 0.707517, 1.85057", \
+                        "0.0330361, 0.0412501, 0.0622976, 0.11919, 0.277877, 0.707514, 1.85056", \
+                        "0.0330395, 0.0413188, 0.0622806, 0.119164, 0.277873, 0.707515, 1.85057", \
+                        "0.0331006, 0.0412207, 0.0623141, 0.1192, 0.277875, 0.707512, 1.85057", \
+                        "0.0331086, 0.041277, 0.0623365, 0.119195, 0.277874, 0.707516, 1.85057", \
+                        "0.0331285, 0.0413868, 0.0623682, 0.119222, 0.27789, 0.707518, 1.85057");
                 }
                 cell_fall ("del_1_7_7") {
                     values ("0.3469, 0.35508, 0.371605, 0.402808, 0.463776, 0.600468, 0.950872", \

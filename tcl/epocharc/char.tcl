@@ -3,10 +3,13 @@ namespace eval ::epocharc::char {
     variable timing {step_gap 1e-9 step_ramp 5e-11 settle 4e-9 after 5e-9 ic_settle 1e-10
         brief_gap 2e-10 brief_settle 5e-10}
 
-    # preamble of each job kind, for the long and the short setting
+    # Preamble of each job kind, for the long and the short setting. A delay
+    # row sets its state by .ic only where a step moves the output, because
+    # .ic leaves floating nodes at their DC values (1.2 ps on dfrtp_1's
+    # clock-to-Q rise at 0.5 fF).
     variable preambles {
-        long {delay clocked search clocked pincap clocked}
-        short {delay ic search brief pincap brief}
+        long {delay clocked moving clocked search clocked pincap clocked}
+        short {delay brief moving ic search brief pincap brief}
     }
 
     # stop of a row that follows its load: a first guess of this many
@@ -194,6 +197,7 @@ proc ::epocharc::char::with_states {found model} {
         dict for {edge stimuli} [dict get $arc cases] {
             dict set cases $edge [lmap stimulus $stimuli {
                 dict set stimulus state [stored_state $model $loops $stimulus "[dict get $arc id] $edge"]
+                dict set stimulus output_moves [output_moves $model $stimulus]
             }]
         }
         lappend arcs [dict replace $arc cases $cases]
@@ -252,7 +256,8 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         foreach group $groups {
             if {![dict get $group done] && [dict get $group failed] eq ""} {
                 lappend jobs {*}[delay_jobs $group $index $round \
-                    [dict merge $base_spec [dict create preamble [dict get $preambles delay]]] $work]
+                    [dict merge $base_spec [dict create preamble [dict get $preambles delay] \
+                        moving_preamble [dict get $preambles moving]]] $work]
             }
             incr index
         }

@@ -465,6 +465,10 @@ proc ::epocharc::char::delay_jobs {group group_index round base_spec work} {
             set title "[dict get $group arc] [dict get $group edge], side [side_label [dict get $stimulus side]], round $round"
             set spec [dict merge $base_spec [dict create stimulus $stimulus count $count rows $row_list \
                 title $title]]
+            if {[dict exists $spec moving_preamble] && [dict exists $stimulus output_moves]
+                    && [dict get $stimulus output_moves]} {
+                dict set spec preamble [dict get $spec moving_preamble]
+            }
             set settles [settle_hints $known [lindex $row_list 0 1]]
             if {[llength $settles]} {
                 dict set spec settles $settles

@@ -179,6 +179,25 @@ proc ::epocharc::char::stimulus_pwl {stimulus index inputs outputs vdd {what sti
     return [dict create corners $corners events $events base $base state $state]
 }
 
+# True where a step after the first changes the output in the switch-level
+# model, unknown levels included, so that the output would still be
+# settling when a played preamble ends.
+proc ::epocharc::char::output_moves {model stimulus} {
+    set steps [dict get $stimulus steps]
+    set output [dict get $stimulus output]
+    set vector [lindex $steps 0]
+    set values [::epocharc::switch_eval $model $vector]
+    set first [dict get $values $output]
+    foreach step [lrange $steps 1 end] {
+        set vector [dict merge $vector $step]
+        set values [::epocharc::switch_eval $model $vector -previous $values]
+        if {[dict get $values $output] ne $first} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Levels of every storage-loop node after the steps, from the switch-level
 # model. A node the model leaves unknown cannot be set by .ic, so it stops
 # the table.

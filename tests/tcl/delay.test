@@ -31,6 +31,26 @@ test delay-1.4 {a row is settled only when every output ends in its band, checke
         [::epocharc::char::all_settled $past {q_2 q_1} 0 $levels 2e-9]
 } -result {1 0 0}
 
+# splits and hints
+
+test delay-1.5 {loads split where instances times settling add up least, in both orders} -body {
+    list [::epocharc::char::load_split {0.1 0.1 0.1 3.0}] [::epocharc::char::load_split {3.0 0.1 0.1 0.1}] \
+        [::epocharc::char::load_split {1.0 1.0 1.0 1.0}] [::epocharc::char::load_split {2.0}]
+} -result {3 1 4 1}
+
+test delay-1.6 {a split gives each deck the largest settling of its loads, never below the floor} -body {
+    ::epocharc::char::split_groups {1e-11 2e-10 3e-9} 3
+} -result {{name delay_light first 0 count 2 settle 3e-10} {name delay_heavy first 2 count 1 settle 3e-9}}
+
+test delay-1.7 {a hint is the slowest known settling of the load or of the nearest heavier one} -body {
+    set known {{0.01 0.0005} {0.3 0.03} {1.5 0.0005} {0.5 0.03} {0.01 0.17} {1.0 0.7}}
+    set reversed {{0.01 0.17} {1.0 0.7} {1.5 0.0005} {0.5 0.03} {0.01 0.0005} {0.3 0.03}}
+    set hints [::epocharc::char::settle_hints $known {0.0005 0.1 0.17}]
+    list [lmap hint $hints {format %.4g $hint}] \
+        [expr {$hints eq [::epocharc::char::settle_hints $reversed {0.0005 0.1 0.17}]}] \
+        [::epocharc::char::settle_hints $known {0.2}] [::epocharc::char::settle_hints {} {0.1}]
+} -result {{5.36e-10 1.84e-09 1.84e-09} 1 {} {}}
+
 # a stop time that follows the load, in ngspice
 
 read_kit sky130_fd_sc_hd -corner tt_025C_1v80

@@ -63,6 +63,27 @@ test search-1.5 {an unknown placement fails} -body {
     ::epocharc::char::search_params {related_slew 0.5 constrained_slew 0.5} $form 1 0 constraint late
 } -returnCodes error -result {event placement 'late' is not fixed or follow}
 
+# seeds and decks
+
+test search-1.6 {the first row and column take the first entry, inner entries add their row and column} -body {
+    set values {{0 0 1} 0.1 {0 2 1} 0.4 {2 0 1} -0.05 {0 0 2} 0.2}
+    list [::epocharc::char::seed_value $values {0 2 1}] [::epocharc::char::seed_value $values {1 0 1}] \
+        [format %.4g [::epocharc::char::seed_value $values {2 2 1}]] \
+        [::epocharc::char::seed_value {{0 1} 0.16 {0 2} 0.2} {2 1}]
+} -result {0.1 0.1 0.25 0.16}
+
+test search-1.7 {an inner entry without its row or column value fails} -body {
+    ::epocharc::char::seed_value {{0 0 1} 0.1 {0 2 1} 0.4} {2 2 1}
+} -returnCodes error -match glob -result {*2 0 1*}
+
+test search-1.8 {entries with long edges go to a deck of their own, whatever their order} -body {
+    set short {related_slew 0.01 constrained_slew 0.01}
+    set long {related_slew 1.5 constrained_slew 1.5}
+    list [::epocharc::char::window_split [dict create a $short b $long c $short] constraint] \
+        [::epocharc::char::window_split [dict create b $long a $short c $short] constraint] \
+        [::epocharc::char::window_split [dict create a $short] constraint]
+} -result {{rest {a c} rest_long b} {rest {a c} rest_long b} {rest a}}
+
 # seeded search against halving, in ngspice
 
 set scratch [::epocharc::build_path tests search]

@@ -44,6 +44,24 @@ test stimulus-1.3 {steps that never store a value leave a loop node unknown, whi
     ::epocharc::char::stored_state $model $loops $stimulus "unclocked"
 } -returnCodes error -match glob -result {unclocked: the steps leave loop node a_1283_21# at X}
 
+test stimulus-1.4 {clocking Q in moves the output during the steps, a reset held from the start does not} -body {
+    list [::epocharc::char::output_moves $model [first_case Q/CLK/rising_edge fall]] \
+        [::epocharc::char::output_moves $model [first_case Q/CLK/rising_edge rise]]
+} -result {1 0}
+
+test stimulus-1.5 {a delay job takes the ic preamble only where the steps move the output} -body {
+    set group [dict create arc Q/CLK/rising_edge edge rise slews {0.01} loads {0.0005} points {} \
+        stimuli [list [with_state [first_case Q/CLK/rising_edge rise]] [with_state [first_case Q/CLK/rising_edge fall]]]]
+    set stimuli {}
+    foreach stimulus [dict get $group stimuli] {
+        dict set stimulus output_moves [::epocharc::char::output_moves $model $stimulus]
+        lappend stimuli $stimulus
+    }
+    dict set group stimuli $stimuli
+    set jobs [::epocharc::char::delay_jobs $group 0 1 {preamble brief moving_preamble ic} /nowhere]
+    lmap job $jobs {dict get [lindex [dict get $job command] 1] preamble}
+} -result {brief ic}
+
 # the ic preamble
 
 test stimulus-2.1 {every input starts at its level after the steps, the events follow the short settle} -body {
