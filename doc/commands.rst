@@ -252,4 +252,6 @@ Error codes
    * - ``EPOCHARC CONFIRM``
      - a cell without a discovery or without arcs
    * - ``EPOCHARC CHAR``
-     - a corner that ngspice cannot run, a cell not confirmed, or stopped tables
+     - a corner that ngspice cannot run, a cell not confirmed, an arc named in ``-arcs`` that is not confirmed, or stopped tables
+   * - ``EPOCHARC MODELS``
+     - a model section, include or device that cannot be read, or a model wrapper whose currents differ from the kit's section

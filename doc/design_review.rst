@@ -54,7 +54,7 @@ First review
      - At one transient a point, the CI sample needs 118 core-minutes before session starts, sign-off and fault rebuilds.
      - serious
      - A deck carries a row of loads, brackets away from 25 C are seeded, CI judges a fixed list of unseen points, fault copies reuse cached runs, and ``.ci/run`` prints a line-item budget.
-     - the time budget printed by ``.ci/run`` on 2 cores
+     - the time budget printed by ``.ci/run`` on 2 cores, in the CI run of commit 1df992b on a clean clone under ``taskset -c 0,1``: set-up 3 s, tests 181 s, sample 276 s, sign-off 12 s, 473 s in all, with 451 core-seconds of ``char_arcs``
    * - R9
      - The full build was put at about 100 minutes on 8 cores, and dfbbp_1 alone needs 26.8 core-minutes a corner.
      - serious
@@ -202,8 +202,8 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
    * - R11
      - A maximum step that follows the input ramp keeps delays but breaks light-load slews. On dfrtp_1's 0.01 ns CLK to Q fall row a 20 ps step kept delays within 1.2 ps of a 1 ps reference and moved the 0.5 fF slew from 30.1 to 34.1 ps, and the 1.5 ns row's light-load slew by 22%.
      - serious
-     - The step stays at 5 ps. A longer step is allowed only in a deck whose loads all give slow edges, proved on slews. The cost benchmark is not built yet.
-     - ``epocharc:review:R11_light_load_step`` on the pending list
+     - The step stays at 5 ps in every delay deck, and no deck takes a longer one. The cost came down instead from shorter runs (C2, C4 and the split of a row's loads by settling).
+     - the bench's worst slew difference against its 1 ps reference decks (``reports/bench.txt``)
    * - R12
      - With confirmation gating, the dlxtn_1 polarity fault makes every arc fail. A flow that stopped would write no library, and a library left from an earlier build could pass ``logic`` and ``arcs``.
      - serious
@@ -217,8 +217,8 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
    * - R14
      - CI does not fit in 60 minutes at the measured cost (tests 502 s and dfrtp_1 1309 s, with about 900 s for dlxtn_1 and 1300 s for a keeper-fault rebuild to come), and plain regula falsi on dfrtp_1's hold curve ends 1.6 ps off after 12 steps.
      - serious
-     - The cost of a cell is cut to a third by a short preamble set with ``.ic``, an Illinois search, seeded brackets and parallel tests, and fault builds rebuild only what their patch moves. The cost work is not built yet.
-     - ``epocharc:review:R14_ci_budget`` on the pending list
+     - The cost of a cell was cut by the model wrapper (C1), ``.ic`` state for delay rows (C2), rows that stop after their settling and split their loads, seeded searches (C4), and test files run in parallel. Fault builds that rebuild only what their patch moves come with the faults, which stand on the pending list.
+     - ``reports/bench.txt`` (new over previous core-seconds) and the budget of R8
    * - R15
      - A latch has no clock-to-output delay at its closing edge, so the growth rule of the hold criterion has nothing to measure and stops both hold tables of dlxtn_1.
      - serious
@@ -247,12 +247,12 @@ The cost of a cell was cut with the settings in the reference manual's method ch
    * - C2
      - With steps 1 ns apart and 4 ns to settle, an output that the last step switches into 175 fF is still 3% short of its rail when the measured edge starts. dfrtp_1's clear arc with CLK and D high measured 665.7 ps at (0.01 ns, 175 fF) against 697.0 ps after 12 ns of settling, and the table's slowest state was 4.7 ps fast.
      - serious
-     - Delay rows set the stored state by ``.ic`` on the loop nodes, so every output starts at its rail. The bench's reference decks settle 12 ns.
+     - A delay row whose steps move the output sets the stored state by ``.ic`` on the loop nodes, so the output starts at its rail. The bench's reference decks settle 12 ns.
      - tcltests ``stimulus-1.1`` to ``stimulus-3.1`` and the bench's delay and slew figures
    * - C3
      - Set by ``.ic`` alone, nodes of the reset path that float after the steps start at their DC values instead of the charge the steps leave. Single-entry searches on the extraction moved by 23 ps (setup fall at 1.5 ns and 1.5 ns) and 19 ps (hold fall at 0.01 ns and 1.5 ns), while steps 0.2 ns apart agreed with steps 1 ns apart within 1 ps.
      - serious
-     - Searches and pin capacitance play the steps 0.2 ns apart with 0.5 ns to settle. Only delay rows use ``.ic``.
+     - Searches, pin capacitance and delay rows play the steps 0.2 ns apart with 0.5 ns to settle. Only a delay row whose steps move the output uses ``.ic`` (C6).
      - tcltest ``search-3.1``
    * - C4
      - The Illinois update saves about 16% of the steps on dfrtp_1's recorded setup curve, costs about 5% on its hold curve, and saves nothing from the plus and minus 2 ns bracket, where the failing end has no delay to measure. Seeding every entry from the first one misses by up to 0.55 ns across the constrained slews.
@@ -264,3 +264,8 @@ The cost of a cell was cut with the settings in the reference manual's method ch
      - serious
      - The bench runs such a deck again with a step 0.1% shorter, and stops when a deck prints no final value.
      - the bench's setup figure
+   * - C6
+     - With ``.ic`` on every delay row, dfrtp_1's clock-to-Q rise at 0.01 ns and 0.5 fF came out 1.24 ps fast of the played steps, and 1.65 ps (0.55%) fast of the 1 ps reference deck in the bench run of commit 18a0298, past the 0.5% or 1 ps that each saving must hold. Its steps hold Q at the cleared rail throughout, so nothing needs ``.ic`` there.
+     - serious
+     - ``.ic`` is kept for the rows whose steps move the output in the switch-level model. The others play the brief preamble, which gave the same delay within 0.001 ps.
+     - tcltests ``stimulus-1.4`` and ``stimulus-1.5``, and the bench's delay figure

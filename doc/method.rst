@@ -60,10 +60,10 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
      - one for each load of a table row, each with its own sources, so one transient gives the row
    * - transient step
      - 5 ps for delay, slew and pin capacitance, 10 ps for constraint searches
-   * - stored state of a delay row
-     - both nodes of every storage loop set by ``.ic`` to their levels after the stimulus steps in the switch-level model, every input at its level after the steps, and 0.1 ns before the first measured edge
-   * - preamble of a search or pin capacitance
+   * - preamble of a search, a pin capacitance or a delay row
      - the stimulus steps 0.2 ns apart with 50 ps edges, then 0.5 ns to settle before the first edge
+   * - stored state of a delay row whose steps move the output
+     - both nodes of every storage loop set by ``.ic`` to their levels after the stimulus steps in the switch-level model, every input at its level after the steps, and 0.1 ns before the first measured edge, because the output would still be settling into a heavy load after a played preamble
    * - stop of a delay row
      - a first guess of 20 ns/pF times the largest load, then 1.25 times the settling of the row before (from the end of the input ramp to the output's entry into its 10% band), run again at twice the length where an output ends outside its band, 3 runs at most
    * - loads of a delay deck
@@ -100,7 +100,7 @@ Both must pass, and exactly one of the two must be a switching run, so a pair th
 Constraint criteria
 -------------------
 
-Each constraint is found by a bracketing search with its own pass criterion, so that a search can only land on its own contour. The undisturbed delay is that of the same stimulus with the constrained edge at the safe end of the full bracket, run before the search of every entry.
+Each constraint is found by a bracketing search with its own pass criterion, so that a search can only land on its own contour. The undisturbed delay is that of the same stimulus with the constrained edge at the safe end of the full bracket.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +125,14 @@ Each constraint is found by a bracketing search with its own pass criterion, so 
      - Rule
    * - first entry of each side state
      - 12 halvings of the bracket -2 ns to +2 ns, both ends checked first (the pass end must pass and the fail end must fail)
-   * - other entries
-     - a bracket of plus and minus 0.15 ns about the first entry's value, doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 1 ps limited to 12
+   * - first row and column
+     - a bracket of plus and minus 0.15 ns about the first entry's value
+   * - inner entries
+     - a bracket of plus and minus 0.05 ns about the sum of the first entries of the entry's row and column less the first entry
+   * - seeded brackets
+     - doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 1 ps limited to 12. The undisturbed delay is taken first at the full bracket's passing end, and entries with long edges run in a deck of their own.
    * - step
-     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and steps are left to spare, otherwise the midpoint
+     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and the steps left could still halve the bracket to 1 ps with one to spare, otherwise the midpoint
    * - value
      - the passing end of the last bracket
    * - pulse width
@@ -161,7 +165,7 @@ The bounds are the specification's and are held in the locked limits file that t
 Results
 -------
 
-The figures below come from the sample flow (``flows/hd_sample.tcl``) and the sign-off run that ``.ci/run`` makes on it, in the CI run of commit 7638132 on a clean clone restricted to 2 cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output.
+The figures below come from the sample flow (``flows/hd_sample.tcl``) and the sign-off run that ``.ci/run`` makes on it, in the CI run of commit 1df992b on a clean clone restricted to 2 cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output.
 
 .. list-table::
    :header-rows: 1
@@ -170,15 +174,42 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``) and the si
    * - Figure, dfrtp_1 at ``tt_025C_1v80``
      - Value
    * - median error of delays and slews against the kit's tables (``signoff``, 376 entries)
-     - 3.7%
+     - 3.73%
    * - ``signoff`` arcs items (delays, slews, constraints, pulse widths, capacitances)
      - 24 of 24 pass
    * - transients, ngspice sessions and core-seconds of ``char_arcs``
-     - 273, 38 and 1456
+     - 691, 108 and 451
    * - ``.ci/run`` time budget: tests, sample build, sign-off, in all
-     - 576 s, 1120 s, 6 s, 1704 s
+     - 181 s, 276 s, 12 s, 473 s
    * - grid after refinement, clear arc RESET_B to Q
-     - 10 slews by 9 loads, worst centre 1.2% from bilinear interpolation
+     - 10 slews by 9 loads, worst centre 1.1% from bilinear interpolation
+
+The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 1df992b on 2 cores it gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - these settings
+     - previous settings
+   * - transients, ngspice sessions, core-seconds
+     - 105, 18, 119.6
+     - 41, 6, 412.4
+   * - core-seconds over those of the previous settings
+     - 0.290
+     - 1
+   * - worst delay difference from the reference decks (10 points)
+     - 0.51 ps (0.15%)
+     - 0.44 ps (0.14%)
+   * - worst slew difference (10 points)
+     - 0.61 ps (1.87%)
+     - 0.61 ps (1.87%)
+   * - worst setup difference (2 entries)
+     - 0.89 ps (0.58%)
+     - 0.00 ps
+
+Against the sample of commit 52c09e9, built with the previous settings, the constraint entries moved by 3.0 ps at most (setup of a falling D, with a 0.5 ns clock edge and a 0.01 ns data edge) and the pulse width of RESET_B at 0.01 ns by 2.9 ps. Delays moved by 0.35% at most and slews by 1.4 ps at most, both on the clear arc at a 1.5 ns edge, where the previous preamble left the state less settled (design review C2).
 
 Rules for parts not built yet
 -----------------------------
