@@ -233,6 +233,22 @@ def switch_delay(session, params, stop, edge, length, rising):
     return middle - edge if ended else None
 
 
+# delay where Q falls through 50% after the clock edge, and whether Q then
+# stays within 10% of ground
+def hold_outcome(session, params, stop, edge, length):
+    time, waves = session.run(params, stop, ["v(q)"])
+    q = waves["v(q)"]
+    start = edge - length / 2
+    assert np.interp(start, time, q) > 0.9 * VDD, "Q is not high before the clock edge"
+    middle = crossing(time, q, VDD / 2, False, start)
+    if middle is None:
+        return None, False
+    arrived = crossing(time, q, 0.1 * VDD, False, middle)
+    if arrived is None:
+        return middle - edge, False
+    return middle - edge, bool(q[time >= arrived].max() <= 0.1 * VDD)
+
+
 # growth limit over the undisturbed delay
 def limit(session, delay, safe, bracket, steps=9):
     undisturbed = delay(safe)

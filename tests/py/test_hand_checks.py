@@ -1,8 +1,7 @@
-import numpy as np
 import pytest
 
-from handsim import (VDD, Session, constraint, crossing, measure, models, pin_group, pwl, ramp, sample_cell,
-                     sample_library, search, text)
+from handsim import (VDD, Session, constraint, hold_outcome, measure, models, pin_group, pwl, ramp,
+                     sample_cell, sample_library, search, text)
 
 
 def test_hand_models_match_the_kit(tmp_path):
@@ -69,18 +68,8 @@ def test_hold_entry_by_second_search(tmp_path):
     reference = {}
 
     def delay_and_kept(hold):
-        time, waves = session.run({"th": hold, "tc": tc, "rc": clock_ramp, "rd": data_ramp},
-                                  stop, ["v(q)"])
-        q = waves["v(q)"]
-        start = tc - clock_ramp / 2
-        assert np.interp(start, time, q) > 0.9 * VDD, "Q is not high before the clock edge"
-        middle = crossing(time, q, VDD / 2, False, start)
-        if middle is None:
-            return None, False
-        arrived = crossing(time, q, 0.1 * VDD, False, middle)
-        if arrived is None:
-            return middle - tc, False
-        return middle - tc, bool(q[time >= arrived].max() <= 0.1 * VDD)
+        return hold_outcome(session, {"th": hold, "tc": tc, "rc": clock_ramp, "rd": data_ramp},
+                            stop, tc, clock_ramp)
 
     def judge(hold):
         delay, kept = delay_and_kept(hold)

@@ -17,9 +17,7 @@ HERE = Path(__file__).resolve().parent
 REPO = HERE.parents[2]
 sys.path.insert(0, str(REPO / "tests" / "py"))
 
-import numpy as np  # noqa: E402
-
-from handsim import CELL, LOAD, VDD, Session, crossing, pwl, ramp, search, switch_delay  # noqa: E402
+from handsim import CELL, LOAD, VDD, Session, hold_outcome, pwl, ramp, search, switch_delay  # noqa: E402
 
 OUTPUT = HERE / "dfrtp_1_curves.tcl"
 SLEW = 0.01
@@ -44,17 +42,7 @@ def hold_curve(folder):
 
     # the delay where Q falls through 50%, and whether it then stays within 10% of ground
     def run(th):
-        time, waves = session.run({"th": th, "tc": tc, "rc": rc, "rd": rd}, stop, ["v(q)"])
-        q = waves["v(q)"]
-        start = tc - rc / 2
-        assert np.interp(start, time, q) > 0.9 * VDD, "Q is not high before the clock edge"
-        middle = crossing(time, q, VDD / 2, False, start)
-        if middle is None:
-            return None, False
-        arrived = crossing(time, q, 0.1 * VDD, False, middle)
-        if arrived is None:
-            return middle - tc, False
-        return middle - tc, bool(q[time >= arrived].max() <= 0.1 * VDD)
+        return hold_outcome(session, {"th": th, "tc": tc, "rc": rc, "rd": rd}, stop, tc, rc)
 
     return sweep(session, run, 0.5e-12)
 
