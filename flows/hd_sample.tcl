@@ -11,12 +11,16 @@ file delete -force $library build/reports/left_out.txt build/reports/grid.txt
 
 read_kit sky130_fd_sc_hd -corner tt_025C_1v80
 
-define_cell sky130_fd_sc_hd__dfrtp_1
-extract_cell sky130_fd_sc_hd__dfrtp_1
+source flows/hd_sample_cells.tcl
 
-discover_arcs sky130_fd_sc_hd__dfrtp_1
-confirm_arcs sky130_fd_sc_hd__dfrtp_1
-compare_reference sky130_fd_sc_hd__dfrtp_1
+foreach cell $cells {
+    define_cell $cell
+    extract_cell $cell
+
+    discover_arcs $cell
+    confirm_arcs $cell
+    compare_reference $cell
+}
 
 char_arcs -corner tt_025C_1v80 -jobs $jobs
 write_liberty -corner tt_025C_1v80 -comment "Made by the sample flow, flows/hd_sample.tcl." $library

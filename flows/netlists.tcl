@@ -5,7 +5,9 @@ package require epocharc
 
 read_kit sky130_fd_sc_hd -corner tt_025C_1v80
 
-foreach cell {sky130_fd_sc_hd__dfrtp_1} {
+source flows/hd_sample_cells.tcl
+
+foreach cell $cells {
     define_cell $cell
     extract_cell -out netlists/$cell.spice $cell
 }

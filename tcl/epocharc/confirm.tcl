@@ -38,13 +38,14 @@ proc ::epocharc::confirm::params {stimulus form index class} {
 }
 
 # the pins of one instance are driven from the case sources when sel=1 and
-# from the opposite ones when sel=0
+# from the opposite ones when sel=0; a lone case drives the pins directly
 proc ::epocharc::confirm::instance_lines {cell forms output} {
     variable load
     set lines {}
-    foreach index {1 2} {
+    set alone [expr {![dict exists $forms 2]}]
+    foreach index [dict keys $forms] {
         dict for {pin points} [dict get $forms $index corners] {
-            set net [::epocharc::char::node $pin $index]
+            set net [::epocharc::char::node $pin [expr {$alone ? 0 : $index}]]
             lappend lines "v$net $net 0 [::epocharc::char::pwl_text $points]"
         }
     }
@@ -57,7 +58,7 @@ proc ::epocharc::confirm::instance_lines {cell forms output} {
         }
         set pin_node [::epocharc::char::node $port 0]
         lappend nodes $pin_node
-        if {$port in [dict get $cell inputs]} {
+        if {!$alone && $port in [dict get $cell inputs]} {
             set middle [string tolower $port]_m
             lappend lines \
                 "e${pin_node}_case $pin_node $middle [::epocharc::char::node $port 1] 0 {sel}" \
@@ -81,19 +82,29 @@ proc ::epocharc::confirm::write_deck {found cell kit arc folder} {
     if {$case eq ""} {
         ::epocharc::fail CONFIRM "confirm_arcs: arc $arc_id has no case stimulus"
     }
-    if {![dict exists $arc opposite] || [dict get $arc opposite] eq ""} {
+    # an output that follows the related pin alone has no state that blocks it
+    if {[dict exists $arc opposite] && [dict get $arc opposite] ne ""} {
+        set opposite [dict get $arc opposite]
+        if {[dict get $case output] ne [dict get $opposite output]} {
+            ::epocharc::fail CONFIRM "confirm_arcs: arc $arc_id observes [dict get $case output] in its case\
+                and [dict get $opposite output] in its opposite"
+        }
+        set stimuli [list $case $opposite]
+        set names {case opposite}
+    } elseif {[dict get $arc timing_type] eq "combinational" && ![dict size [dict get $case side]]} {
+        set stimuli [list $case]
+        set names {case}
+    } else {
         ::epocharc::fail CONFIRM "confirm_arcs: arc $arc_id has no opposite stimulus"
-    }
-    set opposite [dict get $arc opposite]
-    if {[dict get $case output] ne [dict get $opposite output]} {
-        ::epocharc::fail CONFIRM "confirm_arcs: arc $arc_id observes [dict get $case output] in its case\
-            and [dict get $opposite output] in its opposite"
     }
 
     set forms [dict create]
     set params [dict create]
     set stop 0.0
-    foreach index {1 2} stimulus [list $case $opposite] name {case opposite} {
+    foreach index {1 2} stimulus $stimuli name $names {
+        if {$stimulus eq ""} {
+            break
+        }
         set form [::epocharc::char::stimulus_pwl $stimulus $index $inputs $outputs $vdd "$arc_id $name"]
         set these [params $stimulus $form $index $class]
         ::epocharc::char::pwl_times [dict get $form corners] $these "$arc_id $name"
@@ -110,7 +121,7 @@ proc ::epocharc::confirm::write_deck {found cell kit arc folder} {
     foreach pin $inputs {
         lappend nodes [::epocharc::char::wave_key [::epocharc::char::node $pin 0]]
     }
-    set text [::epocharc::deck::fill confirm [dict create \
+    set text [::epocharc::deck::fill [expr {[llength $stimuli] == 1 ? "confirm_alone" : "confirm"}] [dict create \
         TITLE "$arc_id of [dict get $cell name]" \
         HEADER [::epocharc::deck::header $kit [dict get $kit temp] $cell_file \
             [::epocharc::models::cell_devices $cell]] \
@@ -124,9 +135,9 @@ proc ::epocharc::confirm::write_deck {found cell kit arc folder} {
         NODES [join $nodes]]]
     set path [file join $folder $name.sp]
     ::epocharc::write_text $path $text
+    set data [lmap run $names {file join $folder $name.$run.txt}]
     return [dict create arc $arc_id path $path stop $stop nodes $nodes output $output \
-        stimuli [list $case $opposite] forms $forms params $params \
-        data [list [file join $folder $name.case.txt] [file join $folder $name.opposite.txt]]]
+        stimuli $stimuli names $names forms $forms params $params data $data]
 }
 
 # one batch run
@@ -197,8 +208,11 @@ proc ::epocharc::confirm::check {deck run vdd} {
     if {![dict get $run ok]} {
         return [dict create pass 0 case "" opposite "" reason [dict get $run error]]
     }
-    set result [dict create pass 1 reason ""]
-    foreach index {1 2} name {case opposite} file [dict get $deck data] stimulus [dict get $deck stimuli] {
+    set result [dict create pass 1 reason "" opposite ""]
+    foreach index {1 2} name [dict get $deck names] file [dict get $deck data] stimulus [dict get $deck stimuli] {
+        if {$name eq ""} {
+            break
+        }
         if {[catch {
             set wave [::epocharc::wave::read_file $file [dict get $deck nodes]]
             judge $wave [lindex [dict get $deck nodes] 0] $stimulus [dict get $deck forms $index] \
@@ -217,7 +231,10 @@ proc ::epocharc::confirm::check {deck run vdd} {
     set moving [lmap stimulus [dict get $deck stimuli] {
         expr {[dict get $stimulus from] != [dict get $stimulus to]}
     }]
-    if {$moving eq {0 0}} {
+    if {$moving eq {0}} {
+        dict set result pass 0
+        dict append result reason "the case does not switch [dict get $deck output], so it shows no arc."
+    } elseif {$moving eq {0 0}} {
         dict set result pass 0
         dict append result reason "neither run switches [dict get $deck output], so the pair shows no arc."
     } elseif {$moving eq {1 1}} {
@@ -291,6 +308,9 @@ proc ::epocharc::confirm_arcs {args} {
         set result [::epocharc::confirm::check $deck [dict get $runs [dict get $job id]] [dict get $kit vdd]]
         dict set result deck [dict get $deck path]
         dict set arcs [dict get $deck arc] $result
+        if {[dict get $result opposite] eq ""} {
+            dict set result opposite "none, [dict get $deck output] follows the related pin alone"
+        }
         if {[dict get $result pass]} {
             incr passed
             lappend lines "[dict get $deck arc] pass: case [dict get $result case]; opposite [dict get $result opposite]"

@@ -363,7 +363,7 @@ proc ::epocharc::liberty::cell_lines {cell_name found measured timings templates
                 [quote [dict get $attributes clock_gating_integrated_cell]];"
         }
         default {
-            if {$kind ne "none"} {
+            if {$kind ni {none combinational}} {
                 ::epocharc::fail LIBERTY "write_liberty: $cell_name has an unknown group kind '$kind'"
             }
         }

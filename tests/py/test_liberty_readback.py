@@ -12,7 +12,7 @@ REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases" / "liberty"
 CELLS = ["dfrtp_1", "dlclkp_4"]
 SAMPLE = REPO / "liberty" / "hd_sample__tt_025C_1v80.lib"
-SAMPLE_CELLS = ["sky130_fd_sc_hd__dfrtp_1"]
+SAMPLE_CELLS = re.findall(r"sky130_fd_sc_hd__\w+", (REPO / "flows" / "hd_sample_cells.tcl").read_text())
 EXPRESSION_ATTRIBUTES = ["clocked_on", "next_state", "clear", "preset", "enable", "data_in"]
 
 
@@ -210,9 +210,13 @@ def test_state_groups_by_truth_table(written):
                     assert equivalent(text(state[key]), group["attributes"][key]), (name, key)
                 else:
                     assert state.get(key) is None, (name, key)
-        else:
+        elif group["kind"] == "clock_gate":
             assert text(cell["clock_gating_integrated_cell"]) == group["attributes"]["clock_gating_integrated_cell"]
             assert len(cell.get_groups("statetable")) == 1
+        else:
+            assert group["kind"] == "combinational", (name, group["kind"])
+            for kind in ("ff", "latch", "statetable"):
+                assert not cell.get_groups(kind), (name, kind)
 
 
 def test_timing_types_and_senses(written):

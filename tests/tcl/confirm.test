@@ -61,6 +61,27 @@ test confirm-1.4 {an arc with a garbled case stimulus is refused} -body {
     ::epocharc::confirm::write_deck $found $cell $kit $arc $scratch
 } -returnCodes error -match glob -result {Q/CLK/rising_edge case: the first step sets*}
 
+set gate sky130_fd_sc_hd__inv_1
+define_cell $gate -netlist [file join $repo netlists $gate.spice]
+set gate_found [discover_arcs $gate]
+set gate_arc [lindex [dict get $gate_found arcs] 0]
+
+test confirm-1.5 {an inverter arc has a lone case, driven straight onto the pin} -body {
+    set deck [::epocharc::confirm::write_deck $gate_found $::epocharc::cells($gate) $kit $gate_arc $scratch]
+    set text [::epocharc::read_text [dict get $deck path]]
+    list [dict get $deck names] [llength [dict get $deck data]] [regexp -all -line {^tran } $text] \
+        [regexp -all -line {^alterparam} $text] [regexp -all -line {^va_0 a_0 0 PWL} $text] \
+        [regexp -all -line {^ea_0_} $text]
+} -result {case 1 1 0 1 0}
+
+test confirm-1.6 {a lone case is refused where a side pin could block the arc} -body {
+    set nand sky130_fd_sc_hd__nand2_1
+    define_cell $nand -netlist [file join $repo netlists $nand.spice]
+    set arc [lindex [dict get [discover_arcs $nand] arcs] 0]
+    dict set arc opposite {}
+    ::epocharc::confirm::write_deck {} $::epocharc::cells($nand) $kit $arc $scratch
+} -returnCodes error -result {confirm_arcs: arc Y/A/combinational has no opposite stimulus}
+
 # verdicts on written waveforms
 
 proc judged {from to corners} {
@@ -98,7 +119,7 @@ proc pair_check {first second} {
         lappend data $path
     }
     set form [dict create events {{pin CLK edge rise role related time tev_1_1 ramp rmp_1_1}}]
-    set deck [dict create arc test nodes $nodes data $data output Q stop 10e-9 \
+    set deck [dict create arc test nodes $nodes data $data output Q stop 10e-9 names {case opposite} \
         forms [dict create 1 $form 2 $form] params {tev_1_1 2e-9 rmp_1_1 1e-10} \
         stimuli [list [dict create output Q from 0 to $first] [dict create output Q from 0 to $second]]]
     set result [::epocharc::confirm::check $deck {ok 1} 1.8]
@@ -116,6 +137,23 @@ test confirm-2.6 {two runs that both should switch fail on the pair as well} -bo
 test confirm-2.7 {a run that should switch fails when its output stays, whichever run it is} -body {
     list [pair_check 1 0] [pair_check 0 1]
 } -result {{0 {case: output does not cross 50% towards the high rail.}} {0 {opposite: output does not cross 50% towards the high rail.}}}
+
+proc lone_check {to corners} {
+    set nodes {v(y_0)}
+    set path [file join $::scratch lone.txt]
+    ::epocharc::wave::write_file $path [::epocharc::wave::synthetic v(y_0) $corners] $nodes
+    set form [dict create events {{pin A edge fall role related time tev_1_1 ramp rmp_1_1}}]
+    set deck [dict create arc test nodes $nodes data [list $path] output Y stop 10e-9 names {case} \
+        forms [dict create 1 $form] params {tev_1_1 2e-9 rmp_1_1 1e-10} \
+        stimuli [list [dict create output Y from 0 to $to]]]
+    set result [::epocharc::confirm::check $deck {ok 1} 1.8]
+    list [dict get $result pass] [dict get $result reason] [dict get $result opposite]
+}
+
+test confirm-2.8 {a lone case passes when its output switches and fails when it stays} -body {
+    list [lone_check 1 {{0 0} {2.25e-9 0} {2.35e-9 1.8} {10e-9 1.8}}] [lone_check 1 {{0 0} {10e-9 0}}] \
+        [lone_check 0 {{0 0} {10e-9 0}}]
+} -result {{1 {} {}} {0 {case: output does not cross 50% towards the high rail.} {}} {0 {the case does not switch Y, so it shows no arc.} {}}}
 
 # runs
 

@@ -283,6 +283,55 @@ test discover-6.4 {NAND arcs, each opposite forcing the output with the other in
     }] [::epocharc::logic::equivalent [dict get $discovery pins Y function] {!(A&B)}] $problems
 } -result {{{Y/A/combinational negative_unate {{{B 0} Y 1 1}}} {Y/B/combinational negative_unate {{{A 0} Y 1 1}}}} 1 {}}
 
+# the gates of the timed paths, functions as the kit's Liberty gives them
+set gates {
+    inv_1 {Y !A}
+    buf_1 {X A}
+    nand2_1 {Y !(A&B)}
+    mux2_1 {X (A0&!S)|(A1&S)}
+}
+dict for {gate expected} $gates {
+    define_cell sky130_fd_sc_hd__$gate -netlist [file join $fixtures sky130_fd_sc_hd__$gate.spice]
+    set found($gate) [discover_arcs sky130_fd_sc_hd__$gate]
+}
+
+test discover-7.1 {gates have no storage loop and are combinational} -body {
+    lmap gate [dict keys $gates] {
+        list $gate [dict get $found($gate) group kind] [llength [dict get $found($gate) loops]] \
+            [dict get $found($gate) clocks]
+    }
+} -result {{inv_1 combinational 0 {}} {buf_1 combinational 0 {}} {nand2_1 combinational 0 {}} {mux2_1 combinational 0 {}}}
+
+test discover-7.2 {gate functions equal the kit's by truth table} -body {
+    lmap gate [dict keys $gates] {
+        lassign [dict get $gates $gate] output function
+        list $gate [::epocharc::logic::equivalent [dict get $found($gate) pins $output function] $function]
+    }
+} -result {{inv_1 1} {buf_1 1} {nand2_1 1} {mux2_1 1}}
+
+test discover-7.3 {gate arcs and senses, the select of mux2_1 non_unate} -body {
+    lmap gate [dict keys $gates] {
+        lmap arc [dict get $found($gate) arcs] {
+            list [dict get $arc id] [dict get $arc timing_sense] [dict keys [dict get $arc cases]]
+        }
+    }
+} -result {{{Y/A/combinational negative_unate {rise fall}}} {{X/A/combinational positive_unate {rise fall}}} {{Y/A/combinational negative_unate {rise fall}} {Y/B/combinational negative_unate {rise fall}}} {{X/A0/combinational positive_unate {rise fall}} {X/A1/combinational positive_unate {rise fall}} {X/S/combinational non_unate {rise fall}}}}
+
+test discover-7.4 {the select of mux2_1 moves X both ways from either edge} -body {
+    set arc [arc mux2_1 X/S/combinational]
+    lsort [concat {*}[lmap key {rise fall} {
+        lmap stimulus [dict get $arc cases $key] {
+            list $key [dict get [lindex [dict get $stimulus events] 0] edge] [dict get $stimulus side]
+        }
+    }]]
+} -result {{fall fall {A0 0 A1 1}} {fall rise {A0 1 A1 0}} {rise fall {A0 1 A1 0}} {rise rise {A0 0 A1 1}}}
+
+test discover-7.5 {only gates with a side pin have an opposite stimulus} -body {
+    lmap gate [dict keys $gates] {
+        list $gate [lmap arc [dict get $found($gate) arcs] {dict size [dict get $arc opposite]}]
+    }
+} -result {{inv_1 0} {buf_1 0} {nand2_1 {6 6}} {mux2_1 {6 6 6}}}
+
 test discover-6.5 {a ring with no stable state fails} -body {
     define_cell case_ring -netlist [file join $cases ring_of_three.spice]
     catch {discover_arcs case_ring} message options

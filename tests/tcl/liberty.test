@@ -63,7 +63,7 @@ proc readback_mismatches {library cell_name} {
         if {[lsort -index 0 $written] ne [lsort -index 0 [lmap {key value} [dict get $group attributes] {list $key $value}]]} {
             lappend misses "group attributes $written"
         }
-    } else {
+    } elseif {[dict get $group kind] eq "clock_gate"} {
         if {[::epocharc::libread::attribute $cell clock_gating_integrated_cell] ne
             [dict get $group attributes clock_gating_integrated_cell]} {
             lappend misses "clock_gating_integrated_cell"
@@ -353,6 +353,29 @@ test liberty-discovered-1 {dfrtp_1 and dlclkp_4 as discovered write and read bac
         [::epocharc::libread::attribute [::epocharc::libread::group $gate statetable] table] \
         [::epocharc::libread::attribute [::epocharc::libread::group $gate pin IQ] direction]
 } -result {{} {} {L L : - : L, L H : - : H, H - : - : N} internal}
+
+test liberty-discovered-2 {a mux as discovered writes no state group and a non_unate select} -setup {
+    array unset ::epocharc::discovery
+    array unset ::epocharc::tables
+    set repo [file dirname [file dirname $cases]]
+    set mux sky130_fd_sc_hd__mux2_1
+    define_cell $mux -netlist [file join $repo fixtures sky130_fd_sc_hd $mux.spice]
+    set ::epocharc::tables($corner,$mux) [synthetic_tables [discover_arcs $mux] $corner]
+} -body {
+    set path [file join $folder mux.lib]
+    write_liberty -corner $corner $path
+    set library [::epocharc::libread::read_library $path]
+    set cell [::epocharc::libread::group $library cell $mux]
+    set pin [::epocharc::libread::group $cell pin X]
+    list [readback_mismatches $library $mux] \
+        [lmap type {ff latch statetable} {llength [::epocharc::libread::groups $cell $type]}] \
+        [::epocharc::libread::attribute $pin function] \
+        [lmap timing [::epocharc::libread::groups $pin timing] {
+            list [::epocharc::libread::attribute $timing related_pin] \
+                [::epocharc::libread::attribute $timing timing_type] \
+                [::epocharc::libread::attribute $timing timing_sense]
+        }]
+} -result {{} {0 0 0} {(A0&!S) | (A1&S)} {{A0 combinational positive_unate} {A1 combinational positive_unate} {S combinational non_unate}}}
 
 # refusals leave no file
 

@@ -1,0 +1,30 @@
+* extract_cell sky130_fd_sc_hd__buf_1: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/extract.tcl
+* default extract style (coupling capacitance, no resistance), ext2spice lvs and cthresh 0, ports in the kit order
+
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.11455 pd=1.08 as=0.2054 ps=2.1 w=0.79 l=0.15
+X1 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1352 pd=1.56 as=0.0754 ps=0.81 w=0.52 l=0.15
+X2 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2054 pd=2.1 as=0.11455 ps=1.08 w=0.79 l=0.15
+X3 VGND A a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.0754 pd=0.81 as=0.1352 ps=1.56 w=0.52 l=0.15
+C0 A a_27_47# 0.18544f
+C1 A VGND 0.01842f
+C2 A VNB 0.13089f
+C3 A VPB 0.05239f
+C4 A VPWR 0.02154f
+C5 A X 0.00151f
+C6 VGND a_27_47# 0.10575f
+C7 VGND VNB 0.20638f
+C8 VGND VPB 0.00505f
+C9 VGND VPWR 0.02897f
+C10 VGND X 0.05591f
+C11 VNB a_27_47# 0.17199f
+C12 VNB VPB 0.33898f
+C13 VNB VPWR 0.1723f
+C14 VNB X 0.09221f
+C15 VPB a_27_47# 0.06036f
+C16 VPB VPWR 0.0385f
+C17 VPB X 0.01276f
+C18 VPWR a_27_47# 0.13555f
+C19 VPWR X 0.08978f
+C20 X a_27_47# 0.10914f
+.ends
