@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
-.PHONY: all setup test sample sample-commit netlists signoff bench clean
+.PHONY: all setup test sample sample-commit netlists signoff paths bench clean
 
 all: test sample
 
@@ -43,6 +43,9 @@ sample-commit: sample
 
 netlists: setup
 	$(TCLSH) flows/netlists.tcl
+
+paths: setup
+	$(TCLSH) flows/paths.tcl
 
 bench: setup
 	$(TCLSH) flows/bench.tcl

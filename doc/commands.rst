@@ -29,6 +29,8 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``report_left_out [-corner corner] path``
    * - ``report_grid``
      - ``report_grid [-corner corner] path``
+   * - ``check_paths``
+     - ``check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count]``
 
 read_kit
 --------
@@ -228,6 +230,36 @@ report_grid
 
 Writes the delay grids that still have centres above the midpoint limit after the last refinement round, one line for each arc and edge, as the key ``epocharc:grid:CELL/ARC/EDGE`` and a reason naming each centre and its error. CI holds ``signoff/pending`` to it in the same way.
 
+check_paths
+-----------
+
+Times the path design ``tests/cases/designs/path_sample.v`` with OpenSTA on one library and simulates each reported path in ngspice on the extracted netlists. The design is mapped by Yosys with ``synth/path_sample.tcl``, and OpenSTA reads the library, the mapped netlist and ``sta/path_sample.sdc`` in ``sta/paths.tcl``, which writes the worst register-to-register paths to each edge at a capture D (``report_checks -format full``) and every net with its pins and port loads (``report_net``). Each path becomes one deck from ``decks/path.sp``. A path more than 10% from ngspice, or one that cannot be simulated or measured, is a miss in the result, and a design that cannot be mapped or timed stops the command. The method is given in the timed-path section of the method chapter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``-corner``
+     - corner name, which must be the corner that ``read_kit`` read
+   * - ``-library``
+     - Liberty file to time with
+   * - ``-netlists``
+     - folder of extracted netlists, ``netlists/`` by default
+   * - ``-paths``
+     - paths reported for each capture edge, 4 by default
+   * - ``-jobs``
+     - number of ngspice workers, the core count by default
+   * - writes
+     - ``build/paths/CORNER/`` (mapped netlist, OpenSTA and Yosys logs, decks and ngspice logs)
+   * - returns
+     - each path's OpenSTA and ngspice arrival, its error and its stages, and the lines of the report
+   * - fails
+     - a missing tool, library or netlist, a Yosys or OpenSTA stop, a report section that is missing or cannot be read
+
+``flows/paths.tcl`` (``make paths``) runs the command at every corner of ``build/lib/hd_sample__*.lib``, writes ``build/reports/paths.txt`` and exits with 1 on any miss.
+
 Error codes
 -----------
 
@@ -253,5 +285,7 @@ Error codes
      - a cell without a discovery or without arcs
    * - ``EPOCHARC CHAR``
      - a corner that ngspice cannot run, a cell not confirmed, an arc named in ``-arcs`` that is not confirmed, or stopped tables
+   * - ``EPOCHARC PATHS``
+     - a path that cannot be mapped, timed, simulated or measured, a log at another temperature than the corner's
    * - ``EPOCHARC MODELS``
      - a model section, include or device that cannot be read, or a model wrapper whose currents differ from the kit's section

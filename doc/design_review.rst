@@ -117,8 +117,8 @@ A second reading of the plan worked six more cases through it without simulating
    * - 4
      - CI never simulates a timed path, so a whole-path error at 125 C would land unseen, and the sample holds no combinational cell that a path needs.
      - serious
-     - The inverter, buffer, NAND2 and MUX2 join the sample, and ``.ci/run`` times the mapped design after the build, fails on a miss or a missing result and gives the step its own budget line. Timed paths are not built yet.
-     - ``epocharc:paths:timed`` on the pending list
+     - The inverter, buffer, NAND2 and MUX2 join the sample, and ``.ci/run`` times the mapped design after the build, fails on a miss or a missing result and gives the step its own budget line.
+     - ``check_paths`` in ``.ci/run`` (``make paths``), tcltests ``paths-*`` and pytest ``test_path_hand_check.py``
    * - 5
      - A ring period mixes both write directions, so it cannot confirm the sign predicted for one of them. The run on a five-stage ring of pfet_01v8_hvt and nfet_01v8 inverters (0.42 um each) from -40 to 125 C shows it: the falling stage delay goes from 21.2 to 22.6 ps, the rising one from 36.8 to 34.4 ps, and the period from 290.0 to 285.2 ps.
      - serious
@@ -172,7 +172,7 @@ The first landing was run against its own code and against independent ngspice r
    * - 6
      - The pending check let any gate row stand whose reason began with "not built yet", so a measured unseen-point miss could stand.
      - moderate
-     - Only ``epocharc:paths:timed`` may stand, and only while it is not built. The unseen points of the 125 C corner stand under its ``present`` row. Left-out arcs and grids over the midpoint limit are listed by name and held to the flow's reports.
+     - No gate row may stand, whatever its reason. Until the timed-path check was built, ``epocharc:paths:timed`` could stand while it was not built. The unseen points of the 125 C corner stand under its ``present`` row. Left-out arcs and grids over the midpoint limit are listed by name and held to the flow's reports.
      - tcltests ``pending-1.*``, ``pending-2.1`` to ``pending-2.7``, ``pending-4.1`` to ``pending-4.5`` and ``report-1.1`` to ``report-2.2``
    * - 7
      - Some tests could not fail on project code. One read a garbled file with liberty-parser, one damaged a library for OpenSTA, and ``char-5.3``, ``char-5.5`` and ``extract-1.2`` had bands that a factor of 2 passed.
@@ -212,8 +212,8 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
    * - R13
      - A path deck from ``write_path_spice`` has no ``.temp``, so a 125 C path would run at 27 C, and the kit's own path delay moves only 1.2% from 25 to 100 C, which the 10% bound cannot see.
      - serious
-     - The project's model wrapper sets the model section and ``.temp``, and the check reads the temperature from ngspice's log. The timed-path check is not built yet.
-     - ``epocharc:review:R13_path_temperature`` on the pending list
+     - The project's model wrapper sets the model section and ``.temp`` in every path deck, and ``check_paths`` reads the analysis temperature from ngspice's log and fails on a mismatch. On the path from ``toggle_reg`` a run at 27 C moved the arrival by 0.05 ps, so only the log check sees it.
+     - tcltests ``paths-log-1.1`` to ``paths-log-1.3``
    * - R14
      - CI does not fit in 60 minutes at the measured cost (tests 502 s and dfrtp_1 1309 s, with about 900 s for dlxtn_1 and 1300 s for a keeper-fault rebuild to come), and plain regula falsi on dfrtp_1's hold curve ends 1.6 ps off after 12 steps.
      - serious
@@ -269,3 +269,39 @@ The cost of a cell was cut with the settings in the reference manual's method ch
      - serious
      - ``.ic`` is kept for the rows whose steps move the output in the switch-level model. The others play the brief preamble, which gave the same delay within 0.001 ps.
      - tcltests ``stimulus-1.4`` and ``stimulus-1.5``, and the bench's delay figure
+
+Review of the timed-path work
+-----------------------------
+
+The first run of ``check_paths`` on the sample with the four gates found the faults below. Each was fixed before the gate landed, and the figures of the fixed library are given in the results of the method chapter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - mux2_1's select was written as one ``non_unate`` group, whose ``cell_rise`` holds the slower input edge for both. On the path through ``pick_n_cell`` OpenSTA gave 0.259 ns for S rising to X rising where ngspice took 0.188 ns, and the whole path was 10.41% slow, past the bound.
+     - serious
+     - A combinational pin that moves its output both ways is written as a ``positive_unate`` and a ``negative_unate`` group, each from its own input edge, as the kit writes it. The path is now 0.15% slow.
+     - tcltests ``discover-7.3``, ``discover-7.4``, ``reference-kit-gates`` and ``liberty-discovered-2``
+   * - P2
+     - Pin capacitance was taken with the other inputs low, so a series input saw its stack cut off. nand2_1's A came out at 1.81 fF against 2.32 fF in the kit's table and mux2_1's A1 at 1.60 fF against 1.88 fF, and each nand2_1 stage on the paths was 7% to 11% fast in OpenSTA.
+     - moderate
+     - A pin with a combinational arc is measured in that arc's first side state, where its edge reaches the output. nand2_1's A is now 2.42 fF and mux2_1's A1 1.84 fF. Pins of the flip-flop keep their state, so dfrtp_1's values are unchanged.
+     - tcltests ``char-4.1`` and ``char-4.3``
+   * - P3
+     - A path deck held each gate's side pins at the first state that lets the path through, while the tables hold the slowest side state. mux2_1's A1 falling read 9.3% and 9.8% slow in OpenSTA with A0 low, and A0 high is the state its table holds.
+     - moderate
+     - Every combination of the gates' side states is simulated, 16 at most, and the path is compared in the slowest one.
+     - tcltests ``paths-state-1.8``, ``paths-state-1.9`` and ``paths-compare-1.9``
+   * - P4
+     - ``write_path_spice`` decks could not be run as written. Beyond the five faults known from the plan, they tied the launch register's RESET_B low, gave the clock a 16.7 ps ramp for a 0.1 ns transition and ran a 0.1 ps step over three periods.
+     - moderate
+     - Path decks are written from the project's template ``decks/path.sp``, with the model wrapper's header, and ``write_path_spice`` is not used.
+     - tcltest ``paths-deck-1.1``
+

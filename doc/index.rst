@@ -15,20 +15,25 @@ The tool is the Tcl package ``epocharc``, loaded into plain ``tclsh``. Every com
 Flow
 ----
 
-A flow is a Tcl script that a library engineer can read from top to bottom. The sample flow, which CI builds on every landing, characterises dfrtp_1 at ``tt_025C_1v80``.
+A flow is a Tcl script that a library engineer can read from top to bottom. The sample flow, which CI builds on every landing, characterises dfrtp_1 and the four gates that the timed paths run through (inv_1, buf_1, nand2_1 and mux2_1) at ``tt_025C_1v80``. The cell list is kept in ``flows/hd_sample_cells.tcl``, which ``flows/netlists.tcl`` reads too.
 
 .. code-block:: tcl
 
    read_kit sky130_fd_sc_hd -corner tt_025C_1v80
-   define_cell sky130_fd_sc_hd__dfrtp_1
-   extract_cell sky130_fd_sc_hd__dfrtp_1
-   discover_arcs sky130_fd_sc_hd__dfrtp_1
-   confirm_arcs sky130_fd_sc_hd__dfrtp_1
-   compare_reference sky130_fd_sc_hd__dfrtp_1
+   source flows/hd_sample_cells.tcl
+   foreach cell $cells {
+       define_cell $cell
+       extract_cell $cell
+       discover_arcs $cell
+       confirm_arcs $cell
+       compare_reference $cell
+   }
    char_arcs -corner tt_025C_1v80 -jobs $jobs
    write_liberty -corner tt_025C_1v80 build/lib/hd_sample__tt_025C_1v80.lib
    report_left_out build/reports/left_out.txt
    report_grid build/reports/grid.txt
+
+A cell without a storage loop is combinational. Its output function comes from the switch-level model by truth table, and each input that the function depends on gets one ``combinational`` arc with its ``timing_sense``. An input that moves the output both ways (the select of mux2_1) is ``non_unate``, and its tables hold the slowest side state at each entry. The kit writes such a pin as a ``positive_unate`` and a ``negative_unate`` group, which ``compare_reference`` reads as one ``non_unate`` arc and names in its report.
 
 The flow deletes the library and both reports before it starts, so a build that stops leaves nothing for ``signoff`` to judge. The number of ngspice workers is taken from ``EPOCHARC_JOBS`` and defaults to the core count.
 
@@ -48,7 +53,9 @@ Files
    * - ``extract/extract.tcl``
      - the Magic batch script used by ``extract_cell``
    * - ``flows/``
-     - ``hd_sample.tcl`` (the CI sample), ``netlists.tcl`` (the committed extractions) and ``check_pending.tcl``
+     - ``hd_sample.tcl`` (the CI sample) with its cell list ``hd_sample_cells.tcl``, ``netlists.tcl`` (the committed extractions), ``paths.tcl`` (the timed paths), ``bench.tcl`` (the cost benchmark) and ``check_pending.tcl``
+   * - ``synth/``, ``sta/``
+     - the Yosys script that maps the path design, and the OpenSTA script and constraints that time it
    * - ``netlists/``
      - committed Magic extractions, one flat subcircuit for each cell
    * - ``liberty/``
@@ -80,9 +87,9 @@ Libraries are judged by the ``signoff`` command with the configuration ``signoff
    * - ``SIGNOFF FAIL``, ``SIGNOFF ERROR``
      - A check failed, or the configuration could not be read.
 
-``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, arcs left out (``left_out``) and grids over the midpoint limit (``grid``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``) and the timed paths (``epocharc:paths``). The one exception is the row ``epocharc:paths:timed`` while its reason starts with ``not built yet``, because the path check does not exist yet. The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row. ``flows/check_pending.tcl`` fails on any other gate row, on a line of ``build/reports/left_out.txt`` or ``build/reports/grid.txt`` missing from the list, and on a ``left_out`` or ``grid`` row that neither report gives.
+``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, arcs left out (``left_out``) and grids over the midpoint limit (``grid``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``) and the timed paths (``epocharc:paths``). The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row. ``flows/check_pending.tcl`` fails on any gate row, whatever its reason, on a line of ``build/reports/left_out.txt`` or ``build/reports/grid.txt`` missing from the list, and on a ``left_out`` or ``grid`` row that neither report gives.
 
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``. It prints the seconds spent on set-up, tests, the sample, sign-off and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, runs the timed-path check (``make paths``) on the library just built and prints its paths, prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR`` and on a missed or unchecked path. It prints the seconds spent on set-up, tests, the sample, sign-off, the timed paths and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.

@@ -75,7 +75,7 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
    * - constraint and pulse-width load
      - 0.5 fF on the observed output
    * - pin capacitance
-     - charge over the 0.1 ns input ramp only, other inputs low and asynchronous pins inactive; ``capacitance`` is the mean of rise and fall
+     - charge over the 0.1 ns input ramp only; ``capacitance`` is the mean of rise and fall. A pin with a ``combinational`` arc is held in that arc's first side state, where its edge reaches the output, and any other pin has the other inputs low and the asynchronous pins inactive
    * - confirmation decks
      - one instance, 0.1 ns edges and 5 fF, the two stimuli selected by a parameter
 
@@ -95,7 +95,37 @@ Each deck runs the arc's case and a second transient selected by a parameter. Fo
    * - one that should hold
      - the output stays within 10% of its rail
 
+An output that follows its related pin alone (the inverter and the buffer) has no side pin that could block the arc, so its deck (``decks/confirm_alone.sp``) runs the case alone, which must switch. A lone case is refused for an arc with a side pin.
+
 Both must pass, and exactly one of the two must be a switching run, so a pair that only holds the output, or one that only moves it, is a failed confirmation. A deck that cannot be written or fails to simulate is a failed confirmation too. An arc that fails is neither characterised nor written. The sample flow deletes its library and reports before it starts, writes the library without the failed arcs, and lists them with ``report_left_out``, so a planted fault that breaks every arc of a cell is judged on a fresh library.
+
+Timed paths
+-----------
+
+``check_paths`` (``make paths``) proves the library on whole paths. The register-to-register design ``tests/cases/designs/path_sample.v`` is mapped by Yosys onto the sample library (``synth/path_sample.tcl``, with ``dfflibmap`` and ``abc`` and one buffer placed by ``insbuf``), and the mapping fails on any cell that is not the library's. OpenSTA (``sta/paths.tcl``) reads the library, the mapped netlist and ``sta/path_sample.sdc`` and reports the four worst paths to a rising and to a falling capture D, with every net's pins and port loads. Each path is then simulated in ngspice on the committed extracted netlists and compared with OpenSTA's data arrival, on the whole path and stage by stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Setting
+   * - design
+     - five dfrtp_1 registers, four of them toggling through their own inverse, and paths of up to four gates through inv_1, nand2_1, mux2_1 and buf_1
+   * - constraints
+     - ideal 5 ns clock, 0.1 ns clock and input transitions, 5 fF on each output port
+   * - deck
+     - ``decks/path.sp``: the model wrapper with the corner's ``.lib`` section and ``.temp``, every cell of the path from its extracted netlist, a copy of every other cell on the path's nets as its load (the capture register among them), a capacitor for each output port, at a 5 ps step
+   * - stimulus
+     - the launch register is clocked twice, its D driven by a source of its own that changes between the edges, so the first edge sets it and the second launches the reported edge. Each gate's side pins are tied to a state in which the output follows the path input the reported way
+   * - side states
+     - every combination of the gates' side states is simulated, 16 at most, and the path is compared in the slowest one, because the library holds the slowest side state at each entry
+   * - measure
+     - each pin's crossing of the library thresholds after the second clock edge, the arrival taken from the launch clock pin
+   * - bound
+     - 10% on each whole path. A path that cannot be simulated or measured, or whose log shows another temperature than the corner's, is a miss
+
+``write_path_spice`` was not used. On this machine its decks tied the launch register's RESET_B low, gave a 0.1 ns clock transition a 16.7 ps ramp and ran a 0.1 ps step over three periods, on top of the five faults already known (subcircuit calls read as devices, 1e-4 ohm ties, no measures or temperature, an unloaded capture D, a launch register with a constant D). A deck template of the project's own was shorter than its repair.
 
 Constraint criteria
 -------------------
@@ -228,8 +258,6 @@ These rules come from the second review of the plan and apply when each part is 
      - the D to Q delay grows by no more than 10% over its undisturbed value
    * - temperature scaling
      - the form from the fits alone is judged on its own at 125 C on named arcs, and the alpha_T fault is held to that gate whichever form is written
-   * - timed paths
-     - the path's combinational cells join the sample, and CI times the mapped design after each build, failing on a miss or a missing result
    * - loop temperature coefficients
      - a sign is predicted for each write direction and confirmed by rising and falling stage delays measured apart; the undecided test applies to the whole Eq. (12) difference with the errors of both terms combined
 

@@ -39,16 +39,12 @@ proc ::pending::read_rows {path {what "pending list"}} {
     return $rows
 }
 
-# The timed-path gate is the one gate that may stand, and only until it is
-# built, because the path check does not exist yet.
+# Every accuracy gate runs on every landing, so a gate row stands whatever
+# its reason.
 proc ::pending::gate_rows {path} {
     set standing {}
     foreach row [read_rows $path] {
-        lassign $row key reason
-        if {$key eq "epocharc:paths:timed" && [string match "not built yet*" $reason]} {
-            continue
-        }
-        if {[is_gate $key]} {
+        if {[is_gate [lindex $row 0]]} {
             lappend standing $row
         }
     }

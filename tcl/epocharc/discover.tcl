@@ -91,7 +91,7 @@ proc ::epocharc::discover::combinational {record model} {
         set named [::epocharc::logic::variables [::epocharc::logic::parse [dict get $functions $output]]]
         foreach pin $inputs {
             if {$pin in $named} {
-                lappend arcs [delay_arc $context $output $pin {rise fall} combinational {} \
+                lappend arcs {*}[delay_arc $context $output $pin {rise fall} combinational {} \
                     [lmap other $named {expr {$other eq $pin ? [continue] : $other}}] $named]
             }
         }
@@ -530,8 +530,11 @@ proc ::epocharc::discover::edge_to {level} {
     return [expr {$level ? "rise" : "fall"}]
 }
 
-proc ::epocharc::discover::arc_id {pin related type when} {
+proc ::epocharc::discover::arc_id {pin related type when {sense ""}} {
     set id $pin/$related/$type
+    if {$sense ne ""} {
+        append id /$sense
+    }
     if {$when ne ""} {
         append id /$when
     }
@@ -573,24 +576,24 @@ proc ::epocharc::discover::arcs {context} {
     # delay arcs
     foreach output $outputs {
         if {$kind eq "ff"} {
-            lappend arcs [delay_arc $context $output $clock [list [edge_to $opens]] \
+            lappend arcs {*}[delay_arc $context $output $clock [list [edge_to $opens]] \
                 [expr {$opens ? "rising_edge" : "falling_edge"}] $inactive \
                 [concat $support $async_pins] $governing]
         } elseif {$kind eq "latch"} {
             foreach pin $support {
-                lappend arcs [delay_arc $context $output $pin {rise fall} combinational \
+                lappend arcs {*}[delay_arc $context $output $pin {rise fall} combinational \
                     [dict merge $inactive [list $clock $opens]] [concat $clock $async_pins] $governing]
             }
-            lappend arcs [delay_arc $context $output $clock [list [edge_to $opens]] \
+            lappend arcs {*}[delay_arc $context $output $clock [list [edge_to $opens]] \
                 [expr {$opens ? "rising_edge" : "falling_edge"}] $inactive \
                 [concat $support $async_pins] $governing]
         } else {
-            lappend arcs [delay_arc $context $output $clock {rise fall} combinational \
+            lappend arcs {*}[delay_arc $context $output $clock {rise fall} combinational \
                 $inactive $support $governing]
         }
         foreach pin $async_pins {
             set level [dict get $async $pin level]
-            lappend arcs [delay_arc $context $output $pin [list [edge_to $level]] async \
+            lappend arcs {*}[delay_arc $context $output $pin [list [edge_to $level]] async \
                 [dict remove $inactive $pin] [concat $async_pins $clock $support] $governing]
         }
     }
@@ -690,10 +693,37 @@ proc ::epocharc::discover::delay_arc {context output related edges type held pri
     if {[dict exists $ordered fall]} {
         lappend tables cell_fall fall_transition
     }
-    set base [lindex [dict values $ordered] 0 0]
-    set opposite [opposite $context $base $priority]
-    return [dict create id [arc_id $output $related $type $when] pin $output related_pin $related \
-        timing_type $type timing_sense $sense when $when tables $tables cases $ordered opposite $opposite]
+    if {$type ne "combinational" || $sense ne "non_unate"} {
+        set base [lindex [dict values $ordered] 0 0]
+        set opposite [opposite $context $base $priority]
+        return [list [dict create id [arc_id $output $related $type $when] pin $output related_pin $related \
+            timing_type $type timing_sense $sense when $when tables $tables cases $ordered opposite $opposite]]
+    }
+
+    # A pin that moves the output both ways is written as a positive_unate
+    # and a negative_unate group, as the kit does, because one non_unate
+    # table would give both input edges the delay of the slower one.
+    set halves {}
+    foreach half {positive_unate negative_unate} {
+        set kept {}
+        foreach key [dict keys $ordered] {
+            foreach stimulus [dict get $ordered $key] {
+                set edge [dict get [lindex [dict get $stimulus events] 0] edge]
+                if {($edge eq $key) == ($half eq "positive_unate")} {
+                    dict lappend kept $key $stimulus
+                }
+            }
+        }
+        set tables {}
+        foreach key [dict keys $kept] {
+            lappend tables {*}[expr {$key eq "rise" ? {cell_rise rise_transition} : {cell_fall fall_transition}}]
+        }
+        set base [lindex [dict values $kept] 0 0]
+        lappend halves [dict create id [arc_id $output $related $type $when $half] pin $output \
+            related_pin $related timing_type $type timing_sense $half when $when tables $tables \
+            cases $kept opposite [opposite $context $base $priority]]
+    }
+    return $halves
 }
 
 # a pin named by the group's functions needs no when

@@ -26,6 +26,7 @@ foreach area {
     wave interp cache models deck spice pool
     criteria bisect char stimulus delay search pincap confirm
     extract report
+    paths stareport pathdeck
 } {
     source [file join [file dirname [info script]] $area.tcl]
 }
@@ -33,7 +34,7 @@ unset area
 
 namespace eval ::epocharc {
     namespace export read_kit define_cell extract_cell discover_arcs confirm_arcs \
-        compare_reference char_arcs write_liberty report_left_out report_grid
+        compare_reference char_arcs write_liberty report_left_out report_grid check_paths
 }
 namespace import -force ::epocharc::*
 

@@ -22,7 +22,8 @@ proc ::epocharc::char::inactive_levels {found} {
     return $levels
 }
 
-# other inputs low, asynchronous pins inactive
+# other inputs low, asynchronous pins inactive, or the side state of a
+# combinational arc from the pin
 proc ::epocharc::char::pincap_stimulus {found pin} {
     set inputs [dict get $found inputs]
     set start ""
@@ -52,6 +53,18 @@ proc ::epocharc::char::pincap_stimulus {found pin} {
             continue
         }
         dict set side $other [expr {[dict exists $inactive $other] ? [dict get $inactive $other] : 0}]
+    }
+
+    # A pin that passes its edge straight to an output is measured in the
+    # side state of that arc, where the load it sees includes the Miller
+    # charge of the stage it drives. With the other inputs low, nand2_1's A
+    # sees its series device cut off and draws 1.81 fF against 2.32 fF in
+    # the kit's table.
+    foreach arc [dict get $found arcs] {
+        if {[dict get $arc related_pin] eq $pin && [dict get $arc timing_type] eq "combinational"} {
+            set side [dict merge $side [dict get [lindex [dict values [dict get $arc cases]] 0 0] side]]
+            break
+        }
     }
     foreach {name level} [concat $side [list $pin 0]] {
         if {[dict get $levels $name] != $level} {

@@ -67,36 +67,8 @@ proc ::epocharc::reference::kit_group {cell} {
     return $result
 }
 
-# kit arcs as {pin related_pin timing_type timing_sense when}. The kit
-# writes a non-unate pin pair as a positive_unate and a negative_unate
-# group, which are read back as the one non_unate arc they make together.
+# kit arcs as {pin related_pin timing_type timing_sense when}
 proc ::epocharc::reference::kit_arcs {cell} {
-    set arcs [kit_timings $cell]
-    set senses [dict create]
-    foreach arc $arcs {
-        dict lappend senses [sense_key $arc] [dict get $arc timing_sense]
-    }
-    set merged {}
-    foreach arc $arcs {
-        set key [sense_key $arc]
-        set both [dict get $senses $key]
-        if {"positive_unate" in $both && "negative_unate" in $both} {
-            if {[dict get $arc timing_sense] eq "negative_unate"} {
-                continue
-            }
-            dict set arc timing_sense non_unate
-            dict set arc split 1
-        }
-        lappend merged $arc
-    }
-    return $merged
-}
-
-proc ::epocharc::reference::sense_key {arc} {
-    return [list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type] [dict get $arc when]]
-}
-
-proc ::epocharc::reference::kit_timings {cell} {
     set arcs {}
     foreach pin [::epocharc::libread::groups $cell pin] {
         set pin_name [::epocharc::libread::name $pin]
@@ -369,8 +341,7 @@ proc ::epocharc::compare_reference {args} {
 
     # arcs, by pin, related pin, timing type and sense
     set our_index [::epocharc::reference::arc_index [dict get $found arcs]]
-    set kit_arcs [::epocharc::reference::kit_arcs $cell]
-    set kit_index [::epocharc::reference::arc_index $kit_arcs]
+    set kit_index [::epocharc::reference::arc_index [::epocharc::reference::kit_arcs $cell]]
     set both {}
     set discovery_only {}
     set kit_only {}
@@ -399,12 +370,6 @@ proc ::epocharc::compare_reference {args} {
     lappend lines "Discovery of $cell_name compared with the kit Liberty $liberty_name,\
         which was read as a reference only. Functions are compared by truth table.\
         Written by compare_reference, run from [::epocharc::flow_name]."
-    foreach arc $kit_arcs {
-        if {[dict exists $arc split]} {
-            lappend lines "The kit writes [dict get $arc pin] from [dict get $arc related_pin] as a positive_unate\
-                and a negative_unate group, which are read as one non_unate arc."
-        }
-    }
     lappend lines "" "Matches ([llength $matches])"
     foreach line $matches {
         lappend lines "  $line"

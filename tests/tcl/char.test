@@ -307,6 +307,21 @@ test char-4.1 {pin caps hold other pins low and the clear inactive} -body {
     set result
 } -result {CLK {D 0 RESET_B 1} D {CLK 0 RESET_B 1} RESET_B {CLK 0 D 0}}
 
+test char-4.3 {a gate pin's capacitance is taken in the side state of its arc} -body {
+    set result {}
+    foreach gate {nand2_1 mux2_1} {
+        set gate_name sky130_fd_sc_hd__$gate
+        define_cell $gate_name -netlist [file join $repo netlists $gate_name.spice]
+        set gate_found [discover_arcs $gate_name]
+        foreach pin [dict get $gate_found inputs] {
+            set stimulus [::epocharc::char::pincap_stimulus $gate_found $pin]
+            ::epocharc::char::check_stimulus $stimulus [dict get $gate_found inputs] [dict get $gate_found outputs] test
+            lappend result $pin [dict get $stimulus side]
+        }
+    }
+    set result
+} -result {A {B 1} B {A 1} A0 {A1 0 S 0} A1 {A0 0 S 1} S {A0 0 A1 1}}
+
 test char-4.2 {a clear that is not a single pin is refused} -body {
     set garbled $found
     dict set garbled group attributes clear {!RESET_B & CLK}

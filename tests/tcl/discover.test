@@ -309,28 +309,33 @@ test discover-7.2 {gate functions equal the kit's by truth table} -body {
     }
 } -result {{inv_1 1} {buf_1 1} {nand2_1 1} {mux2_1 1}}
 
-test discover-7.3 {gate arcs and senses, the select of mux2_1 non_unate} -body {
+test discover-7.3 {gate arcs and senses, the select of mux2_1 in a group of each sense} -body {
     lmap gate [dict keys $gates] {
         lmap arc [dict get $found($gate) arcs] {
             list [dict get $arc id] [dict get $arc timing_sense] [dict keys [dict get $arc cases]]
         }
     }
-} -result {{{Y/A/combinational negative_unate {rise fall}}} {{X/A/combinational positive_unate {rise fall}}} {{Y/A/combinational negative_unate {rise fall}} {Y/B/combinational negative_unate {rise fall}}} {{X/A0/combinational positive_unate {rise fall}} {X/A1/combinational positive_unate {rise fall}} {X/S/combinational non_unate {rise fall}}}}
+} -result {{{Y/A/combinational negative_unate {rise fall}}} {{X/A/combinational positive_unate {rise fall}}} {{Y/A/combinational negative_unate {rise fall}} {Y/B/combinational negative_unate {rise fall}}} {{X/A0/combinational positive_unate {rise fall}} {X/A1/combinational positive_unate {rise fall}} {X/S/combinational/positive_unate positive_unate {rise fall}} {X/S/combinational/negative_unate negative_unate {rise fall}}}}
 
-test discover-7.4 {the select of mux2_1 moves X both ways from either edge} -body {
-    set arc [arc mux2_1 X/S/combinational]
-    lsort [concat {*}[lmap key {rise fall} {
-        lmap stimulus [dict get $arc cases $key] {
-            list $key [dict get [lindex [dict get $stimulus events] 0] edge] [dict get $stimulus side]
+test discover-7.4 {the select of mux2_1 is non_unate, each of its groups one edge to each output edge} -body {
+    set edges {}
+    foreach sense {positive_unate negative_unate} {
+        set arc [arc mux2_1 X/S/combinational/$sense]
+        foreach key {rise fall} {
+            foreach stimulus [dict get $arc cases $key] {
+                lappend edges [list $sense $key [dict get [lindex [dict get $stimulus events] 0] edge] \
+                    [dict get $stimulus side]]
+            }
         }
-    }]]
-} -result {{fall fall {A0 0 A1 1}} {fall rise {A0 1 A1 0}} {rise fall {A0 1 A1 0}} {rise rise {A0 0 A1 1}}}
+    }
+    set edges
+} -result {{positive_unate rise rise {A0 0 A1 1}} {positive_unate fall fall {A0 0 A1 1}} {negative_unate rise fall {A0 1 A1 0}} {negative_unate fall rise {A0 1 A1 0}}}
 
 test discover-7.5 {only gates with a side pin have an opposite stimulus} -body {
     lmap gate [dict keys $gates] {
         list $gate [lmap arc [dict get $found($gate) arcs] {dict size [dict get $arc opposite]}]
     }
-} -result {{inv_1 0} {buf_1 0} {nand2_1 {6 6}} {mux2_1 {6 6 6}}}
+} -result {{inv_1 0} {buf_1 0} {nand2_1 {6 6}} {mux2_1 {6 6 6 6}}}
 
 test discover-6.5 {a ring with no stable state fails} -body {
     define_cell case_ring -netlist [file join $cases ring_of_three.spice]

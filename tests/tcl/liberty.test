@@ -129,7 +129,9 @@ proc readback_mismatches {library cell_name} {
         set timing ""
         foreach candidate [::epocharc::libread::groups $pin timing] {
             if {[::epocharc::libread::attribute $candidate related_pin] eq [dict get $arc related_pin] &&
-                [::epocharc::libread::attribute $candidate timing_type] eq [dict get $arc timing_type]} {
+                [::epocharc::libread::attribute $candidate timing_type] eq [dict get $arc timing_type] &&
+                [::epocharc::libread::attribute $candidate timing_sense ""] eq
+                    [expr {[dict exists $arc timing_sense] ? [dict get $arc timing_sense] : ""}]} {
                 set timing $candidate
             }
         }
@@ -354,7 +356,7 @@ test liberty-discovered-1 {dfrtp_1 and dlclkp_4 as discovered write and read bac
         [::epocharc::libread::attribute [::epocharc::libread::group $gate pin IQ] direction]
 } -result {{} {} {L L : - : L, L H : - : H, H - : - : N} internal}
 
-test liberty-discovered-2 {a mux as discovered writes no state group and a non_unate select} -setup {
+test liberty-discovered-2 {a mux as discovered writes no state group and a group of each sense for its select} -setup {
     array unset ::epocharc::discovery
     array unset ::epocharc::tables
     set repo [file dirname [file dirname $cases]]
@@ -375,7 +377,7 @@ test liberty-discovered-2 {a mux as discovered writes no state group and a non_u
                 [::epocharc::libread::attribute $timing timing_type] \
                 [::epocharc::libread::attribute $timing timing_sense]
         }]
-} -result {{} {0 0 0} {(A0&!S) | (A1&S)} {{A0 combinational positive_unate} {A1 combinational positive_unate} {S combinational non_unate}}}
+} -result {{} {0 0 0} {(A0&!S) | (A1&S)} {{A0 combinational positive_unate} {A1 combinational positive_unate} {S combinational positive_unate} {S combinational negative_unate}}}
 
 # refusals leave no file
 

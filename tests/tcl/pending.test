@@ -49,9 +49,9 @@ foreach {key expected} {
 }
 
 # rows
-test pending-2.1 {of the gates not built yet only the timed paths may stand} -body {
+test pending-2.1 {a gate not built yet stands, the timed paths too} -body {
     gate_keys unbuilt.pending
-} -result {hd_sample:reference:tt_125C_1v80_scaled hd_sample:arcs:tt_125C_1v80_scaled epocharc:judge:unseen_points}
+} -result {hd_sample:reference:tt_125C_1v80_scaled hd_sample:arcs:tt_125C_1v80_scaled epocharc:judge:unseen_points epocharc:paths:timed}
 
 test pending-2.2 {gates with a measured miss are reported} -body {
     gate_keys measured.pending
@@ -61,7 +61,7 @@ test pending-2.3 {the same rows in the other order} -body {
     lsort [lmap row [::pending::gate_rows [reversed_copy measured.pending]] {lindex $row 0}]
 } -result {epocharc:judge:unseen_points epocharc:paths:timed hd_sample:arcs:sky130_fd_sc_hd__dfrtp_1 hd_sample:reference}
 
-test pending-2.4 {a reason or key just short of the exception counts as a gate} -body {
+test pending-2.4 {a gate stands whatever the spelling of its reason} -body {
     gate_keys just_past.pending
 } -result {epocharc:judge:unseen_points epocharc:paths:timed epocharc:paths:timed_125C hd_full:reference}
 

@@ -175,40 +175,24 @@ test reference-kit-group {the kit groups of dfbbp_1, dlxtn_1 and dlclkp_4} -body
     }
 } -result {{kind ff names {IQ IQ_N} attributes {clocked_on CLK next_state D clear !RESET_B preset !SET_B clear_preset_var1 H clear_preset_var2 L}} {kind latch names {IQ IQ_N} attributes {enable !GATE_N data_in D}} {kind clock_gate names M0 attributes {clock_gating_integrated_cell latch_posedge} statetable {inputs {CLK GATE} internal M0 table {L L : - : L,L H : - : H,H - : - : N}}}}
 
-test reference-kit-gates {the kit's gates are combinational, the mux select read as one non_unate arc} -body {
+test reference-kit-gates {the kit's gates are combinational, the mux select in two unate groups} -body {
     lmap name {inv_1 nand2_1 mux2_1} {
         set cell [::epocharc::kit::cell_group sky130_fd_sc_hd__$name]
         list [dict get [::epocharc::reference::kit_group $cell] kind] \
             [lmap arc [::epocharc::reference::kit_arcs $cell] {::epocharc::reference::arc_key $arc}]
     }
-} -result {{combinational {{Y A combinational negative_unate}}} {combinational {{Y A combinational negative_unate} {Y B combinational negative_unate}}} {combinational {{X A0 combinational positive_unate} {X A1 combinational positive_unate} {X S combinational non_unate}}}}
+} -result {{combinational {{Y A combinational negative_unate}}} {combinational {{Y A combinational negative_unate} {Y B combinational negative_unate}}} {combinational {{X A0 combinational positive_unate} {X A1 combinational positive_unate} {X S combinational positive_unate} {X S combinational negative_unate}}}}
 
-test reference-gates {the gates as discovered have no misses, and the mux report names the split} -body {
+test reference-gates {the gates as discovered have no misses} -body {
     set root [file dirname [file dirname $cases]]
     lmap name {inv_1 buf_1 nand2_1 mux2_1} {
         set cell sky130_fd_sc_hd__$name
         define_cell $cell -netlist [file join $root fixtures sky130_fd_sc_hd $cell.spice]
         discover_arcs $cell
         set result [compare_reference $cell -report [file join $report_folder $cell.txt]]
-        list $name [dict get $result misses] \
-            [regexp -all {positive_unate\s+and a negative_unate group} \
-                [::epocharc::read_text [file join $report_folder $cell.txt]]]
+        list $name [dict get $result misses] [llength [dict get $result both]]
     }
-} -result {{inv_1 0 0} {buf_1 0 0} {nand2_1 0 0} {mux2_1 0 1}}
-
-test reference-kit-senses {a positive_unate group alone stays unate, and both senses merge in either order} -body {
-    set library [::epocharc::libread::parse_text {library (t) {
-        cell (c) {
-            pin (X) { direction : output;
-                timing () { related_pin : "S"; timing_sense : negative_unate; }
-                timing () { related_pin : "S"; timing_sense : positive_unate; }
-                timing () { related_pin : "A"; timing_sense : positive_unate; }
-            }
-        }
-    }} senses]
-    set cell [::epocharc::libread::group [lindex $library 0] cell c]
-    lmap arc [::epocharc::reference::kit_arcs $cell] {::epocharc::reference::arc_key $arc}
-} -result {{X S combinational non_unate} {X A combinational positive_unate}}
+} -result {{inv_1 0 1} {buf_1 0 1} {nand2_1 0 2} {mux2_1 0 4}}
 
 # inputs that must fail
 
