@@ -168,31 +168,31 @@ test paths-state-1.7 {a clock ramp spans the slew over the 20 to 80% thresholds}
 # logs
 
 test paths-log-1.1 {a log at the corner's temperature gives every measure} -body {
-    set values [::epocharc::paths::read_log [::epocharc::read_text [file join $cases path_25C.log]] $names 25.0]
+    set values [::epocharc::paths::read_log [::epocharc::read_text [file join $cases path_25C_log.txt]] $names 25.0]
     list [dict size $values] [dict get $values pin_10]
 } -result {11 5.902074e-09}
 
 test paths-log-1.2 {a log at 27 C is refused at a 25 C corner} -body {
-    ::epocharc::paths::read_log [::epocharc::read_text [file join $cases path_27C.log]] $names 25.0
+    ::epocharc::paths::read_log [::epocharc::read_text [file join $cases path_27C_log.txt]] $names 25.0
 } -returnCodes error -result {ngspice ran at 27.000000 C, the corner is at 25.0 C}
 
 test paths-log-1.3 {a log without the analysis temperature is refused} -body {
-    set text [regsub -line {^Doing analysis.*$} [::epocharc::read_text [file join $cases path_25C.log]] ""]
+    set text [regsub -line {^Doing analysis.*$} [::epocharc::read_text [file join $cases path_25C_log.txt]] ""]
     ::epocharc::paths::read_log $text $names 25.0
 } -returnCodes error -result {the log shows no analysis temperature}
 
 test paths-log-1.4 {a missing measure fails} -body {
-    set text [regsub -line {^pin_7 .*$} [::epocharc::read_text [file join $cases path_25C.log]] ""]
+    set text [regsub -line {^pin_7 .*$} [::epocharc::read_text [file join $cases path_25C_log.txt]] ""]
     ::epocharc::paths::read_log $text $names 25.0
 } -returnCodes error -result {measure pin_7 is missing from the log}
 
 test paths-log-1.5 {a garbled measure fails} -body {
-    set text [regsub -line {^(pin_7 +=).*$} [::epocharc::read_text [file join $cases path_25C.log]] {\1 failed}]
+    set text [regsub -line {^(pin_7 +=).*$} [::epocharc::read_text [file join $cases path_25C_log.txt]] {\1 failed}]
     ::epocharc::paths::read_log $text $names 25.0
 } -returnCodes error -result {measure pin_7 is "failed", not a number}
 
 test paths-log-1.6 {an ngspice error fails whatever was measured} -body {
-    set text "[::epocharc::read_text [file join $cases path_25C.log]]\nError: measure  pin_3  when(WHEN) : out of interval\n"
+    set text "[::epocharc::read_text [file join $cases path_25C_log.txt]]\nError: measure  pin_3  when(WHEN) : out of interval\n"
     ::epocharc::paths::read_log $text $names 25.0
 } -returnCodes error -match glob -result {ngspice reported: Error: measure*}
 
