@@ -1,6 +1,6 @@
 # epoch-arc
 
-epoch-arc characterises the sequential cells of the sky130_fd_sc_hd library from their transistor netlists. It splits each cell into channel-connected stages, finds the storage loops and the clocks that open them, and writes every timing arc in Liberty terms. Each arc is confirmed in ngspice, characterised into NLDM tables on the cell's Magic extraction, and written to a Liberty library whose header is taken from the kit's shipped Liberty of the same corner. The kit's own tables are read only as a reference.
+epoch-arc characterises the sequential cells of the sky130_fd_sc_hd library, and the gates that timed paths run through, from their transistor netlists. It splits each cell into channel-connected stages, finds the storage loops and the clocks that open them, and writes every timing arc in Liberty terms. Each arc is confirmed in ngspice, characterised into NLDM tables on the cell's Magic extraction, and written to a Liberty library whose header is taken from the kit's shipped Liberty of the same corner. The kit's own tables are read only as a reference.
 
 The tool is a Tcl package run from `tclsh`. A flow is a list of commands in the style of production characterisers.
 
@@ -36,13 +36,14 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 | `make signoff` | runs `signoff run signoff/hd_sample.toml` on the built sample |
 | `make netlists` | extracts the sample cells again into `netlists/` |
 | `make sample-commit` | builds the sample and copies it to `liberty/` |
+| `make paths` | runs `flows/paths.tcl` on the built sample: Yosys maps `tests/cases/designs/path_sample.v`, OpenSTA times it, and each worst path is simulated in ngspice on `netlists/` and held to 10%; it writes `build/reports/paths.txt` and exits with 1 on a miss |
 | `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
 
 The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is set, and the number of test files run at once is the core count, or `EPOCHARC_TEST_JOBS`. Decks load the kit's models through a wrapper that holds only the devices of the cell, written to `build/models/` (or `EPOCHARC_MODELS`) and checked against the kit's whole model section before first use.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the libraries it builds. The configuration is `signoff/hd_sample.toml`, and the locked limits it includes must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
+The project needs the `signoff` command, which judges the libraries it builds. The configuration is `signoff/hd_sample.toml`, and the locked limits it includes must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole, runs the timed-path check, and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, a missed timed path, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
 
 The committed netlists in `netlists/` and the sample library in `liberty/` are held equal to a fresh build by the sign-off run.
 
