@@ -145,14 +145,7 @@ proc ::epocharc::confirm::run_deck {path data} {
     foreach file $data {
         file delete -force $file
     }
-    set here [pwd]
-    cd [file dirname $path]
-    try {
-        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file tail $path] 2>@1} output]
-    } finally {
-        cd $here
-    }
-    ::epocharc::write_text [file rootname $path].log $output
+    lassign [::epocharc::spice::run_batch $path [file rootname $path].log] status output
     if {$status} {
         return [dict create ok 0 error "ngspice stopped on $path: [lindex [split [string trim $output] \n] end]"]
     }

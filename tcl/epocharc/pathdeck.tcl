@@ -426,15 +426,7 @@ proc ::epocharc::paths::capacitance_unit {kit} {
 
 # one batch run, in a pool worker
 proc ::epocharc::paths::run_deck {deck log} {
-    file delete -force $log
-    set here [pwd]
-    cd [file dirname $deck]
-    try {
-        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file tail $deck] 2>@1} output]
-    } finally {
-        cd $here
-    }
-    ::epocharc::write_text $log $output
+    lassign [::epocharc::spice::run_batch $deck $log] status
     return [dict create status $status]
 }
 

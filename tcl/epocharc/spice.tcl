@@ -401,3 +401,17 @@ proc ::epocharc::spice::reset_stats {} {
     variable totals
     set totals [dict create transients 0 cached 0 sessions 0 core_seconds 0.0]
 }
+
+# one ngspice -b run in the deck's folder, its output kept beside the deck
+proc ::epocharc::spice::run_batch {deck log} {
+    file delete -force $log
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file tail $deck] 2>@1} output]
+    } finally {
+        cd $here
+    }
+    ::epocharc::write_text $log $output
+    return [list $status $output]
+}
