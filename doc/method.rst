@@ -195,24 +195,93 @@ The bounds are the specification's and are held in the locked limits file that t
 Results
 -------
 
-The figures below come from the sample flow (``flows/hd_sample.tcl``) and the sign-off run that ``.ci/run`` makes on it, in the CI run of commit 1df992b on a clean clone restricted to 2 cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output.
+The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-off run and the timed-path check that ``.ci/run`` makes on it, in the CI run of commit d29bd2c on a clean clone restricted to 2 cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output, and its dfrtp_1 cell is the same as in the CI run of commit 1df992b.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 50
 
-   * - Figure, dfrtp_1 at ``tt_025C_1v80``
+   * - Figure at ``tt_025C_1v80``
      - Value
-   * - median error of delays and slews against the kit's tables (``signoff``, 376 entries)
-     - 3.73%
+   * - median error of delays and slews against the kit's tables (``signoff``, 3616 entries of the five cells)
+     - 6.95%
+   * - the same median for each cell, from ``signoff``'s ``models/reference.tt_025C_1v80.csv``
+     - dfrtp_1 3.73%, inv_1 5.09%, nand2_1 7.14%, mux2_1 9.69%, buf_1 10.62%
    * - ``signoff`` arcs items (delays, slews, constraints, pulse widths, capacitances)
-     - 24 of 24 pass
+     - 95 of 95 pass
    * - transients, ngspice sessions and core-seconds of ``char_arcs``
-     - 691, 108 and 451
-   * - ``.ci/run`` time budget: tests, sample build, sign-off, in all
-     - 181 s, 276 s, 12 s, 473 s
+     - dfrtp_1 691, 108 and 404; inv_1 206, 34 and 32; buf_1 63, 17 and 16; nand2_1 383, 69 and 79; mux2_1 365, 93 and 235
+   * - ``.ci/run`` time budget: set-up, tests, sample build, sign-off, timed paths, in all
+     - 3 s, 169 s, 499 s, 12 s, 21 s, 704 s
    * - grid after refinement, clear arc RESET_B to Q
      - 10 slews by 9 loads, worst centre 1.1% from bilinear interpolation
+   * - grid after refinement, inv_1 A to Y falling
+     - 17 slews by 18 loads, 9 centres still above 2% (8.1% at most, at 1.18 ns and 0.6 fF), listed on ``signoff/pending``
+
+The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
+
+The timed-path check of the same run gave these paths. Errors are OpenSTA's arrival less ngspice's, over ngspice's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 13 13 13 13
+
+   * - Path
+     - Launch to capture, edges at Q and D
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - side states
+     - error
+   * - 1
+     - pick_reg Q fall to y_reg D rise (inv_1, mux2_1 S, buf_1)
+     - 0.7528
+     - 0.7517
+     - 1
+     - +0.15%
+   * - 2
+     - pick_reg Q rise to y_reg D rise
+     - 0.7338
+     - 0.7357
+     - 1
+     - -0.26%
+   * - 3
+     - gate_reg Q fall to y_reg D rise (nand2_1 A, mux2_1 A1, buf_1)
+     - 0.7337
+     - 0.7335
+     - 2
+     - +0.03%
+   * - 4
+     - toggle_reg Q rise to y_reg D rise (inv_1, nand2_1 B, mux2_1 A1, buf_1)
+     - 0.7148
+     - 0.7196
+     - 2
+     - -0.67%
+   * - 5
+     - toggle_reg Q fall to y_reg D fall
+     - 0.9491
+     - 0.9512
+     - 2
+     - -0.23%
+   * - 6
+     - pick_reg Q fall to y_reg D fall
+     - 0.9405
+     - 0.9358
+     - 1
+     - +0.49%
+   * - 7
+     - gate_reg Q rise to y_reg D fall
+     - 0.8605
+     - 0.8626
+     - 2
+     - -0.25%
+   * - 8
+     - pick_reg Q rise to y_reg D fall
+     - 0.8527
+     - 0.8518
+     - 1
+     - +0.11%
+
+The worst whole path is 0.67% off. Single stages are further off, because OpenSTA drives each stage with a ramp of the slew it computed while ngspice passes the real waveform of the stage before, and the errors of neighbouring stages largely cancel. The worst stages are inv_1 A falling (+7.91% on paths 1 and 6, driving mux2_1's S and a register's D) and nand2_1 B rising (-7.53% on path 5), with the flip-flop's clock-to-Q within 1%. The kit's own Liberty, cut to the same five cells and timed by ``check_paths`` in a run of commit 0321bc6 outside CI, gave paths 6.0% to 11.1% faster than ngspice, and two of its eight paths missed the 10% bound.
 
 The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 1df992b on 2 cores it gave these figures.
 
