@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
-.PHONY: all setup test sample sample-commit netlists signoff paths bench clean
+.PHONY: all setup test sample sample-commit full netlists signoff paths bench clean
 
 all: test sample
 
@@ -50,8 +50,17 @@ paths: setup
 bench: setup
 	$(TCLSH) flows/bench.tcl
 
-signoff: setup
-	signoff run signoff/hd_sample.toml
+full: setup
+	$(TCLSH) flows/hd_full.tcl
+
+# the short report keeps every line that signoff prints but its notes
+signoff: full
+	@mkdir -p build/signoff_runs reports/signoff
+	signoff run signoff/hd_full.toml 2>&1 | tee build/signoff_runs/hd_full.log; \
+	status=$${PIPESTATUS[0]}; \
+	{ echo "# signoff run signoff/hd_full.toml on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes'), notes left out"; \
+	  grep -v '^        note:' build/signoff_runs/hd_full.log; } > reports/signoff/hd_full.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

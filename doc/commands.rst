@@ -29,6 +29,8 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``report_left_out [-corner corner] path``
    * - ``report_grid``
      - ``report_grid [-corner corner] path``
+   * - ``leave_out``
+     - ``leave_out -reason text cell``
    * - ``check_paths``
      - ``check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count]``
 
@@ -111,7 +113,7 @@ The committed netlists are made with ``make netlists`` and are the ones that bot
 discover_arcs
 -------------
 
-Splits the cell into stages, finds the storage loops, clocks and asynchronous pins in the switch-level model, and derives the state group, pin functions and arcs. Each arc carries the stimuli that set up its side state and the events that make the output switch.
+Splits the cell into stages, finds the storage loops, clocks and asynchronous pins in the switch-level model, and derives the state group, pin functions and arcs. Each arc carries the stimuli that set up its side state and the events that make the output switch, and a second stimulus for confirmation in which the output holds (or moves, where the case holds it). The second stimulus moves one side pin where one blocks the arc. A latch or clock-gate setup has no such pin, so its events are played in the other order, the data changing after the enable closes.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +127,8 @@ Splits the cell into stages, finds the storage loops, clocks and asynchronous pi
      - ``discovery(CELL)``
    * - writes
      - ``build/discovery/CELL.json``
+   * - fails
+     - a loop that no pin clocks, a ring with no stable state, a sequential cell with no delay arc to an output
 
 confirm_arcs
 ------------
@@ -223,7 +227,12 @@ Writes one library for one corner from the discovery and the tables. The header 
 report_left_out
 ---------------
 
-Writes the arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason (``epocharc:left_out:CELL/ARC  at CORNER, reason``). CI fails when a line is missing from the pending list, or when the list holds such a row that no line gives. The file is written, with its header line only, when nothing is left out.
+Writes the cells and arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason (``epocharc:left_out:CELL/ARC  at CORNER, reason``). CI fails when a line is missing from the pending list, or when the list holds such a row that no line gives. The file is written, with its header line only, when nothing is left out.
+
+leave_out
+---------
+
+Leaves a cell out of every library written after it and drops its discovery, so that ``char_arcs`` passes it over. ``report_left_out`` lists the cell ahead of the arcs as ``epocharc:left_out:CELL  at every corner, REASON``. The flows call it when ``discover_arcs`` or ``confirm_arcs`` stops on a cell with an ``EPOCHARC`` error, for example a sequential cell in which discovery finds no delay arc, and go on with the other cells. An error of any other kind still stops the flow.
 
 report_grid
 -----------

@@ -107,8 +107,8 @@ A second reading of the plan worked six more cases through it without simulating
    * - 2
      - A setup search on dlclkp_4 could pass a runt pulse on GCLK when GATE falls just before CLK rises, because a gated clock has no clock-to-output delay to compare. The run on dlclkp_4 (1 fF) found no runt at 1 ps steps: GCLK stays within 7 mV of ground when GATE falls 109 ps before a 10 ps CLK edge and passes a full pulse at 108.6 ps, and the same happens between 34 and 33 ps for a 1.5 ns edge. For dlxtn_1 a delay from the enable moves with the data edge, so it cannot show degradation.
      - moderate
-     - For a disabling GATE edge, GCLK must stay within 10% of ground through the whole high phase of CLK, and a latch's setup limits the growth of its D to Q delay to 10%. Both cells are not built yet.
-     - ``epocharc:review:clock_gate_setup`` on the pending list
+     - For a disabling GATE edge, GCLK must stay within 10% of ground from the first edge to the end of the transient, which holds CLK high after its edge, and a latch's setup limits the growth of its D to Q delay to 10%, the delay measured from the edge that moved the output in the undisturbed run.
+     - tcltests ``search-1.9`` to ``search-1.11`` and ``criteria-3.1`` to ``criteria-3.6``, and the setup tables of dlxtn_1 and dlclkp_4
    * - 3
      - The calibrated temperature form fits two weights for each entry to two direct tables, so it matches them whatever the sign of alpha_T, and a library that takes the form that passes hides the alpha_T fault.
      - serious
@@ -207,8 +207,8 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
    * - R12
      - With confirmation gating, the dlxtn_1 polarity fault makes every arc fail. A flow that stopped would write no library, and a library left from an earlier build could pass ``logic`` and ``arcs``.
      - serious
-     - The flow deletes its outputs first, writes the library with the failed arcs left out and lists them. The polarity fault itself needs dlxtn_1, which is not built yet.
-     - tcltests ``gating-1.1`` to ``gating-1.5``, and ``epocharc:faults:dlxtn_enable_polarity`` on the pending list
+     - The flow deletes its outputs first, writes the library with the failed arcs left out and lists them. Under the polarity fault discovery finds no delay arc in dlxtn_1 and stops on it, and the flow leaves the cell out and lists it, so the fault is caught by the ``logic`` check of dlxtn_1 at 25 C. The 125 C part waits for that corner.
+     - tcltests ``gating-1.1`` to ``gating-1.5``, ``discover-8.1`` and ``report-1.5``, the ``[[fault]]`` of ``signoff/hd_sample.toml``, and ``epocharc:faults:dlxtn_enable_polarity`` on the pending list
    * - R13
      - A path deck from ``write_path_spice`` has no ``.temp``, so a 125 C path would run at 27 C, and the kit's own path delay moves only 1.2% from 25 to 100 C, which the 10% bound cannot see.
      - serious
@@ -222,8 +222,8 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
    * - R15
      - A latch has no clock-to-output delay at its closing edge, so the growth rule of the hold criterion has nothing to measure and stops both hold tables of dlxtn_1.
      - serious
-     - A latch-hold criterion: the output keeps its rail from the closing edge to the end of the transient. dlxtn_1 is not built yet.
-     - ``epocharc:review:R15_latch_hold`` on the pending list
+     - A latch hold keeps the output within 10% of its rail from the closing edge to the end of the transient, with no delay to compare.
+     - tcltests ``criteria-2.10`` to ``criteria-2.12`` and the hold tables of dlxtn_1
 
 Review of the cost work
 -----------------------

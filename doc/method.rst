@@ -82,7 +82,7 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
 Confirmation
 ------------
 
-Each deck runs the arc's case and a second transient selected by a parameter. For most arcs the case switches the output and the second run moves one side input to the opposite state. Removal, and a hold onto the stored value, keep the output where it is, so their second run is the same state with the two events in the other order, which must move the output (dfrtp_1's removal: RESET_B released 2 ns after the clock keeps Q cleared, and released 2 ns before it lets the clock capture D).
+Each deck runs the arc's case and a second transient selected by a parameter. For most arcs the case switches the output and the second run moves one side input to the opposite state. Removal, and a hold onto the stored value, keep the output where it is, so their second run is the same state with the two events in the other order, which must move the output (dfrtp_1's removal: RESET_B released 2 ns after the clock keeps Q cleared, and released 2 ns before it lets the clock capture D). A latch or clock-gate setup has no side pin that could block it, because the closed enable is the blocking state, so its second run plays the data edge 2 ns after the closing edge and must leave the output where it was (dlxtn_1: D rising after GATE_N rises keeps Q low).
 
 .. list-table::
    :header-rows: 1
@@ -139,11 +139,11 @@ Each constraint is found by a bracketing search with its own pass criterion, so 
    * - Criterion
      - Passes when
    * - capture (setup, recovery)
-     - the output crosses 50% towards its new value, ends within 10% of that rail, and its clock-to-output delay is at most 1.10 times the undisturbed delay
+     - the output crosses 50% towards its new value, ends within 10% of that rail, and its delay is at most 1.10 times the undisturbed delay. The delay is measured from the edge that moved the output in the undisturbed run, the last edge before its crossing: the clock of a flip-flop or a clock gate, and the data of an open latch (dlxtn_1's D)
    * - keep (hold)
-     - the output takes the value captured before the data change, stays within 10% of that rail from when it first gets there to the end of the transient, and its clock-to-output delay is at most 1.10 times the undisturbed delay
-   * - stay at rail (removal)
-     - the output stays within 10% of its cleared or preset rail from the first event to the end of the transient
+     - the output takes the value captured before the data change, stays within 10% of that rail from when it first gets there to the end of the transient, and its clock-to-output delay is at most 1.10 times the undisturbed delay. A latch hold keeps the stored rail from the closing edge to the end and has no delay to compare
+   * - stay at rail (removal, and a setup that disables a clock gate)
+     - the output stays within 10% of its cleared, preset or gated rail from the first event to the end of the transient. For dlclkp_4, GATE falls before CLK rises and GCLK must stay low while CLK stays high to the end
    * - pulse (minimum pulse width)
      - the output ends within 10% of the value that the pin's function gives, and where it switches, its delay is at most 1.10 times that of a long pulse
 
@@ -321,10 +321,6 @@ These rules come from the second review of the plan and apply when each part is 
 
    * - Part
      - Rule
-   * - clock-gate setup (dlclkp_4)
-     - for a disabling GATE edge, GCLK stays within 10% of ground through the whole high phase of CLK
-   * - latch setup (dlxtn_1)
-     - the D to Q delay grows by no more than 10% over its undisturbed value
    * - temperature scaling
      - the form from the fits alone is judged on its own at 125 C on named arcs, and the alpha_T fault is held to that gate whichever form is written
    * - loop temperature coefficients

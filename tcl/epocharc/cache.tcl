@@ -35,12 +35,16 @@ proc ::epocharc::cache::strip_quotes {word} {
 }
 
 # only .include files are read, because hashing the model library takes
-# seconds. Its path is in the deck text and stands for it.
+# seconds. Its name is in the deck text and stands for it.
 proc ::epocharc::cache::deck_digest {deck_path} {
     if {![file readable $deck_path]} {
         ::epocharc::fail CACHE "deck $deck_path is missing"
     }
-    set parts [list [list deck [::epocharc::read_text $deck_path]]]
+    # A model wrapper is named by a digest of what it holds, so its folder
+    # is left out of the key, and a copy of the tree (a fault's build)
+    # finds the runs of the original.
+    set text [string map [list "\"[::epocharc::models::folder]/" "\"MODELS/"] [::epocharc::read_text $deck_path]]
+    set parts [list [list deck $text]]
     set seen [dict create]
     include_digests $deck_path $deck_path parts seen
     return [text_digest [join $parts \n]]

@@ -58,6 +58,12 @@ proc ::epocharc::discover::run {record} {
     set context [group $context $loops]
     set context [dict merge $context [explore $model $inputs $loop_nodes]]
     set arcs [arcs $context]
+    set delays [lmap arc $arcs {
+        expr {[::epocharc::char::arc_class [dict get $arc timing_type]] eq "delay" ? $arc : [continue]}
+    }]
+    if {![llength $delays]} {
+        ::epocharc::fail DISCOVER "$name: the [dict get $context group kind] has no delay arc to an output"
+    }
 
     set result [dict create cell $name inputs $inputs outputs $outputs \
         stages $stages loops [dict get $context loops] \
@@ -863,7 +869,15 @@ proc ::epocharc::discover::constraint_arc {context pin related related_edge chec
     if {[dict get $base from] == [dict get $base to] && [dict size $swap]} {
         return [finish_constraint $context $pin $related $type $observed $cases $priority $swap]
     }
-    return [finish_constraint $context $pin $related $type $observed $cases $priority]
+
+    # A latch or clock-gate setup has no side pin that blocks it, because
+    # the closed enable is the blocking state. Its events in the other order
+    # leave the output where it was.
+    set arc [finish_constraint $context $pin $related $type $observed $cases $priority]
+    if {![dict size [dict get $arc opposite]] && [dict size $swap]} {
+        dict set arc opposite $swap
+    }
+    return $arc
 }
 
 proc ::epocharc::discover::finish_constraint {context pin related type observed cases priority {opposite ""}} {

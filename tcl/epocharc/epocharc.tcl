@@ -11,11 +11,13 @@ namespace eval ::epocharc {
     variable confirmations
     variable references
     variable tables
+    variable left_out
     array set cells {}
     array set discovery {}
     array set confirmations {}
     array set references {}
     array set tables {}
+    array set left_out {}
 }
 
 # area files, in load order
@@ -34,7 +36,7 @@ unset area
 
 namespace eval ::epocharc {
     namespace export read_kit define_cell extract_cell discover_arcs confirm_arcs \
-        compare_reference char_arcs write_liberty report_left_out report_grid check_paths
+        compare_reference char_arcs write_liberty report_left_out report_grid check_paths leave_out
 }
 namespace import -force ::epocharc::*
 

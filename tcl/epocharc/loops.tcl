@@ -293,9 +293,8 @@ proc ::epocharc::classify_loop {record stages loop async} {
             fail LOOP "[dict get $record name]: loop {[dict get $loop nodes]} is cut by both $clock and $pin"
         }
         set clock $pin
-        set type [dict get [loops::device $record $device] type]
-        set on_level [expr {$type eq "n" ? 1 : 0}]
-        set level [expr {$on_level ^ ([dict get $trace inversions] % 2)}]
+        set level [loops::closing_level [dict get [loops::device $record $device] type] \
+            [dict get $trace inversions]]
         if {$closes ne "" && $closes != $level} {
             fail LOOP "[dict get $record name]: the cut devices of loop {[dict get $loop nodes]} close at different $pin levels"
         }
@@ -317,6 +316,13 @@ proc ::epocharc::classify_loop {record stages loop async} {
     }
     return [dict merge $loop [dict create cut $cut clock $clock opens_at [expr {1 - $closes}] \
         keeper $keeper forward $forward]]
+}
+
+# pin level that turns on a cut device of this type through the chain,
+# which is the level at which the loop closes
+proc ::epocharc::loops::closing_level {type inversions} {
+    set on_level [expr {$type eq "n" ? 1 : 0}]
+    return [expr {$on_level ^ ($inversions % 2)}]
 }
 
 proc ::epocharc::loops::device {record name} {

@@ -232,14 +232,20 @@ proc ::epocharc::models::check {kit devices wrapper folder} {
     }
 }
 
+proc ::epocharc::models::folder {} {
+    if {[info exists ::env(EPOCHARC_MODELS)] && $::env(EPOCHARC_MODELS) ne ""} {
+        return [file normalize $::env(EPOCHARC_MODELS)]
+    }
+    return [::epocharc::build_path models]
+}
+
 # one wrapper for each set of devices, written once and checked once
 proc ::epocharc::models::wrapper {kit devices} {
     set section [dict get $kit model_section]
     set models [lmap {model size} $devices {list $model [lindex $size 0]}]
     set key [::epocharc::cache::text_digest [join [list [dict get $kit models] $section $models] \n]]
     set name "[dict get $kit pdk]_${section}_[string range $key 0 11]"
-    set folder [expr {[info exists ::env(EPOCHARC_MODELS)] && $::env(EPOCHARC_MODELS) ne ""
-        ? [file normalize $::env(EPOCHARC_MODELS)] : [::epocharc::build_path models]}]
+    set folder [folder]
     set path [file join $folder $name.lib]
     if {[file exists $path]} {
         return $path

@@ -369,7 +369,7 @@ proc ::epocharc::compare_reference {args} {
         : [::epocharc::reference::default_report $cell_name]}]
     lappend lines "Discovery of $cell_name compared with the kit Liberty $liberty_name,\
         which was read as a reference only. Functions are compared by truth table.\
-        Written by compare_reference, run from [::epocharc::flow_name]."
+        Written by compare_reference."
     lappend lines "" "Matches ([llength $matches])"
     foreach line $matches {
         lappend lines "  $line"

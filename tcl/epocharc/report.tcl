@@ -22,6 +22,25 @@ proc ::epocharc::report::write {command path lines what} {
     return [llength $lines]
 }
 
+::epocharc::define_cmd_args "leave_out" {-reason text cell}
+
+# a cell that cannot be discovered or confirmed stays out of every library
+# written after this, and report_left_out names it
+proc ::epocharc::leave_out {args} {
+    variable left_out
+    variable discovery
+    parse_key_args "leave_out" args keys {-reason} flags {}
+    check_argc "leave_out" $args 1
+    if {![info exists keys(-reason)] || [string trim $keys(-reason)] eq ""} {
+        cmd_usage_error "leave_out" "-reason is required"
+    }
+    set cell_name [lindex $args 0]
+    set left_out($cell_name) [report::one_line $keys(-reason)]
+    array unset discovery $cell_name
+    note "leave_out: $cell_name is left out, $left_out($cell_name)"
+    return $left_out($cell_name)
+}
+
 ::epocharc::define_cmd_args "report_left_out" {[-corner corner] path}
 
 proc ::epocharc::report_left_out {args} {
@@ -29,6 +48,9 @@ proc ::epocharc::report_left_out {args} {
     check_argc "report_left_out" $args 1
     set pattern [expr {[info exists keys(-corner)] ? "$keys(-corner),*" : "*"}]
     set lines {}
+    foreach cell_name [lsort [array names ::epocharc::left_out]] {
+        lappend lines "epocharc:left_out:$cell_name  at every corner, $::epocharc::left_out($cell_name)"
+    }
     foreach measured [report::measured_cells $pattern] {
         if {![dict exists $measured omitted]} {
             continue
@@ -38,7 +60,7 @@ proc ::epocharc::report_left_out {args} {
                 [dict get $measured corner], [report::one_line $reason]"
         }
     }
-    return [report::write report_left_out [lindex $args 0] $lines "arcs left out of the written libraries"]
+    return [report::write report_left_out [lindex $args 0] $lines "cells and arcs left out of the written libraries"]
 }
 
 ::epocharc::define_cmd_args "report_grid" {[-corner corner] path}

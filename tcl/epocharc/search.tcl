@@ -299,6 +299,34 @@ proc ::epocharc::char::all_search_params {entries forms values kind {place fixed
     return $params
 }
 
+# A setup case whose output holds (a clock gate disabled before its
+# clock) must keep the output at its rail to the end.
+proc ::epocharc::char::entry_rule {criterion stimulus} {
+    if {$criterion eq "capture" && [dict get $stimulus from] == [dict get $stimulus to]} {
+        return stay
+    }
+    return $criterion
+}
+
+# The edge that moves the output is the last one before it switches in the
+# undisturbed run: the clock of a flip-flop, but the data of an open latch,
+# whose setup then limits the growth of D to Q.
+proc ::epocharc::char::cause_event {events params crossed where} {
+    set cause ""
+    set latest ""
+    foreach event $events {
+        set time [dict get $params [dict get $event time]]
+        if {$time <= $crossed && ($latest eq "" || $time > $latest)} {
+            set cause [dict get $event time]
+            set latest $time
+        }
+    }
+    if {$cause eq ""} {
+        ::epocharc::fail RUN "$where switches before its first edge"
+    }
+    return $cause
+}
+
 # one transient for every entry of the table
 proc ::epocharc::char::judge {context phase values state} {
     lassign [judge_run $context $phase $values $state] verdicts state
@@ -343,34 +371,28 @@ proc ::epocharc::char::judge_run {context phase values state} {
             to [dict get $stimulus to] start $start end [expr {$stop - 1e-12}]]
         set recording [expr {$phase eq "reference" ||
             ($phase eq "pass_end" && ![dict exists $state references $key])}]
-        if {$criterion ne "stay"} {
+
+        set rule [entry_rule $criterion $stimulus]
+        if {$rule ne "stay"} {
             dict set spec reference [expr {$recording ? "" : [dict get $state references $key]}]
-            if {$criterion eq "pulse"} {
+            if {$rule in {pulse capture}} {
                 set cause [expr {$recording ? "" : [dict get $state causes $key]}]
                 dict set spec cause [expr {$cause eq "" ? $start : [dict get $params $cause]}]
             } else {
                 dict set spec cause $related
             }
         }
-        set verdict [::epocharc::criteria::$criterion $wave $node $spec]
+        set verdict [::epocharc::criteria::$rule $wave $node $spec]
 
         if {$recording} {
             dict set state references $key ""
             dict set state causes $key ""
-            if {$criterion ne "stay" && [dict get $verdict pass] &&
+            if {$rule ne "stay" && [dict get $verdict pass] &&
                     [dict get $stimulus from] != [dict get $stimulus to]} {
                 set delay [dict get $verdict delay]
-                if {$criterion eq "pulse"} {
+                if {$rule in {pulse capture}} {
                     set crossed [expr {$start + $delay}]
-                    set cause ""
-                    foreach event [dict get $form events] {
-                        if {[dict get $params [dict get $event time]] <= $crossed} {
-                            set cause [dict get $event time]
-                        }
-                    }
-                    if {$cause eq ""} {
-                        ::epocharc::fail RUN "$path: entry $key switches before its first pulse edge"
-                    }
+                    set cause [cause_event [dict get $form events] $params $crossed "$path: entry $key"]
                     dict set state causes $key $cause
                     set delay [expr {$crossed - [dict get $params $cause]}]
                 }
@@ -382,7 +404,7 @@ proc ::epocharc::char::judge_run {context phase values state} {
         set reference [expr {[dict exists $state references $key] ? [dict get $state references $key] : ""}]
         if {$reference ne "" && [dict get $verdict delay] ne ""} {
             set delay [dict get $verdict delay]
-            if {$criterion eq "pulse" && $recording} {
+            if {$rule in {pulse capture} && $recording} {
                 set delay $reference
             }
             set score [expr {$delay / $reference - $::epocharc::criteria::growth}]

@@ -113,6 +113,28 @@ test cache-digest-1.3 {another model path changes the digest} -body {
     expr {$before ne [::epocharc::cache::deck_digest [file join $deck_folder other.sp]]}
 } -result 1
 
+test cache-digest-1.6 {a wrapper in another tree's model folder keeps the digest, one elsewhere does not} -setup {
+    set saved [expr {[info exists ::env(EPOCHARC_MODELS)] ? $::env(EPOCHARC_MODELS) : ""}]
+} -body {
+    set digests {}
+    foreach folder [list [file join $scratch tree_a models] [file join $scratch tree_b models]] {
+        set ::env(EPOCHARC_MODELS) $folder
+        ::epocharc::write_text [file join $deck_folder wrapped.sp] \
+            "digest test\n.lib \"$folder/sky130A_tt_0123456789ab.lib\" tt\n.include \"cell.spice\"\n.end\n"
+        lappend digests [::epocharc::cache::deck_digest [file join $deck_folder wrapped.sp]]
+    }
+    ::epocharc::write_text [file join $deck_folder wrapped.sp] \
+        "digest test\n.lib \"[file join $scratch elsewhere]/sky130A_tt_0123456789ab.lib\" tt\n.include \"cell.spice\"\n.end\n"
+    lappend digests [::epocharc::cache::deck_digest [file join $deck_folder wrapped.sp]]
+    list [expr {[lindex $digests 0] eq [lindex $digests 1]}] [expr {[lindex $digests 0] eq [lindex $digests 2]}]
+} -cleanup {
+    if {$saved eq ""} {
+        unset -nocomplain ::env(EPOCHARC_MODELS)
+    } else {
+        set ::env(EPOCHARC_MODELS) $saved
+    }
+} -result {1 0}
+
 test cache-digest-1.4 {a nested include is followed} -body {
     ::epocharc::write_text [file join $deck_folder top.sp] "nested\n.INCLUDE 'middle.spice'\n.end\n"
     ::epocharc::write_text [file join $deck_folder middle.spice] ".inc cell.spice\n"

@@ -108,6 +108,24 @@ test confirm-2.4 {an opposite output that switches fails} -body {
     judged 0 0 {{0 0} {2.25e-9 0} {2.35e-9 1.8} {10e-9 1.8}}
 } -result {0 {Q moves 1.800 V at most from its low rail}}
 
+test confirm-2.9 {a switching output passes just inside its rail band and fails just past it} -body {
+    list [judged 0 1 {{0 0} {2.25e-9 0} {2.35e-9 1.6202} {10e-9 1.6202}}] \
+        [judged 0 1 {{0 0} {2.25e-9 0} {2.35e-9 1.6198} {10e-9 1.6198}}]
+} -result {{1 {Q crosses 50% rising 0.3055 ns after the CLK rise edge, ends at 1.620 V}} {0 {Q crosses 50% rising 0.3056 ns after the CLK rise edge, ends at 1.620 V}}}
+
+test confirm-2.10 {an output that just reaches 50% crosses it, and one just short does not} -body {
+    set spec [dict create vdd 1.8 from 0 to 1 start 2e-9 end 9.9e-9 cause 2e-9 reference ""]
+    lmap peak {0.9002 0.8998} {
+        set wave [::epocharc::wave::synthetic v(q_0) [list {0 0} {2.25e-9 0} [list 2.35e-9 $peak] [list 10e-9 $peak]]]
+        dict get [::epocharc::criteria::capture $wave v(q_0) $spec] reason
+    }
+} -result {{output ends at 0.9002 V, outside the high rail band} {output does not cross 50% towards the high rail}}
+
+test confirm-2.11 {a held output passes just inside its rail band and fails just past it} -body {
+    list [judged 0 0 {{0 0} {3e-9 0} {3.2e-9 0.1799} {3.4e-9 0} {10e-9 0}}] \
+        [judged 0 0 {{0 0} {3e-9 0} {3.2e-9 0.1801} {3.4e-9 0} {10e-9 0}}]
+} -result {{1 {Q moves 0.180 V at most from its low rail}} {0 {Q moves 0.180 V at most from its low rail}}}
+
 # a pair of runs in which neither switches confirms nothing
 proc pair_check {first second} {
     set nodes {v(q_0)}

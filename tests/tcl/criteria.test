@@ -150,6 +150,22 @@ test criteria-2.9 {keep fails an output that takes the new value} -body {
     verdict keep [edge_wave 1.8 1.8 2.4] [spec 1 0]
 } -result {0 {output does not cross 50% towards the low rail}}
 
+# a latch hold: the stored value keeps its rail from the closing edge
+# (the window start) to the end of the transient
+
+test criteria-2.10 {latch hold passes a held high rail dipping just inside the band late in the run} -body {
+    verdict keep [edge_wave 1.8 1.8 0.5 [list 8.0 1.8 8.2 [expr {0.901 * $vdd}] 8.4 1.8]] [spec 1 1]
+} -result {1 {earlier value kept}}
+
+test criteria-2.11 {latch hold fails the same dip just past the band} -body {
+    verdict keep [edge_wave 1.8 1.8 0.5 [list 8.0 1.8 8.2 [expr {0.899 * $vdd}] 8.4 1.8]] [spec 1 1]
+} -result {0 {output leaves the high rail band, reaching 1.618 V}}
+
+test criteria-2.12 {latch hold of a low rail fails a bump just past the band and passes one inside} -body {
+    list [lindex [verdict keep [edge_wave 0 0 0.5 [list 5.0 0 5.2 [expr {0.101 * $vdd}] 5.4 0]] [spec 0 0]] 0] \
+        [lindex [verdict keep [edge_wave 0 0 0.5 [list 5.0 0 5.2 [expr {0.099 * $vdd}] 5.4 0]] [spec 0 0]] 0]
+} -result {0 1}
+
 # stay
 
 test criteria-3.1 {stay fails a bump just over 10% of the low rail} -body {

@@ -337,6 +337,22 @@ test discover-7.5 {only gates with a side pin have an opposite stimulus} -body {
     }
 } -result {{inv_1 0} {buf_1 0} {nand2_1 {6 6}} {mux2_1 {6 6 6 6}}}
 
+# the planted polarity fault, on a copy of the package
+test discover-8.1 {with the enable read as active-high, dlxtn_1 has no delay arc and is refused} -body {
+    set copy [file join [::epocharc::build_path tests discover_fault] copy]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root tcl] $copy
+    exec patch -s -p1 -d $copy -i [file join $root tests faults dlxtn_enable_polarity.patch]
+    set script [join [list \
+        [list lappend auto_path [file join $copy tcl]] \
+        {package require epocharc} \
+        [list define_cell sky130_fd_sc_hd__dlxtn_1 -netlist [file join $fixtures sky130_fd_sc_hd__dlxtn_1.spice]] \
+        {catch {discover_arcs sky130_fd_sc_hd__dlxtn_1} message options} \
+        {puts [list [lrange [dict get $options -errorcode] 0 1] $message]}] \n]
+    exec [info nameofexecutable] << $script
+} -result {{EPOCHARC DISCOVER} {sky130_fd_sc_hd__dlxtn_1: the latch has no delay arc to an output}}
+
 test discover-6.5 {a ring with no stable state fails} -body {
     define_cell case_ring -netlist [file join $cases ring_of_three.spice]
     catch {discover_arcs case_ring} message options

@@ -96,6 +96,16 @@ test loops-3.5 {dlxtn_1 keeper gates trace to GATE_N with opposite polarities} -
     lmap net {a_27_47# a_193_47#} {::epocharc::trace_clock $record $stages $net}
 } -result {{pin GATE_N inversions 1} {pin GATE_N inversions 2}}
 
+test loops-3.6 {odd and even chains close the same device at opposite pin levels} -body {
+    set levels {}
+    foreach length {3 4} {
+        set record [define_cell case_chain$length -netlist [file join $cases inverter_chain_$length.spice]]
+        set trace [::epocharc::trace_clock $record [::epocharc::find_stages $record] Y]
+        lappend levels [lmap type {n p} {::epocharc::loops::closing_level $type [dict get $trace inversions]}]
+    }
+    set levels
+} -result {{0 1} {1 0}}
+
 # asynchronous pins, found together
 proc dfbbp_async {pins} {
     set record [fixture dfbbp_1]

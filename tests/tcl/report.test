@@ -39,9 +39,24 @@ test report-1.3 {one corner only} -body {
 } -result {1 epocharc:left_out:cell_b/Q/RESET_B/clear}
 
 test report-1.4 {the header names the command} -body {
-    string match "# arcs left out of the written libraries, from report_left_out in *" \
+    string match "# cells and arcs left out of the written libraries, from report_left_out in *" \
         [lindex [split [::epocharc::read_text [file join $scratch left_out.txt]] \n] 0]
 } -result 1
+
+test report-1.5 {a cell left out is listed ahead of the arcs, and loses its discovery} -body {
+    set ::epocharc::discovery(cell_c) {}
+    leave_out cell_c -reason "cell_c: the latch has\nno delay arc to an output"
+    set path [file join $scratch left_out_cells.txt]
+    list [report_left_out -corner tt_125C_1v80 $path] [lindex [lines_of $path] 0] \
+        [info exists ::epocharc::discovery(cell_c)]
+} -cleanup {
+    array unset ::epocharc::left_out
+} -result {2 {epocharc:left_out:cell_c  at every corner, cell_c: the latch has no delay arc to an output} 0}
+
+test report-1.6 {leaving a cell out needs a reason} -body {
+    catch {leave_out cell_c} message options
+    list [lindex [dict get $options -errorcode] 1] [array names ::epocharc::left_out]
+} -result {USAGE {}}
 
 test report-2.1 {a grid entry without its misses fails} -setup {
     set saved $::epocharc::tables(tt_025C_1v80,cell_a)

@@ -89,6 +89,25 @@ test search-1.8 {entries with long edges go to a deck of their own, whatever the
 set scratch [::epocharc::build_path tests search]
 file delete -force $scratch
 
+test search-1.9 {a setup case that holds its output is judged as a held rail, any other keeps its criterion} -body {
+    list [::epocharc::char::entry_rule capture {from 0 to 0}] [::epocharc::char::entry_rule capture {from 0 to 1}] \
+        [::epocharc::char::entry_rule keep {from 1 to 1}] [::epocharc::char::entry_rule pulse {from 0 to 0}]
+} -result {stay capture keep pulse}
+
+test search-1.10 {the cause is the clock of a flip-flop and the data of an open latch, in either order} -body {
+    set events {{pin D time tev_1_1} {pin CLK time tev_1_2}}
+    set params {tev_1_1 1e-9 tev_1_2 3e-9}
+    set reversed {{pin CLK time tev_1_2} {pin D time tev_1_1}}
+    list [::epocharc::char::cause_event $events $params 3.3e-9 test] \
+        [::epocharc::char::cause_event $events $params 1.4e-9 test] \
+        [::epocharc::char::cause_event $reversed $params 3.3e-9 test] \
+        [::epocharc::char::cause_event $reversed $params 1.4e-9 test]
+} -result {tev_1_2 tev_1_1 tev_1_2 tev_1_1}
+
+test search-1.11 {an output that switches before every edge has no cause} -body {
+    ::epocharc::char::cause_event {{pin D time tev_1_1}} {tev_1_1 1e-9} 0.9e-9 "deck, entry 0 0 1"
+} -returnCodes error -result {deck, entry 0 0 1 switches before its first edge}
+
 proc searched {name search stop preamble entries} {
     set folder [file join $::scratch $name]
     file mkdir $folder

@@ -1,0 +1,9 @@
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home tcl]
+cd $home
+package require epocharc
+
+set library_name hd_full
+set reports build/reports/hd_full
+source flows/hd_full_cells.tcl
+source flows/library.tcl

@@ -1,0 +1,29 @@
+# the library of the cells in $cells at 25 C, named $library_name, with its
+# reports in $reports
+set jobs [expr {[info exists env(EPOCHARC_JOBS)] ? $env(EPOCHARC_JOBS) : [exec nproc]}]
+set library build/lib/${library_name}__tt_025C_1v80.lib
+
+# A build that stops must not leave an older library for signoff to judge.
+file delete -force $library $reports/left_out.txt $reports/grid.txt
+
+read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+
+foreach cell $cells {
+    define_cell $cell
+    extract_cell $cell
+
+    # a cell whose arcs cannot be found is left out and listed
+    if {[catch {discover_arcs $cell; confirm_arcs $cell} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "EPOCHARC"} {
+            return -options $options $message
+        }
+        leave_out $cell -reason $message
+        continue
+    }
+    compare_reference $cell
+}
+
+char_arcs -corner tt_025C_1v80 -jobs $jobs
+write_liberty -corner tt_025C_1v80 -comment "Made by flows/$library_name.tcl." $library
+report_left_out $reports/left_out.txt
+report_grid $reports/grid.txt

@@ -1,6 +1,6 @@
 # epoch-arc
 
-epoch-arc characterises the sequential cells of the sky130_fd_sc_hd library, and the gates that timed paths run through, from their transistor netlists. It splits each cell into channel-connected stages, finds the storage loops and the clocks that open them, and writes every timing arc in Liberty terms. Each arc is confirmed in ngspice, characterised into NLDM tables on the cell's Magic extraction, and written to a Liberty library whose header is taken from the kit's shipped Liberty of the same corner. The kit's own tables are read only as a reference.
+epoch-arc characterises the sequential cells of the sky130_fd_sc_hd library (flip-flops, latches and clock gates), and the gates that timed paths run through, from their transistor netlists. It splits each cell into channel-connected stages, finds the storage loops and the clocks that open them, and writes every timing arc in Liberty terms. Each arc is confirmed in ngspice, characterised into NLDM tables on the cell's Magic extraction, and written to a Liberty library whose header is taken from the kit's shipped Liberty of the same corner. The kit's own tables are read only as a reference.
 
 The tool is a Tcl package run from `tclsh`. A flow is a list of commands in the style of production characterisers.
 
@@ -31,10 +31,11 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 
 | target | action |
 |---|---|
-| `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib`, with the arcs it left out in `build/reports/left_out.txt` and the grids over the midpoint limit in `build/reports/grid.txt` |
+| `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib`, with the cells and arcs it left out in `build/reports/left_out.txt` and the grids over the midpoint limit in `build/reports/grid.txt` |
 | `make test` | runs `tclsh tests/all.tcl`, which runs the Tcl test files on every core, beside `python3 -m pytest -q tests/py` |
-| `make signoff` | runs `signoff run signoff/hd_sample.toml` on the built sample |
-| `make netlists` | extracts the sample cells again into `netlists/` |
+| `make full` | runs `flows/hd_full.tcl` and writes `build/lib/hd_full__tt_025C_1v80.lib` with every sequential cell built so far (dfrtp_1, dlxtn_1 and dlclkp_4), its reports in `build/reports/hd_full/` |
+| `make signoff` | builds the full library and runs `signoff run signoff/hd_full.toml` on it, writing the printed report without its notes to `reports/signoff/hd_full.txt` |
+| `make netlists` | extracts the cells of both libraries again into `netlists/` |
 | `make sample-commit` | builds the sample and copies it to `liberty/` |
 | `make paths` | runs `flows/paths.tcl` on the built sample: Yosys maps `tests/cases/designs/path_sample.v`, OpenSTA times it, and each worst path is simulated in ngspice on `netlists/` and held to 10%; it writes `build/reports/paths.txt` and exits with 1 on a miss |
 | `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
@@ -43,7 +44,7 @@ The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is 
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the libraries it builds. The configuration is `signoff/hd_sample.toml`, and the locked limits it includes must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole, runs the timed-path check, and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, a missed timed path, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
+The project needs the `signoff` command, which judges the libraries it builds. The configurations are `signoff/hd_sample.toml`, which CI runs on the sample (dfrtp_1, dlxtn_1 and the four gates of the timed paths), and `signoff/hd_full.toml`, which `make signoff` runs on the full library before a release. The locked limits they include must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole, runs the timed-path check, and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, a missed timed path, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
 
 The committed netlists in `netlists/` and the sample library in `liberty/` are held equal to a fresh build by the sign-off run.
 
