@@ -72,7 +72,34 @@ Nothing is written under ``$PDK_ROOT``.
 Sign-off
 --------
 
-Libraries are judged by the ``signoff`` command with the configuration ``signoff/hd_sample.toml``. It includes the locked limits file ``signoff/hd_sample.limits.toml``, which holds the kit, the corner conditions and the bounds of the specification, and it adds the cells, the netlist that is simulated, the library of each corner built and two ``[[rebuilt]]`` entries. These hold the committed netlists and the committed sample library equal to the ones just built.
+Libraries are judged by the ``signoff`` command. Each configuration includes its locked limits file, which holds the kit, the corner conditions and the bounds of the specification, and adds the cells, the netlist that is simulated, the library of each corner built and ``[[rebuilt]]`` entries that hold the committed netlists (and the committed sample library) equal to the ones just built. A corner not built yet is listed without a library and stands on ``signoff/pending`` under its ``present`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Configuration
+     - Cells
+     - Run by
+   * - ``signoff/hd_sample.toml``
+     - dfrtp_1, dlxtn_1, inv_1, buf_1, nand2_1, mux2_1
+     - CI on every landing
+   * - ``signoff/hd_full.toml``
+     - dfrtp_1, dlxtn_1, dlclkp_4
+     - ``make signoff``, before a release, with its short report in ``reports/signoff/hd_full.txt``
+
+Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sample.toml``, built with the part it tests. ``signoff`` applies the patch in ``tests/faults/`` to a copy of the tree and its build, runs the build and expects the named item to go from pass to fail. The runs cached in the copied build are found again, because the cache key leaves out the folder of the model wrapper, so a fault build runs only the decks that its patch changes and the confirmation decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - the active-low enable of dlxtn_1 read as active-high
+     - ``tests/faults/dlxtn_enable_polarity.patch``: the clock tracer counts an ``_N`` pin name as one more inversion
+     - discovery finds no delay arc in dlxtn_1, the flow leaves it out, and ``liberty`` item ``sky130_fd_sc_hd__dlxtn_1/tt_025C_1v80/present`` fails. The move of an arc at 125 C waits for that corner
 
 .. list-table::
    :header-rows: 1
