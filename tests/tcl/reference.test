@@ -194,6 +194,17 @@ test reference-gates {the gates as discovered have no misses} -body {
     }
 } -result {{inv_1 0 1} {buf_1 0 1} {nand2_1 0 2} {mux2_1 0 4}}
 
+test reference-latches {dlxtn_1 and dlclkp_4 as discovered match the kit: group, enable, functions by truth table, arcs, senses} -body {
+    set root [file dirname [file dirname $cases]]
+    lmap name {dlxtn_1 dlclkp_4} {
+        set cell sky130_fd_sc_hd__$name
+        define_cell $cell -netlist [file join $root fixtures sky130_fd_sc_hd $cell.spice]
+        discover_arcs $cell
+        set result [compare_reference $cell -report [file join $report_folder $cell.txt]]
+        list $name [dict get $result misses] [llength [dict get $result matches]] [lmap entry [dict get $result both] {dict get $entry arc}]
+    }
+} -result {{dlxtn_1 0 5 {{Q D combinational positive_unate} {Q GATE_N falling_edge non_unate} {D GATE_N setup_rising} {D GATE_N hold_rising} {GATE_N GATE_N min_pulse_width}}} {dlclkp_4 0 6 {{GCLK CLK combinational positive_unate} {GATE CLK setup_rising} {GATE CLK hold_rising} {CLK CLK min_pulse_width}}}}
+
 # inputs that must fail
 
 test reference-bad-1 {no discovery fails} -body {
