@@ -283,6 +283,11 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
                 } else {
                     dict set search values [dict get $result values]
                     dict set search floors [dict get $result floors]
+                    if {[dict exists $result preamble]} {
+                        ::epocharc::note "char_arcs $cell_name: [dict get $search arc]\
+                            [dict get $search table] searched again with the steps 1 ns apart,\
+                            because its first entry failed at both ends after the brief steps"
+                    }
                 }
                 lset searches $k $search
             } else {

@@ -485,6 +485,16 @@ proc ::epocharc::discover::vector_key {inputs vector} {
     return [join [lmap pin $inputs {dict get $vector $pin}] ""]
 }
 
+proc ::epocharc::discover::event_levels {model values vector events output} {
+    set levels {}
+    foreach event $events {
+        dict set vector [dict get $event pin] [expr {[dict get $event edge] eq "rise" ? 1 : 0}]
+        set values [::epocharc::switch_eval $model $vector -previous $values]
+        lappend levels [dict get $values $output]
+    }
+    return $levels
+}
+
 proc ::epocharc::discover::apply_events {model values vector events} {
     foreach event $events {
         dict set vector [dict get $event pin] [expr {[dict get $event edge] eq "rise" ? 1 : 0}]
@@ -505,6 +515,18 @@ proc ::epocharc::discover::find_state {context vector output from events test {s
             continue
         }
         set after [dict get [apply_events $model $values $vector $events] $output]
+
+        # A held output must hold after every event, not only at the end:
+        # dfbbp_1's SET_B pulse with RESET_B held low sets Q while both are
+        # asserted, and clears it again when SET_B is released.
+        if {$test eq "::epocharc::discover::stays"} {
+            foreach level [event_levels $model $values $vector $events $output] {
+                if {$level ne $from} {
+                    set after $level
+                    break
+                }
+            }
+        }
         set other ""
         if {[llength $swapped]} {
             set other [dict get [apply_events $model $values $vector $swapped] $output]

@@ -83,89 +83,107 @@ proc ::epocharc::char::placement {spec} {
 # halves only the first entry of each side state from the full bracket,
 # where 12 halvings reach 1 ps exactly and any other step falls short. The
 # first row and column are seeded from it, and the inner entries from them.
+# A brief preamble can be too short for a slow cell to take its state
+# (edfxtp_1 keeps its power-up value through a 0.2 ns clock pulse), so a
+# table whose first entry fails at both ends is searched again with the
+# steps 1 ns apart.
 proc ::epocharc::char::constraint_job {spec} {
     guarded {
-        variable bracket
-        variable guard
-        variable seed_width
-        variable inner_width
-        set kind [dict get $spec kind]
-        set entries [dict get $spec entries]
-        set search [expr {[dict exists $spec search] ? [dict get $spec search] : "halving"}]
-
-        set wide [dict create]
-        dict for {key entry} $entries {
-            if {$kind eq "pulse"} {
-                set low [expr {[ramp [dict get $entry slew]] + $guard}]
-                dict set wide $key [dict create pass [expr {$low + $bracket}] fail $low floor $low]
-            } else {
-                dict set wide $key [dict create pass $bracket fail [expr {-$bracket}]]
+        if {[catch {constraint_search $spec} found options]} {
+            if {[preamble $spec] ne "brief" || [lindex [dict get $options -errorcode] 1] ne "BISECT" ||
+                ![string match "*constraint_first*both ends of the bracket fail*" $found]} {
+                return -options $options $found
             }
+            catch {::epocharc::spice::close}
+            dict set spec preamble clocked
+            set found [constraint_search $spec]
+            dict set found preamble clocked
         }
-
-        set log {}
-        if {$search eq "halving"} {
-            set found [search_deck $spec all $entries $wide {} \
-                [list -method halving -steps $::epocharc::bisect::steps -resolution 0] log]
-        } else {
-            set options [list -method illinois -steps $::epocharc::bisect::steps \
-                -resolution $::epocharc::char::resolution]
-            set phases [dict create first {} edge {} inner {}]
-            dict for {key entry} $entries {
-                set indices [lrange $key 0 end-1]
-                set zeros [llength [lsearch -all -exact $indices 0]]
-                if {$zeros == [llength $indices]} {
-                    dict set phases first $key $entry
-                } elseif {$zeros > 0 || [llength $indices] == 1} {
-                    dict set phases edge $key $entry
-                } else {
-                    dict set phases inner $key $entry
-                }
-            }
-            set first [dict get $phases first]
-            set first_ends [dict map {key entry} $first {dict get $wide $key}]
-            set found [search_deck $spec first $first $first_ends {} \
-                [list -method halving -steps $::epocharc::bisect::steps -resolution 0] log]
-            foreach phase {edge inner} width [list $seed_width $inner_width] {
-                set rest [dict get $phases $phase]
-                if {![dict size $rest]} {
-                    continue
-                }
-                set seeded [dict create]
-                dict for {key entry} $rest {
-                    set seed [seed_value [dict get $found values] $key]
-                    set seeded_ends [dict create pass [expr {$seed + $width}] fail [expr {$seed - $width}]]
-                    if {[dict exists $wide $key floor]} {
-                        set floor [dict get $wide $key floor]
-                        dict set seeded_ends fail [expr {max($floor, $seed - $width)}]
-                        dict set seeded_ends floor $floor
-                        if {[dict get $seeded_ends pass] <= $floor} {
-                            dict set seeded_ends pass [expr {$floor + 2.0 * $width}]
-                        }
-                    }
-                    dict set seeded $key $seeded_ends
-                }
-                foreach {name keys} [window_split $rest $kind] {
-                    set part_entries [dict filter $rest script {key entry} {expr {$key in $keys}}]
-                    set part_ends [dict filter $seeded script {key entry} {expr {$key in $keys}}]
-                    set more [search_deck $spec ${phase}_$name $part_entries $part_ends $wide \
-                        [concat $options [list -widen $::epocharc::char::widenings]] log]
-                    foreach part {values steps} {
-                        dict set found $part [dict merge [dict get $found $part] [dict get $more $part]]
-                    }
-                    dict set found floors [concat [dict get $found floors] [dict get $more floors]]
-                    dict set found calls [expr {[dict get $found calls] + [dict get $more calls]}]
-                }
-            }
-        }
-        ::epocharc::write_text [file join [pwd] search.log] "[join $log \n]\n"
-
-        set values [dict create]
-        dict for {key value} [dict get $found values] {
-            dict set values $key [expr {$value * 1e9}]
-        }
-        dict create values $values calls [dict get $found calls] floors [dict get $found floors]
+        set found
     }
+}
+
+proc ::epocharc::char::constraint_search {spec} {
+    variable bracket
+    variable guard
+    variable seed_width
+    variable inner_width
+    set kind [dict get $spec kind]
+    set entries [dict get $spec entries]
+    set search [expr {[dict exists $spec search] ? [dict get $spec search] : "halving"}]
+
+    set wide [dict create]
+    dict for {key entry} $entries {
+        if {$kind eq "pulse"} {
+            set low [expr {[ramp [dict get $entry slew]] + $guard}]
+            dict set wide $key [dict create pass [expr {$low + $bracket}] fail $low floor $low]
+        } else {
+            dict set wide $key [dict create pass $bracket fail [expr {-$bracket}]]
+        }
+    }
+
+    set log {}
+    if {$search eq "halving"} {
+        set found [search_deck $spec all $entries $wide {} \
+            [list -method halving -steps $::epocharc::bisect::steps -resolution 0] log]
+    } else {
+        set options [list -method illinois -steps $::epocharc::bisect::steps \
+            -resolution $::epocharc::char::resolution]
+        set phases [dict create first {} edge {} inner {}]
+        dict for {key entry} $entries {
+            set indices [lrange $key 0 end-1]
+            set zeros [llength [lsearch -all -exact $indices 0]]
+            if {$zeros == [llength $indices]} {
+                dict set phases first $key $entry
+            } elseif {$zeros > 0 || [llength $indices] == 1} {
+                dict set phases edge $key $entry
+            } else {
+                dict set phases inner $key $entry
+            }
+        }
+        set first [dict get $phases first]
+        set first_ends [dict map {key entry} $first {dict get $wide $key}]
+        set found [search_deck $spec first $first $first_ends {} \
+            [list -method halving -steps $::epocharc::bisect::steps -resolution 0] log]
+        foreach phase {edge inner} width [list $seed_width $inner_width] {
+            set rest [dict get $phases $phase]
+            if {![dict size $rest]} {
+                continue
+            }
+            set seeded [dict create]
+            dict for {key entry} $rest {
+                set seed [seed_value [dict get $found values] $key]
+                set seeded_ends [dict create pass [expr {$seed + $width}] fail [expr {$seed - $width}]]
+                if {[dict exists $wide $key floor]} {
+                    set floor [dict get $wide $key floor]
+                    dict set seeded_ends fail [expr {max($floor, $seed - $width)}]
+                    dict set seeded_ends floor $floor
+                    if {[dict get $seeded_ends pass] <= $floor} {
+                        dict set seeded_ends pass [expr {$floor + 2.0 * $width}]
+                    }
+                }
+                dict set seeded $key $seeded_ends
+            }
+            foreach {name keys} [window_split $rest $kind] {
+                set part_entries [dict filter $rest script {key entry} {expr {$key in $keys}}]
+                set part_ends [dict filter $seeded script {key entry} {expr {$key in $keys}}]
+                set more [search_deck $spec ${phase}_$name $part_entries $part_ends $wide \
+                    [concat $options [list -widen $::epocharc::char::widenings]] log]
+                foreach part {values steps} {
+                    dict set found $part [dict merge [dict get $found $part] [dict get $more $part]]
+                }
+                dict set found floors [concat [dict get $found floors] [dict get $more floors]]
+                dict set found calls [expr {[dict get $found calls] + [dict get $more calls]}]
+            }
+        }
+    }
+    ::epocharc::write_text [file join [pwd] search.log] "[join $log \n]\n"
+
+    set values [dict create]
+    dict for {key value} [dict get $found values] {
+        dict set values $key [expr {$value * 1e9}]
+    }
+    dict create values $values calls [dict get $found calls] floors [dict get $found floors]
 }
 
 # Seed of an entry: the first entry's value for an entry on the first row

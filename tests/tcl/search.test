@@ -108,6 +108,37 @@ test search-1.11 {an output that switches before every edge has no cause} -body 
     ::epocharc::char::cause_event {{pin D time tev_1_1}} {tev_1_1 1e-9} 0.9e-9 "deck, entry 0 0 1"
 } -returnCodes error -result {deck, entry 0 0 1 switches before its first edge}
 
+# constraint_search stood in for by a script that fails while the seen
+# preambles number fewer than the given count
+proc retried {spec failures message} {
+    rename ::epocharc::char::constraint_search real_search
+    set ::seen {}
+    proc ::epocharc::char::constraint_search {spec} [string map [list FAILURES $failures MESSAGE [list $message]] {
+        lappend ::seen [::epocharc::char::preamble $spec]
+        if {[llength $::seen] <= FAILURES} {
+            ::epocharc::fail BISECT MESSAGE
+        }
+        return {values {} calls 1 floors {}}
+    }]
+    try {
+        set result [::epocharc::char::constraint_job $spec]
+    } finally {
+        rename ::epocharc::char::constraint_search {}
+        rename real_search ::epocharc::char::constraint_search
+    }
+    list $::seen [dict get $result ok] [expr {[dict exists $result preamble] ? [dict get $result preamble] : "-"}]
+}
+
+test search-1.12 {a first entry failing at both ends after the brief steps is searched again with steps 1 ns apart} -body {
+    retried {preamble brief} 1 "deck/constraint_first.sp, entry 0 0 1: both ends of the bracket fail"
+} -result {{brief clocked} 1 clocked}
+
+test search-1.13 {a second failure, a clocked first try or another phase stops the table} -body {
+    list [retried {preamble brief} 2 "deck/constraint_first.sp, entry 0 0 1: both ends of the bracket fail"] \
+        [retried {preamble clocked} 1 "deck/constraint_first.sp, entry 0 0 1: both ends of the bracket fail"] \
+        [retried {preamble brief} 1 "deck/constraint_edge_short.sp, entry 0 1 1: both ends of the bracket fail"]
+} -result {{{brief clocked} 0 -} {clocked 0 -} {brief 0 -}}
+
 proc searched {name search stop preamble entries} {
     set folder [file join $::scratch $name]
     file mkdir $folder
