@@ -33,6 +33,8 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``leave_out -reason text cell``
    * - ``check_paths``
      - ``check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count]``
+   * - ``check_libraries``
+     - ``check_libraries [-design file] library ...``
 
 read_kit
 --------
@@ -269,6 +271,58 @@ Times the path design ``tests/cases/designs/path_sample.v`` with OpenSTA on one 
 
 ``flows/paths.tcl`` (``make paths``) runs the command at every corner of ``build/lib/hd_sample__*.lib``, writes ``build/reports/paths.txt`` and exits with 1 on any miss.
 
+check_libraries
+---------------
+
+Maps ``tests/cases/designs/seq_mix.v`` with Yosys onto each named library and reads each library with OpenSTA. The design holds one module for each register kind that the six sequential cells provide, and the check maps onto a library every kind whose cell it holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Kind
+     - Cell
+     - Yosys pass
+   * - reset
+     - dfrtp_1
+     - ``dfflibmap``
+   * - set and reset
+     - dfbbp_1
+     - ``dfflibmap``, from Yosys's own ``$_DFFSR_PNN_`` cell, because the Verilog reader adds a gate to a behavioural set-and-reset register and the library holds no gate
+   * - scan
+     - sdfxtp_1
+     - ``extract`` against the cell as ``read_liberty`` builds it, because ``dfflibmap`` takes no ``next_state`` of that form
+   * - enable
+     - edfxtp_1
+     - ``dfflibmap``
+   * - latch
+     - dlxtn_1
+     - ``dfflibmap``
+   * - clock gate
+     - dlclkp_4, clocking two dfrtp_1
+     - ``clockgate -liberty`` and ``dfflibmap``
+
+Each module must map onto exactly its cells with every pin on the expected net, and no Yosys cell may be left. A library with no kind, a cell with a register group that the table does not name, a Yosys warning other than the design's own latch warning, or any OpenSTA output besides the script's summary line is a miss. ``abc`` is not run, because no module has logic outside its registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``library``
+     - Liberty files to check
+   * - ``-design``
+     - Verilog design, ``tests/cases/designs/seq_mix.v`` by default
+   * - writes
+     - ``build/mapping/LIBRARY/`` (Yosys logs and netlists, OpenSTA log)
+   * - returns
+     - for each library the kinds checked and not held, each kind's cells and pins, the read result, and the lines of the report
+   * - fails
+     - a missing tool or design, a Yosys netlist that cannot be read
+
+``flows/libraries.tcl`` (``make libraries``) runs the command on every ``build/lib/*.lib``, writes ``build/reports/libraries.txt`` and exits with 1 on any miss or when there is no library.
+
 Error codes
 -----------
 
@@ -294,6 +348,8 @@ Error codes
      - a cell without a discovery or without arcs
    * - ``EPOCHARC CHAR``
      - a corner that ngspice cannot run, a cell not confirmed, an arc named in ``-arcs`` that is not confirmed, or stopped tables
+   * - ``EPOCHARC MAPPING``
+     - a missing design, or a Yosys netlist that cannot be read
    * - ``EPOCHARC PATHS``
      - a path that cannot be mapped, timed, simulated or measured, a log at another temperature than the corner's
    * - ``EPOCHARC MODELS``

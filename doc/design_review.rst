@@ -305,3 +305,53 @@ The first run of ``check_paths`` on the sample with the four gates found the fau
      - Path decks are written from the project's template ``decks/path.sp``, with the model wrapper's header, and ``write_path_spice`` is not used.
      - tcltest ``paths-deck-1.1``
 
+
+Review of the latch and flip-flop work
+--------------------------------------
+
+Carrying dlxtn_1, dlclkp_4, dfbbp_1, sdfxtp_1 and edfxtp_1 through the flow found the faults below. Each was fixed in the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A latch or clock-gate setup had no confirmation deck, because the second run was searched by moving side pins and the closed enable is the only state that blocks it.
+     - serious
+     - The second run plays the events in the other order, the data changing 2 ns after the enable closes, which must leave the output where it was.
+     - tcltests ``discover-3.dlxtn_1`` and ``discover-3.dlclkp_4``, which were listed misses before
+   * - L2
+     - The capture criterion measured a latch setup from the closing edge, which comes after the output has already followed D, so the undisturbed delay was negative and the search could not run.
+     - serious
+     - The delay of a capture is measured from the last edge before the output switched in the undisturbed run, the data edge of an open latch, which gives the D to Q growth limit that the plan asks for.
+     - tcltests ``search-1.10`` and ``search-1.11``
+   * - L3
+     - Under the polarity fault, dlxtn_1's discovery found no arc at all, and confirmation then stopped the whole flow, which signoff counts as a crash and not as a catch.
+     - serious
+     - A sequential cell with no delay arc is refused by discovery, and the flow leaves the cell out, lists it and goes on.
+     - tcltests ``discover-8.1``, ``report-1.5`` and ``report-1.6``, and the ``[[fault]]`` of ``signoff/hd_sample.toml``
+   * - L4
+     - The copied build of a fault found none of the cached runs, because every deck names the model wrapper by its absolute path, so a fault build would have characterised the whole sample again.
+     - serious
+     - The cache key leaves out the wrapper's folder, whose file name is a digest of what it holds.
+     - tcltest ``cache-digest-1.6``, and the fault build in CI
+   * - F1
+     - dfbbp_1's SET_B pulse-width deck held RESET_B low as its second run, in which the switch-level model ends with Q low but Q goes high while both pins are asserted. ngspice showed Q at 1.864 V and the confirmation failed.
+     - moderate
+     - A held output must hold after every event of the stimulus, not only after the last.
+     - tcltest ``discover-2.dfbbp_1``, whose replay checks a held output after every event, and the confirmation of dfbbp_1
+   * - F2
+     - Every constraint search of edfxtp_1 failed at both ends, because its 0.2 ns preamble clock pulse does not load the flip-flop, which keeps its power-up state.
+     - serious
+     - A search whose first entry fails at both ends after the brief steps is run again with the steps 1 ns apart, and the flow prints the table.
+     - tcltests ``search-1.12`` and ``search-1.13``
+   * - F3
+     - A clock pulse width was searched only in the side states that load a 1. ``signoff`` found sdfxtp_1 still failing at a 228.2 ps low pulse that loads a 0, where the table gave 217.4 ps, and edfxtp_1 at 169.3 ps against 159.7 ps for a high pulse.
+     - serious
+     - Pulse widths are searched in the side states that load either value, and the table holds the longest.
+     - tcltest ``discover-1.9``, and the arcs items of ``make signoff``

@@ -85,7 +85,7 @@ Libraries are judged by the ``signoff`` command. Each configuration includes its
      - dfrtp_1, dlxtn_1, inv_1, buf_1, nand2_1, mux2_1
      - CI on every landing
    * - ``signoff/hd_full.toml``
-     - dfrtp_1, dlxtn_1, dlclkp_4
+     - dfrtp_1, dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_1, dlclkp_4
      - ``make signoff``, before a release, with its short report in ``reports/signoff/hd_full.txt``
 
 Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sample.toml``, built with the part it tests. ``signoff`` applies the patch in ``tests/faults/`` to a copy of the tree and its build, runs the build and expects the named item to go from pass to fail. The runs cached in the copied build are found again, because the cache key leaves out the folder of the model wrapper, so a fault build runs only the decks that its patch changes and the confirmation decks.
@@ -119,4 +119,4 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, runs the timed-path check (``make paths``) on the library just built and prints its paths, prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR`` and on a missed or unchecked path. It prints the seconds spent on set-up, tests, the sample, sign-off, the timed paths and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, runs the timed-path check (``make paths``) on the library just built and prints its paths, maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample, sign-off, the timed paths, the library checks and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.

@@ -61,7 +61,7 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
    * - transient step
      - 5 ps for delay, slew and pin capacitance, 10 ps for constraint searches
    * - preamble of a search, a pin capacitance or a delay row
-     - the stimulus steps 0.2 ns apart with 50 ps edges, then 0.5 ns to settle before the first edge
+     - the stimulus steps 0.2 ns apart with 50 ps edges, then 0.5 ns to settle before the first edge. A search whose first entry fails at both ends of its bracket is run again with the steps 1 ns apart and 4 ns to settle, because a slow cell can miss a 0.2 ns clock pulse (edfxtp_1 keeps its power-up state), and the flow prints each table searched again
    * - stored state of a delay row whose steps move the output
      - both nodes of every storage loop set by ``.ic`` to their levels after the stimulus steps in the switch-level model, every input at its level after the steps, and 0.1 ns before the first measured edge, because the output would still be settling into a heavy load after a played preamble
    * - stop of a delay row
@@ -145,7 +145,7 @@ Each constraint is found by a bracketing search with its own pass criterion, so 
    * - stay at rail (removal, and a setup that disables a clock gate)
      - the output stays within 10% of its cleared, preset or gated rail from the first event to the end of the transient. For dlclkp_4, GATE falls before CLK rises and GCLK must stay low while CLK stays high to the end
    * - pulse (minimum pulse width)
-     - the output ends within 10% of the value that the pin's function gives, and where it switches, its delay is at most 1.10 times that of a long pulse
+     - the output ends within 10% of the value that the pin's function gives, and where it switches, its delay is at most 1.10 times that of a long pulse. A clock pulse is searched in every side state that loads a 1 and every one that loads a 0, and the table holds the longest
 
 .. list-table::
    :header-rows: 1

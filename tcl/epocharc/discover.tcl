@@ -938,10 +938,12 @@ proc ::epocharc::discover::pulse_arc {context pin senses held observed priority}
                 }
             }
         }
-        if {[llength [dict get $found_by 1]]} {
-            dict set cases $sense [dict get $found_by 1]
-        } elseif {[llength [dict get $found_by 0]]} {
-            dict set cases $sense [dict get $found_by 0]
+        # both output edges, because a flip-flop can need a longer pulse to
+        # take a 0 than a 1 (a low clock pulse of 228 ps fails to load 0 into
+        # sdfxtp_1, where 217 ps loads 1)
+        set both [concat [dict get $found_by 1] [dict get $found_by 0]]
+        if {[llength $both]} {
+            dict set cases $sense $both
         }
     }
     if {![dict size $cases]} {

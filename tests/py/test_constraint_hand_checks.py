@@ -124,29 +124,40 @@ def test_clock_high_pulse_entry(tmp_path):
     assert agrees(found, written), (found, written)
 
 
-def test_clock_low_pulse_entry(tmp_path):
-    written, slew = first_entry("CLK", "CLK", "min_pulse_width", "fall_constraint")
-    rc = ramp(slew)
-
-    # Q holds 0 while D rises with CLK high, then a low pulse of width w
+def clock_low_pulse_limit(folder, loads_one, rc, bracket):
+    # Q takes the other value at a clock pulse, D moves with CLK high, then a
+    # low pulse of width w loads D
+    before, after = (0, VDD) if loads_one else (VDD, 0)
     body = "\n".join([
         f".param tc={EDGE} rc={rc} w={SAFE}",
         RELEASE,
-        f"vd d 0 {pwl([(0, 0), ('2.5n', 0), ('2.55n', VDD)])}",
+        f"vd d 0 {pwl([(0, before), ('2.5n', before), ('2.55n', after)])}",
         f"vclk clk 0 PWL(0 0 1.5n 0 1.55n {VDD} {{tc-w-rc/2}} {VDD} {{tc-w+rc/2}} 0 "
         f"{{tc-rc/2}} 0 {{tc+rc/2}} {VDD})",
     ])
-    session = Session(tmp_path, body)
+    folder.mkdir()
+    session = Session(folder, body)
 
     def delay(w):
-        return switch_delay(session, {"tc": EDGE, "rc": rc, "w": w}, EDGE + 2e-9, EDGE, rc, True)
+        return switch_delay(session, {"tc": EDGE, "rc": rc, "w": w}, EDGE + 2e-9, EDGE, rc, loads_one)
 
     try:
-        found = limit(session, delay, SAFE, (written + HALF, written - HALF))
+        return limit(session, delay, SAFE, bracket, 10)
     finally:
         session.close()
-    report("CLK low pulse", found, written)
-    assert agrees(found, written), (found, written)
+
+
+def test_clock_low_pulse_entry(tmp_path):
+    written, slew = first_entry("CLK", "CLK", "min_pulse_width", "fall_constraint")
+    rc = ramp(slew)
+    bracket = (written + HALF, 0.05e-9)
+    one = clock_low_pulse_limit(tmp_path / "one", True, rc, bracket)
+    zero = clock_low_pulse_limit(tmp_path / "zero", False, rc, bracket)
+    report("CLK low pulse loading 1", one, written)
+    report("CLK low pulse loading 0", zero, written)
+    # the table holds the longer of the two, and the two differ by more than the band
+    assert agrees(max(one, zero), written), (one, zero, written)
+    assert not agrees(min(one, zero), written), (one, zero, written)
 
 
 def reset_pulse_limit(folder, clock_high, rr, bracket, steps):

@@ -177,6 +177,21 @@ test char-2.7 {a garbled transition is refused} -body {
     ::epocharc::char::slowest_figures {{0.31 0.06 a} {0.35 x b}}
 } -returnCodes error -match glob -result {*'x' is not a number}
 
+test char-2.9 {a constraint table takes each entry's slowest side, which changes across the grid, in both orders} -body {
+    set low [dict create side {RESET_B 1 SET_B 0}]
+    set high [dict create side {RESET_B 1 SET_B 1}]
+    set values {{0 0 1} 0.12 {0 0 2} 0.10 {0 1 1} 0.20 {0 1 2} 0.23 {1 0 1} 0.31 {1 0 2} 0.35 {1 1 1} 0.44 {1 1 2} 0.41}
+    set swapped {}
+    dict for {key value} $values {
+        dict set swapped [lreplace $key end end [expr {3 - [lindex $key end]}]] $value
+    }
+    set first [::epocharc::char::search_table [dict create stimuli [list $low $high] kind constraint \
+        index_1 {0.01 0.5} index_2 {0.01 0.5}] $values]
+    set second [::epocharc::char::search_table [dict create stimuli [list $high $low] kind constraint \
+        index_1 {0.01 0.5} index_2 {0.01 0.5}] $swapped]
+    list [dict get $first values] [dict get $first side] [expr {$first eq $second}]
+} -result {{{0.12 0.23} {0.35 0.44}} {{{RESET_B=1 SET_B=0} {RESET_B=1 SET_B=1}} {{RESET_B=1 SET_B=1} {RESET_B=1 SET_B=0}}} 1}
+
 # grid limits on the pins
 
 test char-2.8 {outputs take the largest load and inputs the largest slew, whatever the table order} -body {

@@ -84,6 +84,9 @@ proc replay {name discovery stimulus} {
         dict set seen $pin 1
         dict set vector $pin $level
         set values [::epocharc::switch_eval $model $vector -previous $values]
+        if {[dict get $stimulus from] == [dict get $stimulus to] && [dict get $values $output] ne [dict get $stimulus to]} {
+            lappend problems "held $output moves to [dict get $values $output] after $pin [dict get $event edge]"
+        }
     }
     if {[dict get $values $output] ne [dict get $stimulus to]} {
         lappend problems "$output ends at [dict get $values $output]"
@@ -146,14 +149,14 @@ test discover-1.11 {the removal opposite releases before the clock, so the clock
         [expr {[dict get $removal opposite steps] eq [dict get [first $removal rise] steps]}]
 } -result {{{{D 1} Q 0 1}} {{RESET_B rise constrained} {CLK rise related}} 1}
 
-test discover-1.9 {dfrtp_1 pulse widths} -body {
+test discover-1.9 {dfrtp_1 pulse widths, a clock pulse loading either value} -body {
     set clock [arc dfrtp_1 CLK/CLK/min_pulse_width]
     set reset [arc dfrtp_1 RESET_B/RESET_B/min_pulse_width]
     list [outline [dict get $clock cases rise]] [events [first $clock rise]] \
         [outline [dict get $clock cases fall]] [events [first $clock fall]] \
         [lsort -unique [lmap item [outline [dict get $reset cases fall]] {lrange $item 1 end}]] \
         [events [first $reset fall]]
-} -result {{{{D 1 RESET_B 1} Q 0 1}} {{CLK rise pulse} {CLK fall pulse}} {{{D 1 RESET_B 1} Q 0 1}} {{CLK fall pulse} {CLK rise pulse}} {{Q 1 0}} {{RESET_B fall pulse} {RESET_B rise pulse}}}
+} -result {{{{D 1 RESET_B 1} Q 0 1} {{D 0 RESET_B 1} Q 1 0}} {{CLK rise pulse} {CLK fall pulse}} {{{D 1 RESET_B 1} Q 0 1} {{D 0 RESET_B 1} Q 1 0}} {{CLK fall pulse} {CLK rise pulse}} {{Q 1 0}} {{RESET_B fall pulse} {RESET_B rise pulse}}}
 
 test discover-1.10 {dfrtp_1 pins and power pins} -body {
     list [dict get $found(dfrtp_1) pins] [dict get $found(dfrtp_1) pg_pins] [dict get $found(dfrtp_1) clocks]

@@ -205,6 +205,17 @@ test reference-latches {dlxtn_1 and dlclkp_4 as discovered match the kit: group,
     }
 } -result {{dlxtn_1 0 5 {{Q D combinational positive_unate} {Q GATE_N falling_edge non_unate} {D GATE_N setup_rising} {D GATE_N hold_rising} {GATE_N GATE_N min_pulse_width}}} {dlclkp_4 0 6 {{GCLK CLK combinational positive_unate} {GATE CLK setup_rising} {GATE CLK hold_rising} {CLK CLK min_pulse_width}}}}
 
+test reference-flops {the three flip-flops as discovered match the kit by truth table, dfbbp_1 short of the kit's non-sequential arcs} -body {
+    set root [file dirname [file dirname $cases]]
+    lmap name {dfbbp_1 sdfxtp_1 edfxtp_1} {
+        set cell sky130_fd_sc_hd__$name
+        define_cell $cell -netlist [file join $root fixtures sky130_fd_sc_hd $cell.spice]
+        discover_arcs $cell
+        set result [compare_reference $cell -report [file join $report_folder $cell.txt]]
+        list $name [llength [dict get $result both]] [dict get $result miss_list]
+    }
+} -result {{dfbbp_1 15 {{arc only in the kit: RESET_B SET_B non_seq_setup_rising} {arc only in the kit: RESET_B SET_B non_seq_hold_rising} {arc only in the kit: SET_B RESET_B non_seq_setup_rising} {arc only in the kit: SET_B RESET_B non_seq_hold_rising}}} {sdfxtp_1 8 {}} {edfxtp_1 6 {}}}
+
 # inputs that must fail
 
 test reference-bad-1 {no discovery fails} -body {

@@ -20,12 +20,14 @@ report_left_out build/reports/left_out.txt
 
 ## Set-up and use
 
-On a fresh machine, these two commands do all the set-up that is needed. The first builds the sample library, and the second runs the tests.
+On a fresh machine, these two commands do all the set-up that is needed. The first builds the full library of the six sequential cells at 25 C, which takes several times as long as the sample, and the second runs the tests.
 
 ```sh
-make sample
+make full
 make test
 ```
+
+CI builds the smaller sample instead (`make sample`).
 
 Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where they are absent and the Python packages of `tests/requirements.txt` (pytest, liberty-parser and NumPy) with `pip`. The tools `ngspice`, `magic`, `sta` (OpenSTA), `yosys` and `signoff` must be on `PATH`, and `PDK_ROOT` must name the folder that holds `sky130A`. Set-up stops with a message when one is missing. All output goes to `build/`, and nothing is written under `$PDK_ROOT`.
 
@@ -33,10 +35,11 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 |---|---|
 | `make sample` | runs `flows/hd_sample.tcl` and writes `build/lib/hd_sample__tt_025C_1v80.lib`, with the cells and arcs it left out in `build/reports/left_out.txt` and the grids over the midpoint limit in `build/reports/grid.txt` |
 | `make test` | runs `tclsh tests/all.tcl`, which runs the Tcl test files on every core, beside `python3 -m pytest -q tests/py` |
-| `make full` | runs `flows/hd_full.tcl` and writes `build/lib/hd_full__tt_025C_1v80.lib` with every sequential cell built so far (dfrtp_1, dlxtn_1 and dlclkp_4), its reports in `build/reports/hd_full/` |
+| `make full` | runs `flows/hd_full.tcl` and writes `build/lib/hd_full__tt_025C_1v80.lib` with the six sequential cells (dfrtp_1, dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_1 and dlclkp_4) at 25 C, its reports in `build/reports/hd_full/` |
 | `make signoff` | builds the full library and runs `signoff run signoff/hd_full.toml` on it, writing the printed report without its notes to `reports/signoff/hd_full.txt` |
 | `make netlists` | extracts the cells of both libraries again into `netlists/` |
 | `make sample-commit` | builds the sample and copies it to `liberty/` |
+| `make libraries` | runs `flows/libraries.tcl` on every library in `build/lib/`: Yosys maps `tests/cases/designs/seq_mix.v` (one register of each kind the library holds) and OpenSTA reads the library, failing on any warning; it writes `build/reports/libraries.txt` |
 | `make paths` | runs `flows/paths.tcl` on the built sample: Yosys maps `tests/cases/designs/path_sample.v`, OpenSTA times it, and each worst path is simulated in ngspice on `netlists/` and held to 10%; it writes `build/reports/paths.txt` and exits with 1 on a miss |
 | `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
 
@@ -44,7 +47,7 @@ The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is 
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the libraries it builds. The configurations are `signoff/hd_sample.toml`, which CI runs on the sample (dfrtp_1, dlxtn_1 and the four gates of the timed paths), and `signoff/hd_full.toml`, which `make signoff` runs on the full library before a release. The locked limits they include must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole, runs the timed-path check, and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, a missed timed path, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
+The project needs the `signoff` command, which judges the libraries it builds. The configurations are `signoff/hd_sample.toml`, which CI runs on the sample (dfrtp_1, dlxtn_1 and the four gates of the timed paths), and `signoff/hd_full.toml`, which `make signoff` runs on the full library before a release. The locked limits they include must not be edited. A run whose last line is `SIGNOFF PASS` is the only signed-off result. `SIGNOFF OPEN` means that the only failing items stand on `signoff/pending`, which lists every part not built yet, every arc left out and every grid over the midpoint limit, each with its reason. CI (`.ci/run`) runs the tests, builds the sample afresh, runs `signoff` whole, runs the timed-path check and the library checks, and fails on `SIGNOFF FAIL`, `SIGNOFF ERROR`, a missed timed path, a library that does not map or read cleanly, an accuracy gate on the pending list, or a pending list that does not match the flow's two reports.
 
 The committed netlists in `netlists/` and the sample library in `liberty/` are held equal to a fresh build by the sign-off run.
 
