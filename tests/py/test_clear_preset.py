@@ -1,10 +1,9 @@
 import json
-import re
 import subprocess
 
 import pytest
 
-from handsim import REPO, VDD, environment, hand_models, pwl
+from handsim import REPO, VDD, cell_measures, pwl
 
 CELL = "sky130_fd_sc_hd__dfbbp_1"
 NETLIST = REPO / "netlists" / f"{CELL}.spice"
@@ -21,16 +20,9 @@ def discovered_group(tmp_path):
 # Q and Q_N at the end of a run that holds RESET_B and SET_B low together,
 # after D was clocked in at the given level
 def both_asserted(folder, d_level):
-    deck = folder / f"dfbbp_both_d{d_level}.sp"
     clock = [(0, 0), ("1n", 0), ("1.05n", VDD), ("2n", VDD), ("2.05n", 0)]
     asserted = [(0, VDD), ("3n", VDD), ("3.05n", 0)]
-    deck.write_text("\n".join([
-        "* dfbbp_1 with clear and preset asserted together",
-        f'.lib "{hand_models(folder)}" tt',
-        f'.include "{NETLIST}"',
-        ".temp 25",
-        f"vpwr vpwr 0 {VDD}",
-        "vgnd vgnd 0 0",
+    body = "\n".join([
         f"vd d 0 {VDD * d_level}",
         f"vclk clk 0 {pwl(clock)}",
         f"vrb rb 0 {pwl(asserted)}",
@@ -39,21 +31,9 @@ def both_asserted(folder, d_level):
         "cq q 0 1f",
         "cqn qn 0 1f",
         ".tran 5p 8n",
-        ".meas tran q_end find v(q) at=7.9n",
-        ".meas tran qn_end find v(qn) at=7.9n",
-        ".control\nset num_threads=1\n.endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            env=environment(), timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"ngspice -b {deck} ended with {result.returncode}:\n{output[-2000:]}"
-    values = {}
-    for name in ("q_end", "qn_end"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
-        assert len(found) == 1, f"ngspice gave {len(found)} results for {name}:\n{output[-2000:]}"
-        values[name] = float(found[0])
-    return values
+    ])
+    return cell_measures(folder, f"dfbbp_both_d{d_level}", NETLIST, body,
+                         {"q_end": "find v(q) at=7.9n", "qn_end": "find v(qn) at=7.9n"})
 
 
 def level(voltage):

@@ -1,9 +1,6 @@
-import re
-import subprocess
-
 import pytest
 
-from handsim import REPO, VDD, environment, hand_models, pin_group, pwl, ramp, sample_library, text
+from handsim import REPO, VDD, cell_measures, pin_group, pwl, ramp, sample_library, text
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 NETLIST = REPO / "netlists" / f"{CELL}.spice"
@@ -19,33 +16,17 @@ def gate_cell(library):
 # charge drawn by A over each 0.1 ns ramp, B held at the given level, Y open
 def a_capacitance(folder, b_level):
     rise, fall, r = 1e-9, 4e-9, ramp(0.1)
-    deck = folder / f"nand2_b{b_level}.sp"
-    deck.write_text("\n".join([
-        "* nand2_1 pin A charge",
-        f'.lib "{hand_models(folder)}" tt',
-        f'.include "{NETLIST}"',
-        ".temp 25",
-        f"vpwr vpwr 0 {VDD}",
-        "vgnd vgnd 0 0",
+    body = "\n".join([
         f"vb b 0 {VDD * b_level}",
         f"va a 0 {pwl([(0, 0), (rise - r / 2, 0), (rise + r / 2, VDD), (fall - r / 2, VDD), (fall + r / 2, 0)])}",
         f"x1 a b vgnd vgnd vpwr vpwr y {CELL}",
         ".tran 5p 5n",
-        f".meas tran rise_charge integ i(va) from={rise - r / 2:.6g} to={rise + r / 2:.6g}",
-        f".meas tran fall_charge integ i(va) from={fall - r / 2:.6g} to={fall + r / 2:.6g}",
-        ".control\nset num_threads=1\n.endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            env=environment(), timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"ngspice -b {deck} ended with {result.returncode}:\n{output[-2000:]}"
-    measured = {}
-    for edge in ("rise", "fall"):
-        found = re.findall(rf"^\s*{edge}_charge\s*=\s*(\S+)", output, re.MULTILINE)
-        assert len(found) == 1, f"ngspice gave {len(found)} results for {edge}_charge:\n{output[-2000:]}"
-        measured[edge] = abs(float(found[0])) / VDD * 1e12
-    return measured
+    ])
+    charges = cell_measures(folder, f"nand2_b{b_level}", NETLIST, body, {
+        "rise_charge": f"integ i(va) from={rise - r / 2:.6g} to={rise + r / 2:.6g}",
+        "fall_charge": f"integ i(va) from={fall - r / 2:.6g} to={fall + r / 2:.6g}",
+    })
+    return {edge: abs(charges[f"{edge}_charge"]) / VDD * 1e12 for edge in ("rise", "fall")}
 
 
 def test_nand2_a_capacitance_with_b_high(tmp_path):
