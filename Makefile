@@ -59,9 +59,10 @@ full: setup
 # the short report keeps every line that signoff prints but its notes
 signoff: full
 	@mkdir -p build/signoff_runs reports/signoff
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')"; \
 	signoff run signoff/hd_full.toml 2>&1 | tee build/signoff_runs/hd_full.log; \
 	status=$${PIPESTATUS[0]}; \
-	{ echo "# signoff run signoff/hd_full.toml on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes'), notes left out"; \
+	{ echo "# signoff run signoff/hd_full.toml on commit $$commit, notes left out"; \
 	  grep -v '^        note:' build/signoff_runs/hd_full.log; } > reports/signoff/hd_full.txt; \
 	exit $$status
 
