@@ -108,11 +108,11 @@ test extract-1.5 {the record names the committed netlist when it exists} -setup 
 
 test extract-1.6 {the record names the built netlist when none is committed} -setup {
     use_kit
-    define_stub sky130_fd_sc_hd__dfbbp_1
+    define_stub sky130_fd_sc_hd__dfxtp_1
 } -body {
-    set path [file join $scratch dfbbp.spice]
-    extract_cell -out $path -work [file join $scratch dfbbp] sky130_fd_sc_hd__dfbbp_1
-    expr {[dict get $::epocharc::cells(sky130_fd_sc_hd__dfbbp_1) extracted] eq [file normalize $path]}
+    set path [file join $scratch dfxtp.spice]
+    extract_cell -out $path -work [file join $scratch dfxtp] sky130_fd_sc_hd__dfxtp_1
+    expr {[dict get $::epocharc::cells(sky130_fd_sc_hd__dfxtp_1) extracted] eq [file normalize $path]}
 } -result 1
 
 test extract-1.7 {the kit layout folder gains no files} -setup {
