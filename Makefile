@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
-.PHONY: all setup test sample sample-commit full netlists signoff paths libraries bench clean
+.PHONY: all setup test sample sample-commit full netlists signoff paths libraries bench bench-rows clean
 
 all: test sample
 
@@ -52,6 +52,9 @@ libraries: setup
 
 bench: setup
 	$(TCLSH) flows/bench.tcl
+
+bench-rows: setup
+	$(TCLSH) flows/bench_rows.tcl
 
 full: setup
 	$(TCLSH) flows/hd_full.tcl

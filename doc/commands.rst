@@ -22,7 +22,7 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
    * - ``compare_reference``
      - ``compare_reference cell [-report path]``
    * - ``char_arcs``
-     - ``char_arcs -corner corner [-jobs count] [-preamble long|short] [-stop fixed|follow] [-search halving|illinois] [-arcs arc_ids] [cell ...]``
+     - ``char_arcs -corner corner [-jobs count] [-preamble long|short] [-stop fixed|follow] [-search halving|illinois] [-loads row|point] [-arcs arc_ids] [cell ...]``
    * - ``write_liberty``
      - ``write_liberty -corner corner [-cells cells] [-library name] [-comment text] path``
    * - ``report_left_out``
@@ -193,6 +193,8 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
      - ``follow`` (default) stops each row after the settling of the row before and places constraint edges from the start of the deck, ``fixed`` stops 5 ns after the last edge and places every constraint edge 2 ns after the start
    * - ``-search``
      - ``illinois`` (default) halves the first entry of each table from the full bracket and seeds the others from it and from their row and column, ``halving`` takes 12 halvings of the full bracket for every entry
+   * - ``-loads``
+     - ``row`` (default) runs the loads of a table row as instances of one transient, ``point`` runs every load in a deck and session of its own, one transient a point, for the benchmark ``make bench-rows``
    * - ``-arcs``
      - arc identifiers to characterise, each as ``ID`` or ``ID:rise`` or ``ID:fall`` for one edge's tables; every confirmed arc by default
    * - reads

@@ -443,12 +443,12 @@ proc ::epocharc::char::json {result} {
 }
 
 ::epocharc::define_cmd_args "char_arcs" {-corner corner [-jobs count] [-preamble long|short]\
-    [-stop fixed|follow] [-search halving|illinois] [-arcs arc_ids] [cell ...]}
+    [-stop fixed|follow] [-search halving|illinois] [-loads row|point] [-arcs arc_ids] [cell ...]}
 
 proc ::epocharc::char_arcs {args} {
     variable discovery
     variable tables
-    parse_key_args "char_arcs" args keys {-corner -jobs -preamble -stop -search -arcs} flags {}
+    parse_key_args "char_arcs" args keys {-corner -jobs -preamble -stop -search -loads -arcs} flags {}
     if {![info exists keys(-corner)]} {
         cmd_usage_error "char_arcs" "-corner is required"
     }
@@ -460,8 +460,8 @@ proc ::epocharc::char_arcs {args} {
             cmd_usage_error "char_arcs" "-jobs must be a positive integer"
         }
     }
-    set method [dict create preamble short stop follow search illinois]
-    foreach {key choices} {preamble {long short} stop {fixed follow} search {halving illinois}} {
+    set method [dict create preamble short stop follow search illinois loads row]
+    foreach {key choices} {preamble {long short} stop {fixed follow} search {halving illinois} loads {row point}} {
         if {[info exists keys(-$key)]} {
             if {$keys(-$key) ni $choices} {
                 cmd_usage_error "char_arcs" "-$key must be [join $choices { or }]"

@@ -232,7 +232,9 @@ proc ::epocharc::char::load_split {settles} {
 # loads by the settling the first row showed, because one heavy load would
 # otherwise hold every light one for its whole settling time. Each row stops
 # a margin after the settling of the row before, which comes first in slew
-# order, and runs again twice as long where it ends short.
+# order, and runs again twice as long where it ends short. With loads set to
+# point, every load runs in a deck and session of its own, one transient a
+# point, which is kept for the cost benchmark.
 proc ::epocharc::char::delay_job {spec} {
     guarded {
         variable timing
@@ -252,7 +254,11 @@ proc ::epocharc::char::delay_job {spec} {
         set to [dict get $stimulus to]
 
         set groups [list [dict create name delay first 0 count $count settle ""]]
-        if {$mode ne "fixed" && [dict exists $spec settles]} {
+        if {[dict exists $spec loads] && [dict get $spec loads] eq "point"} {
+            set groups [lmap position [lsequence_of 0 $count] {
+                dict create name delay_$position first $position count 1 settle ""
+            }]
+        } elseif {$mode ne "fixed" && [dict exists $spec settles]} {
             set groups [split_groups [dict get $spec settles] $count]
         }
         set decks [dict create]

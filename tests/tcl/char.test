@@ -542,8 +542,9 @@ test char-6.3 {char_arcs refuses a corner it cannot run and a cell without disco
 
 test char-6.6 {a setting outside its choices is a usage error} -body {
     list [catch {char_arcs -corner tt_025C_1v80 -preamble clocked $cell_name} one] $one \
-        [catch {char_arcs -corner tt_025C_1v80 -search regula $cell_name} two] [string match *-search* $two]
-} -match glob -result {1 {*-preamble must be long or short*} 1 1}
+        [catch {char_arcs -corner tt_025C_1v80 -search regula $cell_name} two] [string match *-search* $two] \
+        [catch {char_arcs -corner tt_025C_1v80 -loads column $cell_name} three] [string match *-loads*row*point* $three]
+} -match glob -result {1 {*-preamble must be long or short*} 1 1 1 1}
 
 test char-6.7 {an arc selection keeps the named arcs and edges, in both orders, and refuses an unknown arc} -body {
     set picked [::epocharc::char::selected $found {D/CLK/setup_rising:rise Q/CLK/rising_edge} test]

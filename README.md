@@ -42,6 +42,7 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 | `make libraries` | runs `flows/libraries.tcl` on every library in `build/lib/`: Yosys maps `tests/cases/designs/seq_mix.v` (one register of each kind the library holds) and OpenSTA reads the library, failing on any warning; it writes `build/reports/libraries.txt` |
 | `make paths` | runs `flows/paths.tcl` on the built sample: Yosys maps `tests/cases/designs/path_sample.v`, OpenSTA times it, and each worst path is simulated in ngspice on `netlists/` and held to 10%; it writes `build/reports/paths.txt` and exits with 1 on a miss |
 | `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
+| `make bench-rows` | runs `flows/bench_rows.tcl`, which characterises dfrtp_1's delay tables with one transient a point and with a row of loads in each transient, from empty caches, and writes `build/reports/bench_rows.txt` |
 
 The number of ngspice workers is the core count, or `EPOCHARC_JOBS` where it is set, and the number of test files run at once is the core count, or `EPOCHARC_TEST_JOBS`. Decks load the kit's models through a wrapper that holds only the devices of the cell, written to `build/models/` (or `EPOCHARC_MODELS`) and checked against the kit's whole model section before first use.
 
