@@ -53,9 +53,9 @@ Files
    * - ``extract/extract.tcl``
      - the Magic batch script used by ``extract_cell``
    * - ``flows/``
-     - ``hd_sample.tcl`` (the CI sample) with its cell list ``hd_sample_cells.tcl``, ``netlists.tcl`` (the committed extractions), ``paths.tcl`` (the timed paths), ``bench.tcl`` (the cost benchmark) and ``check_pending.tcl``
+     - ``hd_sample.tcl`` (the CI sample) and ``hd_full.tcl`` (the six sequential cells), each with its cell list, both running ``library.tcl``, ``netlists.tcl`` (the committed extractions), ``paths.tcl`` (the timed paths), ``libraries.tcl`` (mapping and reads), ``bench.tcl`` and ``bench_rows.tcl`` (the cost benchmarks) and ``check_pending.tcl``
    * - ``synth/``, ``sta/``
-     - the Yosys script that maps the path design, and the OpenSTA script and constraints that time it
+     - the Yosys scripts that map the path design and the register design, the OpenSTA scripts and constraints that time the paths and read each library
    * - ``netlists/``
      - committed Magic extractions, one flat subcircuit for each cell
    * - ``liberty/``
