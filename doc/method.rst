@@ -195,7 +195,7 @@ The bounds are the specification's and are held in the locked limits file that t
 Results
 -------
 
-The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-off run and the timed-path check that ``.ci/run`` makes on it, in the CI run of commit 2a4206a on a clean clone restricted to 2 cores, while other runs loaded the machine's other cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output, and its dfrtp_1 cell is the same as in the CI run of commit 1df992b.
+The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-off run, the timed-path check and the library checks that ``.ci/run`` makes on it, in the CI run of commit 221c04b on a clean clone restricted to 2 cores. The committed sample ``liberty/hd_sample__tt_025C_1v80.lib`` is that flow's output. Its dfrtp_1 cell differs from the CI run of commit 1df992b only in the low clock pulse width at 0.01 ns, 0.1959 ns then and 0.2388 ns now, because pulse widths are now searched for either loaded value.
 
 .. list-table::
    :header-rows: 1
@@ -208,15 +208,17 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-
    * - the same median for each cell, from ``signoff``'s ``models/reference.tt_025C_1v80.csv``
      - dfrtp_1 3.73%, inv_1 5.09%, nand2_1 7.14%, dlxtn_1 8.45%, mux2_1 9.69%, buf_1 10.62%
    * - median error of constraints against the kit's (``signoff``, not judged)
-     - 11.18%
+     - 11.42%
    * - ``signoff`` arcs items (delays, slews, constraints, pulse widths, capacitances)
      - 118 of 118 pass
    * - the polarity fault (``[[fault]]`` of ``signoff/hd_sample.toml``)
-     - caught, its build and check 129 s
+     - caught, its build and check 99 s
    * - transients, ngspice sessions and core-seconds of ``char_arcs``
-     - dfrtp_1 691, 108 and 606; dlxtn_1 354, 48 and 180; inv_1 206, 34 and 40; buf_1 63, 17 and 22; nand2_1 383, 69 and 100; mux2_1 365, 93 and 317
-   * - ``.ci/run`` time budget: set-up, tests, sample build, sign-off with the fault build, timed paths, in all
-     - 4 s, 187 s, 802 s, 145 s, 22 s, 1160 s
+     - dfrtp_1 691, 108 and 391; dlxtn_1 354, 48 and 132; inv_1 206, 34 and 32; buf_1 63, 17 and 14; nand2_1 383, 69 and 82; mux2_1 365, 93 and 253
+   * - ``.ci/run`` time budget: set-up, tests, sample build, sign-off with the fault build, timed paths, library checks, in all
+     - 2 s, 131 s, 574 s, 115 s, 15 s, 2 s, 839 s
+   * - library checks (``make libraries``) on the sample
+     - reset and latch kinds mapped onto dfrtp_1 and dlxtn_1, read by OpenSTA with no warning
    * - grid after refinement, clear arc RESET_B to Q
      - 10 slews by 9 loads, worst centre 1.1% from bilinear interpolation
    * - grid after refinement, inv_1 A to Y falling
@@ -224,9 +226,9 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-
    * - dlxtn_1 D to Q rising at 0.053 ns and 9.0 fF, table against a second simulation of one latch and one load with the trapezoidal method (``test_latch_hand_check.py``)
      - 0.3936 ns against 0.3932 ns, 0.11%
 
-The same flow took 451 core-seconds for dfrtp_1 in the CI run of commit 1df992b with the machine otherwise idle, so the core-seconds above are inflated by the load. The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
+The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
 
-``make signoff`` on ``signoff/hd_full.toml`` (dfrtp_1, dlxtn_1 and dlclkp_4 at 25 C, run of commit 6afae2e, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 62 of 62 arcs items, a median of 5.39% against the kit's delays and slews, and 217 core-seconds of ``char_arcs`` for dlclkp_4 (363 transients, 48 sessions).
+``make signoff`` on ``signoff/hd_full.toml`` (the six sequential cells at 25 C, run of commit a7abc70, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 157 of 157 arcs items, 7 of 7 logic items, a median of 5.90% against the kit's delays and slews and 12.90% against its constraints. ``make libraries`` on that library mapped all six register kinds onto their cells and read it with no warning. Every search of edfxtp_1 ran a second time with the steps 1 ns apart.
 
 The timed-path check of the same run gave these paths, the same to the last digit as in the CI run of commit d29bd2c. Errors are OpenSTA's arrival less ngspice's, over ngspice's.
 
