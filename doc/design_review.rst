@@ -58,7 +58,7 @@ First review
    * - R9
      - The full build was put at about 100 minutes on 8 cores, and dfbbp_1 alone needs 26.8 core-minutes a corner.
      - serious
-     - The figure is restated after the first measured full run. The full configuration is not built yet.
+     - The figure is restated after the first measured full run. At 25 C alone, ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, with 4682 core-seconds of ``char_arcs`` (dfbbp_1 1781, sdfxtp_1 1119, edfxtp_1 871, dfrtp_1 499, dlclkp_4 256, dlxtn_1 156), while a CI run used the other 2 cores. The scaled corners are not built yet.
      - ``epocharc:signoff:hd_full`` on the pending list
    * - R10
      - dlxtn_1 D to Q fall is slowest at 125 C at (0.01 ns, 175 fF) but 25% slower at 25 C at (1.5 ns, 0.5 fF), so one slowest temperature per arc is wrong.

@@ -228,7 +228,7 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-
 
 The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
 
-``make signoff`` on ``signoff/hd_full.toml`` (the six sequential cells at 25 C, run of commit a7abc70, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 157 of 157 arcs items, 7 of 7 logic items, a median of 5.90% against the kit's delays and slews and 12.90% against its constraints. ``make libraries`` on that library mapped all six register kinds onto their cells and read it with no warning. Every search of edfxtp_1 ran a second time with the steps 1 ns apart.
+``make signoff`` on ``signoff/hd_full.toml`` (the six sequential cells at 25 C, run of commit a7abc70, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 157 of 157 arcs items, 7 of 7 logic items, a median of 5.90% against the kit's delays and slews and 12.90% against its constraints. ``make libraries`` on that library mapped all six register kinds onto their cells and read it with no warning. Every search of edfxtp_1 ran a second time with the steps 1 ns apart. ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, 4682 core-seconds of ``char_arcs`` of which dfbbp_1 took 1781 and sdfxtp_1 1119.
 
 The timed-path check of the same run gave these paths, the same to the last digit as in the CI run of commit d29bd2c. Errors are OpenSTA's arrival less ngspice's, over ngspice's.
 
