@@ -2,6 +2,7 @@ set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $home tcl]
 cd $home
 package require epocharc
+source [file join $home flows bench_common.tcl]
 
 set cell sky130_fd_sc_hd__dfrtp_1
 set corner tt_025C_1v80
@@ -341,19 +342,10 @@ set measured [::bench::run [lmap deck $delay_decks {lindex $deck 3}] $jobs]
 set setup_reference [::bench::setup_searches $::epocharc::kit $record $found $folder $setup_entries $jobs]
 
 # report
-if {[catch {exec git -C $home rev-parse --short HEAD} commit]} {
-    set commit "no commit"
-} elseif {![catch {exec git -C $home status --porcelain -- tcl decks flows} changes] && $changes ne ""} {
-    append commit " with changes to tcl, decks or flows"
-}
+set commit [bench_commit $home]
 set lines [list "epoch-arc cost benchmark, written by flows/bench.tcl" \
     "run of commit $commit, cell $cell at $corner, arcs [join $arcs {, }], $jobs jobs" ""]
-lappend lines [format "%-9s %10s %9s %13s" settings transients sessions core-seconds]
-foreach {name method} $methods {
-    set stats [dict get $results $name stats]
-    lappend lines [format "%-9s %10d %9d %13.1f" $name [dict get $stats transients] \
-        [dict get $stats sessions] [dict get $stats core_seconds]]
-}
+lappend lines {*}[bench_cost_lines settings $methods $results]
 set ratio [expr {[dict get $results new stats core_seconds] / [dict get $results previous stats core_seconds]}]
 lappend lines "" [format "core-seconds, new over previous: %.3f" $ratio] ""
 lappend lines "against the reference decks (one instance a point, clocked preamble, 1 ps step):"

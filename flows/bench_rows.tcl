@@ -2,6 +2,7 @@ set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $home tcl]
 cd $home
 package require epocharc
+source [file join $home flows bench_common.tcl]
 
 set cell sky130_fd_sc_hd__dfrtp_1
 set corner tt_025C_1v80
@@ -61,19 +62,10 @@ if {!$compared} {
     exit 1
 }
 
-if {[catch {exec git -C $home rev-parse --short HEAD} commit]} {
-    set commit "no commit"
-} elseif {![catch {exec git -C $home status --porcelain -- tcl decks flows} changes] && $changes ne ""} {
-    append commit " with changes to tcl, decks or flows"
-}
+set commit [bench_commit $home]
 set lines [list "epoch-arc benchmark of a row of loads in each transient, written by flows/bench_rows.tcl" \
     "run of commit $commit, cell $cell at $corner, arcs [join $arcs {, }], $jobs jobs" ""]
-lappend lines [format "%-9s %10s %9s %13s" loads transients sessions core-seconds]
-foreach {name method} $methods {
-    set stats [dict get $results $name stats]
-    lappend lines [format "%-9s %10d %9d %13.1f" $name [dict get $stats transients] \
-        [dict get $stats sessions] [dict get $stats core_seconds]]
-}
+lappend lines {*}[bench_cost_lines loads $methods $results]
 set ratio [expr {[dict get $results row stats core_seconds] / [dict get $results point stats core_seconds]}]
 lappend lines "" [format "core-seconds, row over point: %.3f (target 0.333)" $ratio]
 lappend lines [format "worst difference of %d shared table entries: %.3f ps, %s" $compared $worst $where]
