@@ -318,7 +318,7 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - 0.89 ps (0.58%)
      - 0.00 ps
 
-A second benchmark (``make bench-rows``, report in ``reports/bench_rows.txt``) characterises dfrtp_1's two delay arcs from empty caches once with one transient a point (``char_arcs -loads point``) and once with a row of loads in each transient. In the run of commit 350b7da on 6 cores it gave 266.4 core-seconds, 1322 transients and 281 sessions a point, against 256.5 core-seconds, 220 transients and 68 sessions with rows, a ratio of 0.963, and the two sets of tables agreed within 0.01 ps. A row saves sessions and transients but hardly any time, because each instance adds its own equations to the transient, so the target of a third of the one-point cost is met only by the shorter transients and fewer search steps of the first benchmark. The miss stands on ``signoff/pending``.
+A second benchmark (``make bench-rows``, report in ``reports/bench_rows.txt``) characterises dfrtp_1's two delay arcs from empty caches once with one transient a point (``char_arcs -loads point``) and once with a row of loads in each transient. In the run of commit 350b7da on 6 cores it gave 266.4 core-seconds, 1322 transients and 281 sessions a point, against 256.5 core-seconds, 220 transients and 68 sessions with rows, a ratio of 0.963, and the two sets of tables agreed within 0.01 ps. A second run, of commit 32aa12d, gave 333.2 core-seconds with rows against 262.5 a point (1.269), so the core-seconds of one run vary by more than the two methods differ. A row saves sessions and transients but hardly any time, because each instance adds its own equations to the transient, so the target of a third of the one-point cost is met only by the shorter transients and fewer search steps of the first benchmark. The miss stands on ``signoff/pending``.
 
 Against the sample of commit 52c09e9, built with the previous settings, the constraint entries moved by 3.0 ps at most (setup of a falling D, with a 0.5 ns clock edge and a 0.01 ns data edge) and the pulse width of RESET_B at 0.01 ns by 2.9 ps. Delays moved by 0.35% at most and slews by 1.4 ps at most, both on the clear arc at a 1.5 ns edge, where the previous preamble left the state less settled (design review C2).
 
