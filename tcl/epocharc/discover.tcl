@@ -495,14 +495,6 @@ proc ::epocharc::discover::event_levels {model values vector events output} {
     return $levels
 }
 
-proc ::epocharc::discover::apply_events {model values vector events} {
-    foreach event $events {
-        dict set vector [dict get $event pin] [expr {[dict get $event edge] eq "rise" ? 1 : 0}]
-        set values [::epocharc::switch_eval $model $vector -previous $values]
-    }
-    return $values
-}
-
 proc ::epocharc::discover::find_state {context vector output from events test {swapped {}}} {
     set model [dict get $context model]
     set key [vector_key [dict get $context inputs] $vector]
@@ -514,13 +506,14 @@ proc ::epocharc::discover::find_state {context vector output from events test {s
         if {[dict get $values $output] ne $from} {
             continue
         }
-        set after [dict get [apply_events $model $values $vector $events] $output]
+        set levels [event_levels $model $values $vector $events $output]
+        set after [lindex $levels end]
 
         # A held output must hold after every event, not only at the end:
         # dfbbp_1's SET_B pulse with RESET_B held low sets Q while both are
         # asserted, and clears it again when SET_B is released.
         if {$test eq "::epocharc::discover::stays"} {
-            foreach level [event_levels $model $values $vector $events $output] {
+            foreach level $levels {
                 if {$level ne $from} {
                     set after $level
                     break
@@ -529,7 +522,7 @@ proc ::epocharc::discover::find_state {context vector output from events test {s
         }
         set other ""
         if {[llength $swapped]} {
-            set other [dict get [apply_events $model $values $vector $swapped] $output]
+            set other [lindex [event_levels $model $values $vector $swapped $output] end]
         }
         if {[{*}$test $from $after $other]} {
             return [dict create steps $steps to $after other $other]
