@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
-.PHONY: all setup test sample sample-commit full netlists signoff paths libraries bench bench-rows clean
+.PHONY: all setup test sample sample-commit full netlists signoff paths constraints libraries bench bench-rows clean
 
 all: test sample
 
@@ -46,6 +46,9 @@ netlists: setup
 
 paths: setup
 	$(TCLSH) flows/paths.tcl
+
+constraints: setup
+	$(TCLSH) flows/constraints.tcl
 
 libraries: setup
 	$(TCLSH) flows/libraries.tcl

@@ -21,10 +21,15 @@ namespace eval ::epocharc::char {
     variable pincap_step 5e-12
     variable bracket 2e-9
 
-    # Illinois search: a resolution of 1 ps, and seeded brackets of plus and
-    # minus these widths on the first row and column and inside the table,
-    # doubled at most this many times
-    variable resolution 1e-12
+    # Illinois search: a resolution of 0.5 ps, and seeded brackets of plus
+    # and minus these widths on the first row and column and inside the
+    # table, doubled at most this many times. The constraint gate allows a
+    # near-zero hold 2 ps, and its own search ends within 0.25 ps of a deck
+    # that differs from the table's by up to 0.89 ps, so the table's
+    # searches end within 0.5 ps. Thirteen halvings take the first entry's
+    # 4 ns bracket, or a seeded bracket widened three times, below that.
+    variable resolution 5e-13
+    variable steps 13
     variable seed_width 1.5e-10
     variable inner_width 5e-11
     variable widenings 3

@@ -81,7 +81,7 @@ proc ::epocharc::char::placement {spec} {
 
 # Halving searches every entry from the full bracket. The Illinois search
 # halves only the first entry of each side state from the full bracket,
-# where 12 halvings reach 1 ps exactly and any other step falls short. The
+# where 13 halvings reach 0.49 ps and any other step falls short. The
 # first row and column are seeded from it, and the inner entries from them.
 # A brief preamble can be too short for a slow cell to take its state
 # (edfxtp_1 keeps its power-up value through a 0.2 ns clock pulse), so a
@@ -127,7 +127,7 @@ proc ::epocharc::char::constraint_search {spec} {
         set found [search_deck $spec all $entries $wide {} \
             [list -method halving -steps $::epocharc::bisect::steps -resolution 0] log]
     } else {
-        set options [list -method illinois -steps $::epocharc::bisect::steps \
+        set options [list -method illinois -steps $::epocharc::char::steps \
             -resolution $::epocharc::char::resolution]
         set phases [dict create first {} edge {} inner {}]
         dict for {key entry} $entries {
@@ -144,7 +144,7 @@ proc ::epocharc::char::constraint_search {spec} {
         set first [dict get $phases first]
         set first_ends [dict map {key entry} $first {dict get $wide $key}]
         set found [search_deck $spec first $first $first_ends {} \
-            [list -method halving -steps $::epocharc::bisect::steps -resolution 0] log]
+            [list -method halving -steps $::epocharc::char::steps -resolution 0] log]
         foreach phase {edge inner} width [list $seed_width $inner_width] {
             set rest [dict get $phases $phase]
             if {![dict size $rest]} {
@@ -238,6 +238,7 @@ proc ::epocharc::char::search_deck {spec name entries ends wide options log_var}
     set vdd [dict get $kit vdd]
     set place [placement $spec]
     set preamble [preamble $spec]
+    set step [expr {[dict exists $spec step] ? [dict get $spec step] : $constraint_step}]
 
     set keys [dict keys $entries]
     set forms [dict create]
@@ -274,13 +275,13 @@ proc ::epocharc::char::search_deck {spec name entries ends wide options log_var}
     set title "[dict get $spec title] ($name)"
     set deck [write_deck constraint $title $spec $instances \
         [all_search_params $entries $forms $start_values $kind $place] \
-        [dict create STEP [format %.6g $constraint_step]] constraint_$name]
+        [dict create STEP [format %.6g $step]] constraint_$name]
     set path [dict get $deck path]
     set nodes [lmap key $keys {wave_key [node [dict get $entries $key stimulus output] [dict get $forms $key index]]}]
 
     set session [::epocharc::spice::open $path]
     set context [dict create session $session path $path entries $entries forms $forms kind $kind \
-        criterion [dict get $spec criterion] place $place stop $stop \
+        criterion [dict get $spec criterion] place $place stop $stop step $step \
         after [dict get $follow constraint_after] nodes $nodes vdd $vdd]
     set state [dict create current $start_values references {} causes {} log {}]
     try {
@@ -365,6 +366,7 @@ proc ::epocharc::char::judge_run {context phase values state} {
     set current [dict merge [dict get $state current] $values]
     set params [all_search_params $entries $forms $current $kind $place]
     set stop [dict get $context stop]
+    set step [expr {[dict exists $context step] ? [dict get $context step] : $constraint_step}]
     if {$stop eq ""} {
         set latest 0.0
         dict for {key form} $forms {
@@ -377,7 +379,7 @@ proc ::epocharc::char::judge_run {context phase values state} {
         pwl_times [dict get $form corners] $params "$path, entry $key"
     }
     set wave [::epocharc::spice::tran [dict get $context session] -params $params \
-        -stop $stop -step $constraint_step -nodes [dict get $context nodes]]
+        -stop $stop -step $step -nodes [dict get $context nodes]]
 
     set verdicts [dict create]
     dict for {key value} $values {

@@ -261,6 +261,27 @@ def limit(session, delay, safe, bracket, steps=9):
     return search(session, bracket, judge, steps)
 
 
+# dfrtp_1's setup limit: a clock pulse loads the old value, then D moves ts
+# before the clock edge at 7 ns, searched from the bracket
+def setup_limit(folder, rising, rc, rd, bracket, edge=7e-9, safe=2e-9):
+    old, new = (0, VDD) if rising else (VDD, 0)
+    body = "\n".join([
+        f".param tc={edge} rc={rc} ts={safe} rd={rd}",
+        f"vrb rb 0 {pwl([(0, 0), ('0.5n', 0), ('0.55n', VDD)])}",
+        f"vd d 0 PWL(0 {old} {{tc-ts-rd/2}} {old} {{tc-ts+rd/2}} {new})",
+        f"vclk clk 0 PWL(0 0 1.5n 0 1.55n {VDD} 2.5n {VDD} 2.55n 0 {{tc-rc/2}} 0 {{tc+rc/2}} {VDD})",
+    ])
+    session = Session(folder, body)
+
+    def delay(ts):
+        return switch_delay(session, {"tc": edge, "rc": rc, "ts": ts, "rd": rd}, edge + 2e-9, edge, rc, rising)
+
+    try:
+        return limit(session, delay, safe, bracket)
+    finally:
+        session.close()
+
+
 # ngspice -b prints each .meas result as "name = value", with from= and to= for
 # an integral. A failed measure prints an error instead, and an integral whose
 # window misses the transient prints 0 with from= nan, so the window is checked too.
@@ -288,16 +309,19 @@ def measure(folder, body, stop, measures):
     return values
 
 
-# a hand deck of another cell: the hand models, the netlist, 25 C and the
-# body, run in batch; every named measure must print exactly one number
-def cell_measures(folder, name, netlist, body, measures):
+# a hand deck of other cells: the hand models, the netlists, 25 C and the
+# body, run in batch; the log must show the analysis at 25 C, and every
+# named measure must print exactly one number
+def cell_measures(folder, name, netlists, body, measures):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert netlist.exists(), f"{netlist} is missing"
+    netlists = [netlists] if isinstance(netlists, Path) else list(netlists)
+    for netlist in netlists:
+        assert netlist.exists(), f"{netlist} is missing"
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
         f"* hand check deck {name}",
         f'.lib "{hand_models(folder)}" tt',
-        f'.include "{netlist}"',
+        *[f'.include "{netlist}"' for netlist in netlists],
         ".temp 25",
         f"vpwr vpwr 0 {VDD}",
         "vgnd vgnd 0 0",
@@ -310,6 +334,8 @@ def cell_measures(folder, name, netlist, body, measures):
                             env=environment(), timeout=600)
     output = result.stdout + result.stderr
     assert result.returncode == 0, f"ngspice -b {deck} ended with {result.returncode}:\n{output[-2000:]}"
+    temperatures = re.findall(r"^Doing analysis at TEMP = (\S+)", output, re.MULTILINE)
+    assert temperatures and all(float(value) == 25.0 for value in temperatures), temperatures
     values = {}
     for key in measures:
         found = re.findall(rf"^\s*{key}\s*=\s*(\S+)", output, re.MULTILINE)

@@ -1,6 +1,6 @@
 import pytest
 
-from handsim import VDD, Session, agrees, band, constraint, limit, pwl, ramp, sample_library, switch_delay
+from handsim import VDD, Session, agrees, band, constraint, limit, pwl, ramp, sample_library, setup_limit, switch_delay
 
 EDGE = 7e-9
 SAFE = 2e-9
@@ -49,25 +49,7 @@ def test_band_rejects_double_and_swapped_entries():
 def test_setup_entry(tmp_path, table, rising):
     related, constrained, values = constraint(sample_library(), "D", "CLK", "setup_rising", table)
     written = values[0, 0] * 1e-9
-    rc, rd = ramp(related[0]), ramp(constrained[0])
-    old, new = (0, VDD) if rising else (VDD, 0)
-
-    # a clock pulse loads the old value, D moves ts before the measured edge
-    body = "\n".join([
-        f".param tc={EDGE} rc={rc} ts={SAFE} rd={rd}",
-        RELEASE,
-        f"vd d 0 PWL(0 {old} {{tc-ts-rd/2}} {old} {{tc-ts+rd/2}} {new})",
-        f"vclk clk 0 PWL(0 0 1.5n 0 1.55n {VDD} 2.5n {VDD} 2.55n 0 {{tc-rc/2}} 0 {{tc+rc/2}} {VDD})",
-    ])
-    session = Session(tmp_path, body)
-
-    def delay(ts):
-        return switch_delay(session, {"tc": EDGE, "rc": rc, "ts": ts, "rd": rd}, EDGE + 2e-9, EDGE, rc, rising)
-
-    try:
-        found = limit(session, delay, SAFE, (written + HALF, written - HALF))
-    finally:
-        session.close()
+    found = setup_limit(tmp_path, rising, ramp(related[0]), ramp(constrained[0]), (written + HALF, written - HALF))
     report(f"setup {table}", found, written)
     assert agrees(found, written), (found, written)
 
