@@ -36,14 +36,14 @@ foreach library $libraries {
         continue
     }
     lappend lines {*}[lrange [dict get $result lines] 0 end-1]
-    incr failed [expr {[llength [dict get $result results]] - [dict get $result passed]}]
-    incr total [llength [dict get $result results]]
+    incr failed [expr {[dict get $result asked] - [dict get $result passed]}]
+    incr total [dict get $result asked]
 }
 
 if {[llength $unchecked]} {
     lappend lines "paths: FAIL, $failed of $total paths missed, and [join $unchecked {, }] could not be checked"
 } elseif {$failed} {
-    lappend lines "paths: FAIL, $failed of $total paths missed or could not be simulated"
+    lappend lines "paths: FAIL, $failed of $total paths missed, could not be simulated or were not reported"
 } else {
     lappend lines "paths: PASS, $total of $total paths within\
         [format %g $::epocharc::paths::bound]% of ngspice"

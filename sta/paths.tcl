@@ -1,6 +1,6 @@
 # sta -no_init -no_splash -exit sta/paths.tcl, with the inputs and the output
 # folder named by the EPOCHARC_PATHS_* variables below
-foreach name {LIBERTY NETLIST SDC OUT COUNT} {
+foreach name {LIBERTY NETLIST TOP SDC OUT COUNT} {
     if {![info exists ::env(EPOCHARC_PATHS_$name)] || $::env(EPOCHARC_PATHS_$name) eq ""} {
         error "paths.tcl: EPOCHARC_PATHS_$name is not set"
     }
@@ -11,7 +11,7 @@ file mkdir $out
 
 read_liberty $::env(EPOCHARC_PATHS_LIBERTY)
 read_verilog $::env(EPOCHARC_PATHS_NETLIST)
-link_design path_sample
+link_design $::env(EPOCHARC_PATHS_TOP)
 read_sdc $::env(EPOCHARC_PATHS_SDC)
 
 # worst register-to-register paths, by the edge at the capture D

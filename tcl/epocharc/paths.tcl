@@ -6,6 +6,7 @@ namespace eval ::epocharc::paths {
     variable side_limit 16
     variable design tests/cases/designs/path_sample.v
     variable synth synth/path_sample.tcl
+    variable design_synth synth/paths.tcl
     variable constraints sta/path_sample.sdc
     variable script sta/paths.tcl
 }
@@ -117,11 +118,34 @@ proc ::epocharc::paths::report_lines {corner library results} {
     return $lines
 }
 
+# Verdict of one corner. Every path that was asked for counts, so an edge
+# with fewer paths in the report than asked for is a miss for each one
+# missing.
+proc ::epocharc::paths::summary {corner library results found count} {
+    variable bound
+    set passed [llength [lsearch -all -exact [lmap result $results {dict get $result pass}] 1]]
+    set asked [expr {2 * $count}]
+    set lines [report_lines $corner $library $results]
+    foreach edge {rise fall} {
+        if {[dict get $found $edge] < $count} {
+            lappend lines "$edge at the capture D: [dict get $found $edge] of $count paths in the OpenSTA report, FAIL"
+        }
+    }
+    set worst [worst $results]
+    if {$worst >= 0} {
+        set result [lindex $results $worst]
+        lappend lines [format "worst path: path %d, %+.2f%%" [expr {$worst + 1}] [dict get $result error]]
+    }
+    lappend lines "$corner: $passed of $asked paths within [format %g $bound]% of ngspice"
+    return [dict create passed $passed asked $asked pass [expr {$passed == $asked}] lines $lines]
+}
+
 ::epocharc::define_cmd_args "check_paths" {-corner corner -library path [-netlists folder] [-paths count]\
-    [-jobs count]}
+    [-jobs count] [-design file] [-top module] [-constraints file]}
 
 proc ::epocharc::check_paths {args} {
-    parse_key_args "check_paths" args keys {-corner -library -netlists -paths -jobs} flags {}
+    parse_key_args "check_paths" args keys {-corner -library -netlists -paths -jobs -design -top -constraints} \
+        flags {}
     check_argc "check_paths" $args 0
     foreach key {-corner -library} {
         if {![info exists keys($key)]} {
@@ -147,10 +171,27 @@ proc ::epocharc::check_paths {args} {
         }
         set options [list -jobs $keys(-jobs)]
     }
+
+    # The path design is mapped by its own script, which places its delay
+    # buffer, and any other design by the plain one.
+    set design [home_path $::epocharc::paths::design]
+    if {[info exists keys(-design)]} {
+        set design [file normalize $keys(-design)]
+    }
+    set synth [home_path [expr {$design eq [home_path $::epocharc::paths::design]
+        ? $::epocharc::paths::synth : $::epocharc::paths::design_synth}]]
+    set top [expr {[info exists keys(-top)] ? $keys(-top) : [file rootname [file tail $design]]}]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} {
+        cmd_usage_error "check_paths" "-top \"$top\" is not a module name"
+    }
+    set constraints [expr {[info exists keys(-constraints)] ? [file normalize $keys(-constraints)]
+        : [home_path $::epocharc::paths::constraints]}]
     set netlists [expr {[info exists keys(-netlists)] ? [file normalize $keys(-netlists)] : [home_path netlists]}]
     set library [file normalize $keys(-library)]
-    if {![file readable $library]} {
-        fail PATHS "check_paths: library $library is missing"
+    foreach {what path} [list library $library design $design constraints $constraints] {
+        if {![file readable $path]} {
+            fail PATHS "check_paths: $what $path is missing"
+        }
     }
     foreach tool {yosys sta ngspice} {
         if {[auto_execok $tool] eq ""} {
@@ -162,16 +203,16 @@ proc ::epocharc::check_paths {args} {
     file mkdir $folder
 
     # mapping
-    set netlist [file join $folder path_sample.v]
-    if {[catch {exec yosys -q -l [file join $folder yosys.log] -c [home_path $::epocharc::paths::synth] -- \
-            $library [home_path $::epocharc::paths::design] $netlist 2>@1} message]} {
-        fail PATHS "check_paths: Yosys could not map the path design on $library: [string trim $message]"
+    set netlist [file join $folder $top.v]
+    if {[catch {exec yosys -q -l [file join $folder yosys.log] -c $synth -- \
+            $library $design $netlist $top 2>@1} message]} {
+        fail PATHS "check_paths: Yosys could not map $top on $library: [string trim $message]"
     }
 
     # timing
     set timing [file join $folder sta]
     set status [catch {exec env EPOCHARC_PATHS_LIBERTY=$library EPOCHARC_PATHS_NETLIST=$netlist \
-        EPOCHARC_PATHS_SDC=[home_path $::epocharc::paths::constraints] EPOCHARC_PATHS_OUT=$timing \
+        EPOCHARC_PATHS_TOP=$top EPOCHARC_PATHS_SDC=$constraints EPOCHARC_PATHS_OUT=$timing \
         EPOCHARC_PATHS_COUNT=$count \
         sta -no_init -no_splash -exit [home_path $::epocharc::paths::script] 2>@1} output]
     write_text [file join $folder sta.log] $output
@@ -185,7 +226,7 @@ proc ::epocharc::check_paths {args} {
     }
     set paths [::epocharc::paths::read_checks [read_text [file join $timing checks.txt]]]
     set nets [::epocharc::paths::read_nets [read_text [file join $timing nets.txt]]]
-    ::epocharc::paths::require_edges $paths
+    set found [::epocharc::paths::edge_counts $paths $count]
 
     # cells on the paths and on their nets
     set names [dict create]
@@ -277,18 +318,10 @@ proc ::epocharc::check_paths {args} {
         }
         lappend results $result
     }
-    set passed [llength [lsearch -all -exact [lmap result $results {dict get $result pass}] 1]]
-    set lines [::epocharc::paths::report_lines $corner $keys(-library) $results]
-    set worst [::epocharc::paths::worst $results]
-    if {$worst >= 0} {
-        set result [lindex $results $worst]
-        lappend lines [format "worst path: path %d, %+.2f%%" [expr {$worst + 1}] [dict get $result error]]
-    }
-    lappend lines "$corner: $passed of [llength $results] paths within\
-        [format %g $::epocharc::paths::bound]% of ngspice"
-    foreach line $lines {
+    set summary [::epocharc::paths::summary $corner $keys(-library) $results $found $count]
+    foreach line [dict get $summary lines] {
         note "check_paths $line"
     }
-    return [dict create corner $corner library $keys(-library) results $results passed $passed \
-        pass [expr {$passed == [llength $results]}] lines $lines]
+    return [dict merge [dict create corner $corner library $keys(-library) results $results found $found] \
+        $summary]
 }

@@ -198,12 +198,20 @@ proc ::epocharc::paths::check_pins {path where} {
     }
 }
 
-# the report must hold paths that rise and paths that fall at the capture pin
-proc ::epocharc::paths::require_edges {paths} {
-    set edges [lsort -unique [lmap path $paths {dict get [lindex [dict get $path pins] end] edge}]]
-    if {$edges ne {fall rise}} {
-        ::epocharc::fail PATHS "the OpenSTA report has [join $edges { and }] paths only, not both edges"
+# paths to each edge at the capture D; more than were asked for means that
+# the report is not the one asked for
+proc ::epocharc::paths::edge_counts {paths count} {
+    set found [dict create rise 0 fall 0]
+    foreach path $paths {
+        dict incr found [dict get [lindex [dict get $path pins] end] edge]
     }
+    dict for {edge number} $found {
+        if {$number > $count} {
+            ::epocharc::fail PATHS "the OpenSTA report has $number paths to a $edge at the capture D,\
+                and $count were asked for"
+        }
+    }
+    return $found
 }
 
 proc ::epocharc::paths::stages {path} {
@@ -220,9 +228,13 @@ proc ::epocharc::paths::stages {path} {
     return $result
 }
 
-# OpenSTA report_net of every net
+# OpenSTA report_net of every net. A net that carries several names (an
+# output port fed by an assign) is reported once for each name, each time
+# under the one name that OpenSTA keeps, so a repeat with the same pins is
+# dropped.
 proc ::epocharc::paths::read_nets {text} {
     set nets [dict create]
+    set owners [dict create]
     set net ""
     set section ""
     set number 0
@@ -234,17 +246,15 @@ proc ::epocharc::paths::read_nets {text} {
         }
         if {[regexp {^Net(?: (\S+))?$} $line -> name]} {
             if {$net ne ""} {
-                check_net $net [dict get $nets $net]
+                add_net nets owners $net $record $start
             }
             if {$name eq ""} {
                 break
             }
-            if {[dict exists $nets $name]} {
-                ::epocharc::fail PATHS "$where: net $name is reported twice"
-            }
             set net $name
+            set start $number
             set section ""
-            dict set nets $net [dict create drivers {} loads {} counts {}]
+            set record [dict create drivers {} loads {} counts {}]
             continue
         }
         if {$net eq ""} {
@@ -254,7 +264,7 @@ proc ::epocharc::paths::read_nets {text} {
             continue
         }
         if {[regexp {^ Number of (drivers|loads|pins): ([0-9]+)$} $line -> kind count]} {
-            dict set nets $net counts $kind $count
+            dict set record counts $kind $count
             continue
         }
         if {$line eq "Driver pins"} {
@@ -270,17 +280,17 @@ proc ::epocharc::paths::read_nets {text} {
         }
         if {[regexp {^ (\S+) (input|output|bidirect|tristate) port(?: pin)?(?: (\S+))?$} $line \
                 -> port direction cap]} {
-            dict set nets $net $section [concat [dict get $nets $net $section] \
-                [list [dict create kind port pin $port direction $direction cap [load_value $cap $where]]]]
+            dict lappend record $section [dict create kind port pin $port direction $direction \
+                cap [load_value $cap $where]]
         } elseif {[regexp {^ (\S+) (input|output|bidirect|tristate|internal) \((\S+)\)(?: (\S+))?$} $line \
                 -> pin direction cell cap]} {
             set slash [string last / $pin]
             if {$slash < 1} {
                 ::epocharc::fail PATHS "$where: $pin is not an instance pin"
             }
-            dict set nets $net $section [concat [dict get $nets $net $section] \
-                [list [dict create kind instance pin $pin instance [string range $pin 0 $slash-1] \
-                    port [string range $pin $slash+1 end] direction $direction cell $cell]]]
+            dict lappend record $section [dict create kind instance pin $pin \
+                instance [string range $pin 0 $slash-1] port [string range $pin $slash+1 end] \
+                direction $direction cell $cell]
         } else {
             ::epocharc::fail PATHS "$where: cannot read \"$line\""
         }
@@ -289,6 +299,39 @@ proc ::epocharc::paths::read_nets {text} {
         ::epocharc::fail PATHS "the net report holds no net"
     }
     return $nets
+}
+
+# One net of the report into the nets read so far. A net that is reported
+# again, under its own name or another, must list exactly the same pins, and
+# it is kept once under the first name.
+proc ::epocharc::paths::add_net {nets_var owners_var net record start} {
+    upvar 1 $nets_var nets $owners_var owners
+    check_net $net $record
+    set pins [concat [dict get $record drivers] [dict get $record loads]]
+    set known [expr {[dict exists $nets $net] ? [list $net] : {}}]
+    foreach pin $pins {
+        set name [dict get $pin pin]
+        if {[dict exists $owners $name] && [dict get $owners $name] ni $known} {
+            lappend known [dict get $owners $name]
+        }
+    }
+    if {![llength $known]} {
+        foreach pin $pins {
+            dict set owners [dict get $pin pin] $net
+        }
+        dict set nets $net $record
+        return
+    }
+    set first [lindex $known 0]
+    if {[llength $known] == 1 && [dict get $nets $first drivers] eq [dict get $record drivers]
+            && [dict get $nets $first loads] eq [dict get $record loads]} {
+        return
+    }
+    if {$net in $known} {
+        ::epocharc::fail PATHS "nets line $start: net $net is reported twice with other pins"
+    }
+    ::epocharc::fail PATHS "nets line $start: net $net shares pins with net [join $known { and }]\
+        but lists other pins"
 }
 
 # a port load of one value or a min-max range; the larger is kept
@@ -311,6 +354,10 @@ proc ::epocharc::paths::check_net {net record} {
     }
     set drivers [llength [dict get $record drivers]]
     set loads [llength [dict get $record loads]]
+    set names [lmap pin [concat [dict get $record drivers] [dict get $record loads]] {dict get $pin pin}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        ::epocharc::fail PATHS "net $net lists a pin twice"
+    }
     if {$drivers != [dict get $record counts drivers] || $loads != [dict get $record counts loads]
             || $drivers + $loads != [dict get $record counts pins]} {
         ::epocharc::fail PATHS "net $net lists $drivers drivers and $loads loads, its counts say\

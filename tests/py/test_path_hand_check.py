@@ -102,7 +102,7 @@ def timed(tmp_path_factory):
                     str(SAMPLE), str(DESIGN), str(netlist)],
                    check=True, capture_output=True, text=True, timeout=120)
     environment = dict(os.environ, EPOCHARC_PATHS_LIBERTY=str(SAMPLE), EPOCHARC_PATHS_NETLIST=str(netlist),
-                       EPOCHARC_PATHS_SDC=str(REPO / "sta" / "path_sample.sdc"),
+                       EPOCHARC_PATHS_TOP="path_sample", EPOCHARC_PATHS_SDC=str(REPO / "sta" / "path_sample.sdc"),
                        EPOCHARC_PATHS_OUT=str(folder / "sta"), EPOCHARC_PATHS_COUNT="1")
     subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(REPO / "sta" / "paths.tcl")],
                    check=True, capture_output=True, text=True, timeout=120, env=environment)
@@ -207,12 +207,13 @@ def test_arrival_recomputed_from_the_tables(timed, which):
     assert total == pytest.approx(arrival - pins[0]["time"], abs=TOLERANCE * len(pins))
 
 
-# the same sum with rise and fall swapped, or doubled, lies outside the tolerance
+# the hand sum with rise and fall swapped, or doubled, lies outside the tolerance
 @pytest.mark.parametrize("which", [0, 1], ids=["rise", "fall"])
 def test_hand_check_is_tight_enough(timed, which):
     library, paths = timed
     pins, arrival = paths[which]
+    total = sum(stage_figures(library, source, target)[0] for source, target in stages(pins))
     swapped = sum(stage_figures(library, source, target, swap=True)[0] for source, target in stages(pins))
     reported = arrival - pins[0]["time"]
     assert abs(swapped - reported) > 10 * TOLERANCE * len(pins)
-    assert abs(2 * reported - reported) > 10 * TOLERANCE * len(pins)
+    assert abs(2 * total - reported) > 10 * TOLERANCE * len(pins)

@@ -7,6 +7,7 @@ package require epocharc
 set cases [file join $repo tests cases paths]
 set checks [::epocharc::read_text [file join $cases checks.txt]]
 set nets [::epocharc::read_text [file join $cases nets.txt]]
+set alias_nets [::epocharc::read_text [file join $cases alias_nets.txt]]
 set cells [file join $cases cells.lib]
 set names [lmap index {0 1 2 3 4 5 6 7 8 9 10} {set index pin_$index}]
 
@@ -21,6 +22,50 @@ proc short_path {} {
         [dict create pin r1/Q instance r1 port Q cell reg edge fall cap 0.002 slew 0.04 delay 0.4 time 0.4] \
         [dict create pin r2/D instance r2 port D cell reg edge fall cap "" slew 0.04 delay 0 time 0.5]]
     dict create launch r1 capture r2 clock clk launch_time 0 capture_time 5 pins $pins arrival 0.5 slack 4.4
+}
+
+# a path of the report as check_paths returns it, with ngspice crossings
+# at OpenSTA's own times
+proc timed_result {path} {
+    set values [dict create]
+    set position 0
+    foreach pin [dict get $path pins] {
+        dict set values pin_$position [expr {1e-9 + [dict get $pin time] * 1e-9}]
+        incr position
+    }
+    set first [lindex [dict get $path pins] 1]
+    set last [lindex [dict get $path pins] end]
+    set result [dict create launch [dict get $path launch] launch_pin [dict get $first port] \
+        launch_edge [dict get $first edge] capture [dict get $path capture] capture_pin [dict get $last port] \
+        edge [dict get $last edge] deck "" reason "" states 1]
+    set result [dict merge $result [::epocharc::paths::compare $path $values]]
+    dict set result pass [::epocharc::paths::within [dict get $result error]]
+    return $result
+}
+
+# verdict of the committed report with count paths asked for each edge
+proc verdict {paths count} {
+    set found [::epocharc::paths::edge_counts $paths $count]
+    set summary [::epocharc::paths::summary tt_025C_1v80 sample.lib [lmap path $paths {timed_result $path}] \
+        $found $count]
+    list $found [dict get $summary pass] [dict get $summary passed] [dict get $summary asked] \
+        [lsearch -all -inline -glob [dict get $summary lines] "*at the capture D*"] [lindex [dict get $summary lines] end]
+}
+
+# the net report with a map applied to one block of a net, counted from 1
+proc change_block {text net occurrence map} {
+    set start -1
+    for {set count 0} {$count < $occurrence} {incr count} {
+        set start [string first "Net $net\n" $text [expr {$start + 1}]]
+        if {$start < 0} {
+            error "the report has fewer than $occurrence blocks of net $net"
+        }
+    }
+    set end [string first "\nNet " $text $start]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    string replace $text $start $end-1 [string map $map [string range $text $start $end-1]]
 }
 
 # ngspice crossings of the short path: the clock at 1 ns, Q and D together
@@ -75,15 +120,51 @@ test paths-report-1.9 {a propagated clock is refused} -body {
     ::epocharc::paths::read_checks [string map {"(ideal)" "(propagated)"} $checks]
 } -returnCodes error -match glob -result {*the clock is propagated, and the check needs an ideal clock}
 
-test paths-report-2.0 {a report of one edge only fails} -body {
-    ::epocharc::paths::require_edges [lrange [::epocharc::paths::read_checks $checks] 0 0]
-} -returnCodes error -result {the OpenSTA report has rise paths only, not both edges}
+test paths-report-2.0 {a report of one edge only is a miss for every path of the other} -body {
+    verdict [lrange [::epocharc::paths::read_checks $checks] 0 0] 1
+} -result {{rise 1 fall 0} 0 1 2 {{fall at the capture D: 0 of 1 paths in the OpenSTA report, FAIL}} {tt_025C_1v80: 1 of 2 paths within 10% of ngspice}}
 
 test paths-report-2.1 {a path whose pins do not alternate input and output fails} -body {
     set text [string map {"0.002366    0.040387    0.395719    0.395719 v pick_reg/Q"
         "            0.040387    0.395719    0.395719 v pick_reg/Q"} $checks]
     ::epocharc::paths::read_checks $text
 } -returnCodes error -match glob -result {*pick_reg/Q drives the next stage but has no load}
+
+test paths-report-2.2 {a data arrival 1.5e-4 ns past the time at the capture pin fails} -body {
+    ::epocharc::paths::read_checks [::epocharc::read_text [file join $cases arrival_over.txt]]
+} -returnCodes error -result {the path at checks line 1: the data arrival time differs from the time at y_reg/D}
+
+test paths-report-2.3 {a data arrival 0.99e-4 ns past the time at the capture pin is read} -body {
+    set path [lindex [::epocharc::paths::read_checks [::epocharc::read_text [file join $cases arrival_under.txt]]] 0]
+    list [dict get $path arrival] [dict get [lindex [dict get $path pins] end] time]
+} -result {0.829972 0.829873}
+
+# paths to each capture edge
+
+test paths-count-1.1 {the one-path report fails when four paths are asked for} -body {
+    verdict [::epocharc::paths::read_checks $checks] 4
+} -result {{rise 1 fall 1} 0 2 8 {{rise at the capture D: 1 of 4 paths in the OpenSTA report, FAIL} {fall at the capture D: 1 of 4 paths in the OpenSTA report, FAIL}} {tt_025C_1v80: 2 of 8 paths within 10% of ngspice}}
+
+test paths-count-1.2 {the one-path report passes when one path is asked for} -body {
+    verdict [::epocharc::paths::read_checks $checks] 1
+} -result {{rise 1 fall 1} 1 2 2 {} {tt_025C_1v80: 2 of 2 paths within 10% of ngspice}}
+
+test paths-count-1.3 {one path short of two on each edge fails} -body {
+    verdict [::epocharc::paths::read_checks $checks] 2
+} -result {{rise 1 fall 1} 0 2 4 {{rise at the capture D: 1 of 2 paths in the OpenSTA report, FAIL} {fall at the capture D: 1 of 2 paths in the OpenSTA report, FAIL}} {tt_025C_1v80: 2 of 4 paths within 10% of ngspice}}
+
+test paths-count-1.4 {a report with more paths to an edge than asked for fails} -body {
+    set paths [::epocharc::paths::read_checks $checks]
+    ::epocharc::paths::edge_counts [linsert $paths 0 [lindex $paths 1]] 1
+} -returnCodes error -result {the OpenSTA report has 2 paths to a fall at the capture D, and 1 were asked for}
+
+test paths-count-1.5 {a path that misses fails the corner with every path reported} -body {
+    set paths [::epocharc::paths::read_checks $checks]
+    set results [lmap path $paths {timed_result $path}]
+    lset results 1 [dict replace [lindex $results 1] pass 0 error 12.0]
+    set summary [::epocharc::paths::summary tt_025C_1v80 sample.lib $results [dict create rise 1 fall 1] 1]
+    list [dict get $summary pass] [dict get $summary passed] [lindex [dict get $summary lines] end]
+} -result {0 1 {tt_025C_1v80: 1 of 2 paths within 10% of ngspice}}
 
 test paths-nets-1.1 {every pin of a net is read, port loads in library units} -body {
     set read [::epocharc::paths::read_nets $nets]
@@ -103,6 +184,51 @@ test paths-nets-1.3 {a net without its load section fails} -body {
 test paths-nets-1.4 {a garbled port load fails} -body {
     ::epocharc::paths::read_nets [string map {"port pin 0.005000" "port pin 0.00x"} $nets]
 } -returnCodes error -match glob -result {nets line *: "0.00x" is not a load}
+
+test paths-nets-1.5 {a min-max port load gives the greater in either order} -body {
+    lmap text {0.001683-0.001879 0.001879-0.001683 0.001879-0.001879 0.005 1e-3-2.5e-3 2.5e-3-1e-3 ""} {
+        ::epocharc::paths::load_value $text here
+    }
+} -result {0.001879 0.001879 0.001879 0.005 0.0025 0.0025 0.0}
+
+test paths-nets-1.6 {a cut or doubled range is not a load} -body {
+    lmap text {0.001683- -0.001879 0.001-0.002-0.003 0.001--0.002} {
+        catch {::epocharc::paths::load_value $text here} message
+        set message
+    }
+} -result {{here: "0.001683-" is not a load} {here: "-0.001879" is not a load} {here: "0.001-0.002-0.003" is not a load} {here: "0.001--0.002" is not a load}}
+
+# nets with several names
+
+test paths-nets-2.1 {a net reported under each of its names is read once} -body {
+    set read [::epocharc::paths::read_nets $alias_nets]
+    set pins [::epocharc::paths::pin_nets $read]
+    list [lsort [dict keys $read]] [lmap pin [dict get $read copy loads] {dict get $pin pin}] \
+        [lmap pin [dict get $read enable loads] {dict get $pin pin}] \
+        [dict get $pins watch] [dict get $pins through] [dict get $pins launch_reg/D]
+} -result {{clk copy enable launch mixed rst_n y} {copy launch_reg/D mixed_cell/B watch} {mixed_cell/A through} copy enable copy}
+
+test paths-nets-2.2 {the same pins under another net name are merged into the first} -body {
+    set read [::epocharc::paths::read_nets [change_block $alias_nets copy 2 {"Net copy" "Net watch"}]]
+    list [lsort [dict keys $read]] [llength [dict get $read copy loads]]
+} -result {{clk copy enable launch mixed rst_n y} 4}
+
+test paths-nets-2.3 {a net reported twice with other pins fails} -body {
+    lmap pin {mixed_cell/C mixed_cell/A} {
+        catch {::epocharc::paths::read_nets [change_block $alias_nets copy 2 [list mixed_cell/B $pin]]} message
+        set message
+    }
+} -result {{nets line 62: net copy is reported twice with other pins} {nets line 62: net copy is reported twice with other pins}}
+
+test paths-nets-2.4 {a net that shares a pin with another but lists others fails} -body {
+    set line " launch_reg/D input (sky130_fd_sc_hd__dfrtp_1) 0.001857-0.002075"
+    ::epocharc::paths::read_nets [change_block $alias_nets mixed 1 [list "loads: 1" "loads: 2" "pins: 2" "pins: 3" \
+        "Load pins\n" "Load pins\n$line\n"]]
+} -returnCodes error -result {nets line 79: net mixed shares pins with net copy but lists other pins}
+
+test paths-nets-2.5 {a pin listed twice on one net fails} -body {
+    ::epocharc::paths::read_nets [string map {" y_reg/D input (sky130_fd_sc_hd__dfrtp_1) 0.001857-0.002075" " y_reg/D input (sky130_fd_sc_hd__dfrtp_1) 0.001857-0.002075\n y_reg/D input (sky130_fd_sc_hd__dfrtp_1) 0.001857-0.002075"} $alias_nets]
+} -returnCodes error -result {net mixed lists a pin twice}
 
 # stimulus from the cell functions
 
@@ -280,6 +406,41 @@ test paths-deck-1.1 {a deck clocks the launch register twice and loads every pin
         [regexp -all -line {^meas tran pin_[0-9]+ when v\(n_[a-z_]+\)=0.9 (rise|fall)=1 from=3.85e-09$} $text]
 } -result {path_2.sp 11 1 1 1 1 1 2 1 1 1 11}
 
+test paths-deck-1.2 {the clock falls at half the period and rises and falls again one period on} -setup {
+    set folder [makeDirectory deck]
+    set path [lindex [::epocharc::paths::read_checks $checks] 1]
+    set read [::epocharc::paths::read_nets $nets]
+    set models [dict create]
+    foreach name {dfrtp_1 inv_1 nand2_1 mux2_1 buf_1} {
+        set cell sky130_fd_sc_hd__$name
+        define_cell -netlist [file join $repo netlists $cell.spice] $cell
+        dict set models $cell [::epocharc::paths::cell_model $library $cell]
+    }
+} -body {
+    set deck [::epocharc::paths::write_deck $kit $path $read $models cells.spice 2 $folder]
+    regexp -line {^vclock n_clk 0 PWL\((.*)\)$} [::epocharc::read_text [dict get $deck deck]] -> points
+    set points
+} -result {0 0 1e-10 0 2.66667e-10 1.8 2.6e-09 1.8 2.76667e-09 0 5.1e-09 0 5.26667e-09 1.8 7.6e-09 1.8 7.76667e-09 0}
+
+test paths-deck-1.3 {a deck on a net with several names loads each of its pins once} -setup {
+    set folder [makeDirectory alias_deck]
+    set paths [::epocharc::paths::read_checks [::epocharc::read_text [file join $cases alias_checks.txt]]]
+    set read [::epocharc::paths::read_nets $alias_nets]
+    set models [dict create]
+    foreach name {dfrtp_1 inv_1 nand2_1} {
+        set cell sky130_fd_sc_hd__$name
+        define_cell -netlist [file join $repo netlists $cell.spice] $cell
+        dict set models $cell [::epocharc::paths::cell_model $library $cell]
+    }
+} -body {
+    set path [lindex $paths 2]
+    set text [::epocharc::read_text [dict get [::epocharc::paths::write_deck $kit $path $read $models cells.spice 3 \
+        $folder] deck]]
+    list [::epocharc::paths::edge_counts $paths 2] [dict get $path capture] [dict get [lindex [dict get $path pins] end] edge] \
+        [regexp -all -inline -line {^cload_\S+ \S+ 0 \S+$} $text] [regexp -all -inline -line {^xload\S+ \S+ \S+} $text] \
+        [regexp -line {^xmixed_cell vpwr n_copy vgnd vgnd vpwr vpwr n_mixed } $text]
+} -result {{rise 2 fall 2} y_reg fall {{cload_copy n_copy 0 5e-15} {cload_watch n_copy 0 5e-15}} {{xload1_launch_reg n_clk n_copy} {xload2_y_reg n_clk n_mixed}} 1}
+
 test paths-command-1.1 {check_paths needs its library, takes no words and counts in whole numbers} -body {
     lmap arguments {{-corner tt_025C_1v80} {-corner tt_025C_1v80 -library x.lib extra}
             {-corner tt_025C_1v80 -library x.lib -paths 0}} {
@@ -291,6 +452,19 @@ test paths-command-1.1 {check_paths needs its library, takes no words and counts
 test paths-command-1.2 {check_paths refuses a corner other than the kit's} -body {
     check_paths -corner tt_100C_1v80 -library x.lib
 } -returnCodes error -result {check_paths: the kit is read at tt_025C_1v80, not at tt_100C_1v80}
+
+test paths-command-1.3 {check_paths names a missing design or constraint file and a bad top module} -body {
+    set base [list -corner tt_025C_1v80 -library $library]
+    lmap arguments [list {-design nodesign.v} {-constraints none.sdc} {-top 9bad} {-top ""} {-design}] {
+        catch {check_paths {*}$base {*}$arguments} message
+        lindex [split $message \n] 0
+    }
+} -match glob -result {{check_paths: design */nodesign.v is missing} {check_paths: constraints */none.sdc is missing} {check_paths: -top "9bad" is not a module name} {check_paths: -top "" is not a module name} {check_paths: -design needs a value}}
+
+test paths-command-1.4 {the usage names every key} -body {
+    catch {check_paths -corner tt_025C_1v80 -library x.lib -netlist n} message
+    lindex [split $message \n] end
+} -result {usage: check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count] [-design file] [-top module] [-constraints file]}
 
 # mapping
 
@@ -328,6 +502,17 @@ test paths-map-1.1 {the path design maps onto the sample library's cells alone} 
     set text [::epocharc::read_text [file join [temporaryDirectory] mapped.v]]
     list $status $written [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $text]]
 } -result {0 1 {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2_1}}
+
+test paths-map-1.3 {a design of its own maps onto library cells and keeps its assigns} -body {
+    set netlist [file join [temporaryDirectory] alias.v]
+    exec yosys -q -c [file join $repo synth paths.tcl] -- $library \
+        [file join $repo tests cases designs path_alias.v] $netlist path_alias 2>@1
+    set text [::epocharc::read_text $netlist]
+    list [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $text]] \
+        [lsort [regexp -all -inline -line {^\s*assign \S+ = \S+;$} $text]]
+} -cleanup {
+    file delete [file join [temporaryDirectory] alias.v]
+} -result {{sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {{  assign launch_n = copy;} {  assign through = enable;} {  assign watch = copy;}}}
 
 test paths-map-1.2 {the mapping fails where dfrtp_1 has no ff group} -body {
     set copy [makeFile [strip_flop [::epocharc::read_text $library]] no_flop.lib]
