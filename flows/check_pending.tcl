@@ -1,21 +1,32 @@
 namespace eval ::pending {
     # rows that the flow's own reports list, kept equal to them
     variable reported_areas {left_out grid}
+    variable corner_pattern {^(tt|ff|ss|sf|fs)_n?[0-9]+C_[0-9]v[0-9]+(_[A-Za-z0-9]+)?/}
 }
 
-# kit median and arcs of any configuration, unseen points and timed paths
+# kit median and arcs of any configuration, unseen points, timed paths and
+# constraints against a second bisection
 proc ::pending::is_gate {key} {
     lassign [split $key :] name area
     if {$name eq "" || $area eq ""} {
         return 0
     }
     if {$name eq "epocharc"} {
-        return [expr {$area in {judge paths}}]
+        return [expr {$area in {judge paths constraints}}]
     }
     return [expr {$area in {reference arcs}}]
 }
 
+proc ::pending::is_reported {key} {
+    variable reported_areas
+    lassign [split $key :] name area
+    return [expr {$name eq "epocharc" && $area in $reported_areas}]
+}
+
+# Each row is its key, its reason and the whole line. A row of a reported
+# area must name its corner ahead of the cell, and no key may stand twice.
 proc ::pending::read_rows {path {what "pending list"}} {
+    variable corner_pattern
     if {![file exists $path]} {
         error "check_pending: no $what $path"
     }
@@ -24,6 +35,7 @@ proc ::pending::read_rows {path {what "pending list"}} {
     close $channel
 
     set rows {}
+    set seen [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -34,7 +46,14 @@ proc ::pending::read_rows {path {what "pending list"}} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason] || [string first : $key] < 0} {
             error "check_pending: line $number of $path is not a key and a reason: $line"
         }
-        lappend rows [list $key $reason]
+        if {[is_reported $key] && ![regexp $corner_pattern [join [lrange [split $key :] 2 end] :]]} {
+            error "check_pending: line $number of $path does not name the corner of $key"
+        }
+        if {[dict exists $seen $key]} {
+            error "check_pending: line $number of $path repeats $key of line [dict get $seen $key]"
+        }
+        dict set seen $key $number
+        lappend rows [list $key $reason $line]
     }
     return $rows
 }
@@ -51,38 +70,57 @@ proc ::pending::gate_rows {path} {
     return $standing
 }
 
-# Keys that a report of the flow lists and the pending list lacks, and rows
-# of the reported areas that no report lists. Without reports there is
-# nothing to hold the rows to.
+# A report is read only under the header line that its command writes.
+proc ::pending::report_rows {path} {
+    if {![file exists $path]} {
+        error "check_pending: no report $path"
+    }
+    set channel [open $path]
+    set header [gets $channel]
+    close $channel
+    if {![regexp {^# .*, from (report_left_out|report_grid) in \S.*$} $header]} {
+        error "check_pending: report $path does not begin with the header of report_left_out or report_grid"
+    }
+    return [read_rows $path report]
+}
+
+# Keys that a report of the flow lists and the pending list lacks, rows of
+# the reported areas that no report lists, and rows whose text after the
+# key differs from the report's line. Without reports there is nothing to
+# hold the rows to.
 proc ::pending::unmatched_rows {path reports} {
-    variable reported_areas
     if {![llength $reports]} {
-        return {{} {}}
+        return {{} {} {}}
     }
     set listed [dict create]
     foreach row [read_rows $path] {
-        dict set listed [lindex $row 0] [lindex $row 1]
+        dict set listed [lindex $row 0] $row
     }
     set reported [dict create]
     foreach report $reports {
-        foreach row [read_rows $report report] {
-            dict set reported [lindex $row 0] [lindex $row 1]
+        foreach row [report_rows $report] {
+            if {[dict exists $reported [lindex $row 0]]} {
+                error "check_pending: [lindex $row 0] stands in more than one report"
+            }
+            dict set reported [lindex $row 0] $row
         }
     }
     set missing {}
-    dict for {key reason} $reported {
+    set differing {}
+    dict for {key row} $reported {
         if {![dict exists $listed $key]} {
-            lappend missing [list $key $reason]
+            lappend missing [lrange $row 0 1]
+        } elseif {[lindex [dict get $listed $key] 2] ne [lindex $row 2]} {
+            lappend differing [list $key [lindex [dict get $listed $key] 1] [lindex $row 1]]
         }
     }
     set stale {}
-    dict for {key reason} $listed {
-        lassign [split $key :] name area
-        if {$name eq "epocharc" && $area in $reported_areas && ![dict exists $reported $key]} {
-            lappend stale [list $key $reason]
+    dict for {key row} $listed {
+        if {[is_reported $key] && ![dict exists $reported $key]} {
+            lappend stale [lrange $row 0 1]
         }
     }
-    return [list $missing $stale]
+    return [list $missing $stale $differing]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -94,7 +132,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set reports [lrange $argv 1 end]
     if {[catch {
         set standing [::pending::gate_rows $path]
-        lassign [::pending::unmatched_rows $path $reports] missing stale
+        lassign [::pending::unmatched_rows $path $reports] missing stale differing
     } message]} {
         puts stderr $message
         exit 1
@@ -108,5 +146,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach row $stale {
         puts "on the pending list but not left open by the flow: [lindex $row 0]"
     }
-    exit [expr {[llength $standing] + [llength $missing] + [llength $stale] ? 1 : 0}]
+    foreach row $differing {
+        lassign $row key listed reported
+        puts "on the pending list but not as the flow reports it: $key\n  listed:   $listed\n  reported: $reported"
+    }
+    exit [expr {[llength $standing] + [llength $missing] + [llength $stale] + [llength $differing] ? 1 : 0}]
 }

@@ -8,7 +8,7 @@ if {![llength $files]} {
 }
 
 # slowest first, so that the quick files fill the gaps at the end
-set slow {char gating search models confirm pool libread extract spice loops discover}
+set slow {char gating search constraints models confirm flow pool libread extract spice loops discover}
 set queue {}
 foreach name $slow {
     set file [file join $here tcl $name.test]

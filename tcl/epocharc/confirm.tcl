@@ -327,5 +327,12 @@ proc ::epocharc::confirm_arcs {args} {
     foreach line $lines {
         note "confirm_arcs $cell_name $line"
     }
+
+    # a cell with no confirmed arc is refused, so that the flow leaves it out
+    if {!$passed} {
+        set first [lindex [dict keys $arcs] 0]
+        fail REFUSE "confirm_arcs: $cell_name: all $total arcs failed their confirmation,\
+            $first first: [dict get $arcs $first reason]"
+    }
     return $confirmations($cell_name)
 }

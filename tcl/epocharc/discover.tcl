@@ -62,7 +62,7 @@ proc ::epocharc::discover::run {record} {
         expr {[::epocharc::char::arc_class [dict get $arc timing_type]] eq "delay" ? $arc : [continue]}
     }]
     if {![llength $delays]} {
-        ::epocharc::fail DISCOVER "$name: the [dict get $context group kind] has no delay arc to an output"
+        ::epocharc::fail REFUSE "$name: the [dict get $context group kind] has no delay arc to an output"
     }
 
     set result [dict create cell $name inputs $inputs outputs $outputs \
@@ -102,11 +102,15 @@ proc ::epocharc::discover::combinational {record model} {
             }
         }
     }
+    set arcs [lmap arc $arcs {expr {[dict size $arc] ? $arc : [continue]}}]
+    if {![llength $arcs]} {
+        ::epocharc::fail REFUSE "$name: the combinational cell has no delay arc to an output"
+    }
     return [dict create cell $name inputs $inputs outputs [dict get $record outputs] \
         stages [dict get $model stages] loops {} recirculations {} clocks {} \
         group [dict create kind combinational names {} attributes {}] \
         pg_pins [pg_pins $record] pins [pins $context] \
-        arcs [lmap arc $arcs {expr {[dict size $arc] ? $arc : [continue]}}]]
+        arcs $arcs]
 }
 
 proc ::epocharc::discover::stored_states {loops} {

@@ -22,23 +22,30 @@ proc ::epocharc::report::write {command path lines what} {
     return [llength $lines]
 }
 
-::epocharc::define_cmd_args "leave_out" {-reason text cell}
+::epocharc::define_cmd_args "leave_out" {[-corner corner] -reason text cell}
 
-# a cell that cannot be discovered or confirmed stays out of every library
-# written after this, and report_left_out names it
+# A cell that discovery or confirmation refuses stays out of every library
+# written after this, and report_left_out names it at its corner, which is
+# the corner of the kit read unless -corner names another.
 proc ::epocharc::leave_out {args} {
     variable left_out
     variable discovery
-    parse_key_args "leave_out" args keys {-reason} flags {}
+    parse_key_args "leave_out" args keys {-corner -reason} flags {}
     check_argc "leave_out" $args 1
     if {![info exists keys(-reason)] || [string trim $keys(-reason)] eq ""} {
         cmd_usage_error "leave_out" "-reason is required"
     }
+    if {[info exists keys(-corner)]} {
+        set corner $keys(-corner)
+        kit::parse_corner $corner
+    } else {
+        set corner [dict get [require_kit "leave_out"] corner]
+    }
     set cell_name [lindex $args 0]
-    set left_out($cell_name) [report::one_line $keys(-reason)]
+    set left_out($corner,$cell_name) [report::one_line $keys(-reason)]
     array unset discovery $cell_name
-    note "leave_out: $cell_name is left out, $left_out($cell_name)"
-    return $left_out($cell_name)
+    note "leave_out: $cell_name is left out at $corner, $left_out($corner,$cell_name)"
+    return $left_out($corner,$cell_name)
 }
 
 ::epocharc::define_cmd_args "report_left_out" {[-corner corner] path}
@@ -48,16 +55,18 @@ proc ::epocharc::report_left_out {args} {
     check_argc "report_left_out" $args 1
     set pattern [expr {[info exists keys(-corner)] ? "$keys(-corner),*" : "*"}]
     set lines {}
-    foreach cell_name [lsort [array names ::epocharc::left_out]] {
-        lappend lines "epocharc:left_out:$cell_name  at every corner, $::epocharc::left_out($cell_name)"
+    foreach name [lsort [array names ::epocharc::left_out $pattern]] {
+        lassign [split $name ,] corner cell_name
+        lappend lines "epocharc:left_out:$corner/$cell_name  at $corner, $::epocharc::left_out($name)"
     }
     foreach measured [report::measured_cells $pattern] {
         if {![dict exists $measured omitted]} {
             continue
         }
+        set corner [dict get $measured corner]
         dict for {arc_id reason} [dict get $measured omitted] {
-            lappend lines "epocharc:left_out:[dict get $measured cell]/$arc_id  at\
-                [dict get $measured corner], [report::one_line $reason]"
+            lappend lines "epocharc:left_out:$corner/[dict get $measured cell]/$arc_id  at\
+                $corner, [report::one_line $reason]"
         }
     }
     return [report::write report_left_out [lindex $args 0] $lines "cells and arcs left out of the written libraries"]
@@ -86,10 +95,10 @@ proc ::epocharc::report_grid {args} {
                     lassign $miss slew load error
                     format "%s ns and %s pF by %.1f%%" $slew $load [expr {100.0 * $error}]
                 }]
-                lappend lines [format "epocharc:grid:%s/%s/%s  at %s, %d centres miss bilinear interpolation\
-                    by more than %g%% after %d rounds: %s" [dict get $measured cell] $arc_id $edge \
-                    [dict get $measured corner] [llength $misses] $limit [dict get $grid rounds] \
-                    [join $centres {, }]]
+                set corner [dict get $measured corner]
+                lappend lines [format "epocharc:grid:%s/%s/%s/%s  at %s, %d centres miss bilinear interpolation\
+                    by more than %g%% after %d rounds: %s" $corner [dict get $measured cell] $arc_id $edge \
+                    $corner [llength $misses] $limit [dict get $grid rounds] [join $centres {, }]]
             }
         }
     }

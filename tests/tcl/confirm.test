@@ -202,6 +202,35 @@ test confirm-3.2 {every dfrtp_1 arc is confirmed, and a wrong opposite fails} -b
     set ::epocharc::discovery($cell_name) $found
 } -result {7 1 0 1 1}
 
+# refusals: a cell is refused only when no arc of it is confirmed
+proc refusal {arcs} {
+    set ::epocharc::discovery($::cell_name) [dict replace $::found arcs $arcs]
+    set status [catch {confirm_arcs -jobs 1 $::cell_name} message options]
+    set confirmed $::epocharc::confirmations($::cell_name)
+    list $status [expr {$status ? [dict get $options -errorcode] : ""}] \
+        [dict get $confirmed passed] [dict get $confirmed failed] $message
+}
+
+test confirm-4.1 {a cell whose one arc fails its confirmation is refused} -body {
+    set clear [arc Q/RESET_B/clear]
+    set opposite [lindex [dict get $clear cases fall] 0]
+    dict set opposite to 1
+    dict set clear opposite $opposite
+    refusal [list $clear]
+} -cleanup {
+    set ::epocharc::discovery($cell_name) $found
+} -match glob -result {1 {EPOCHARC REFUSE} 0 1 {confirm_arcs: sky130_fd_sc_hd__dfrtp_1: all 1 arcs failed their confirmation, Q/RESET_B/clear first: opposite: output leaves the high rail band*}}
+
+test confirm-4.2 {a cell none of whose arcs gets a deck is refused without a run, and one with an arc confirmed beside it is not} -body {
+    set rising [arc Q/CLK/rising_edge]
+    dict unset rising opposite
+    set clear [arc Q/RESET_B/clear]
+    set empty [dict replace $clear cases {}]
+    list [lrange [refusal [list $rising $empty]] 0 3] [lrange [refusal [list $rising $clear]] 0 3]
+} -cleanup {
+    set ::epocharc::discovery($cell_name) $found
+} -result {{1 {EPOCHARC REFUSE} 0 2} {0 {} 1 1}}
+
 # The confirmation figure is a second simulation of the clear arc: its delay
 # at 0.1 ns and 5 fF must match the committed sample's table there.
 proc sample_table {pin related timing_type table} {

@@ -354,7 +354,13 @@ test discover-8.1 {with the enable read as active-high, dlxtn_1 has no delay arc
         {catch {discover_arcs sky130_fd_sc_hd__dlxtn_1} message options} \
         {puts [list [lrange [dict get $options -errorcode] 0 1] $message]}] \n]
     exec [info nameofexecutable] << $script
-} -result {{EPOCHARC DISCOVER} {sky130_fd_sc_hd__dlxtn_1: the latch has no delay arc to an output}}
+} -result {{EPOCHARC REFUSE} {sky130_fd_sc_hd__dlxtn_1: the latch has no delay arc to an output}}
+
+test discover-8.2 {a gate whose output follows no input has no delay arc and is refused} -body {
+    define_cell case_tie -netlist [file join $cases tie_high.spice]
+    catch {discover_arcs case_tie} message options
+    list [dict get $options -errorcode] $message [info exists ::epocharc::discovery(case_tie)]
+} -result {{EPOCHARC REFUSE} {case_tie: the combinational cell has no delay arc to an output} 0}
 
 test discover-6.5 {a ring with no stable state fails} -body {
     define_cell case_ring -netlist [file join $cases ring_of_three.spice]

@@ -76,7 +76,7 @@ test gating-1.4 {the left-out report names the arc as a pending key with its rea
     list [llength $lines] [lindex $lines 0 0] \
         [string match "*at tt_025C_1v80, confirmation failed: opposite: output leaves the high rail band*" \
             [lindex $lines 0]]
-} -result {1 epocharc:left_out:sky130_fd_sc_hd__dfrtp_1/Q/RESET_B/clear 1}
+} -result {1 epocharc:left_out:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/Q/RESET_B/clear 1}
 
 test gating-1.5 {an empty report is written when nothing is left out} -body {
     set saved $::epocharc::tables($corner,$cell_name)

@@ -26,37 +26,65 @@ set ::epocharc::tables(tt_125C_1v80,cell_b) [measured cell_b tt_125C_1v80 {} \
 test report-1.1 {each grid over the limit after the last round is one pending key naming every centre} -body {
     set path [file join $scratch grid.txt]
     list [report_grid $path] [lines_of $path]
-} -result {1 {{epocharc:grid:cell_a/Q/CLK/rising_edge/rise  at tt_025C_1v80, 2 centres miss bilinear interpolation by more than 2% after 3 rounds: 0.755 ns and 0.0874 pF by 2.3%, 1.1275 ns and 0.0874 pF by 2.1%}}}
+} -result {1 {{epocharc:grid:tt_025C_1v80/cell_a/Q/CLK/rising_edge/rise  at tt_025C_1v80, 2 centres miss bilinear interpolation by more than 2% after 3 rounds: 0.755 ns and 0.0874 pF by 2.3%, 1.1275 ns and 0.0874 pF by 2.1%}}}
 
 test report-1.2 {left-out arcs of every corner, a reason kept on one line} -body {
     set path [file join $scratch left_out.txt]
     list [report_left_out $path] [lines_of $path]
-} -result {2 {{epocharc:left_out:cell_a/D/CLK/hold_rising  at tt_025C_1v80, confirmation failed: opposite: output leaves the low rail band} {epocharc:left_out:cell_b/Q/RESET_B/clear  at tt_125C_1v80, worst error 7.1% at 125 C}}}
+} -result {2 {{epocharc:left_out:tt_025C_1v80/cell_a/D/CLK/hold_rising  at tt_025C_1v80, confirmation failed: opposite: output leaves the low rail band} {epocharc:left_out:tt_125C_1v80/cell_b/Q/RESET_B/clear  at tt_125C_1v80, worst error 7.1% at 125 C}}}
 
 test report-1.3 {one corner only} -body {
     set path [file join $scratch left_out_125.txt]
     list [report_left_out -corner tt_125C_1v80 $path] [lindex [lines_of $path] 0 0]
-} -result {1 epocharc:left_out:cell_b/Q/RESET_B/clear}
+} -result {1 epocharc:left_out:tt_125C_1v80/cell_b/Q/RESET_B/clear}
 
 test report-1.4 {the header names the command} -body {
     string match "# cells and arcs left out of the written libraries, from report_left_out in *" \
         [lindex [split [::epocharc::read_text [file join $scratch left_out.txt]] \n] 0]
 } -result 1
 
-test report-1.5 {a cell left out is listed ahead of the arcs, and loses its discovery} -body {
+test report-1.5 {a cell left out is listed at the corner of the kit read, ahead of the arcs, and loses its discovery} -setup {
+    read_kit sky130_fd_sc_hd -corner tt_025C_1v80
+} -body {
     set ::epocharc::discovery(cell_c) {}
     leave_out cell_c -reason "cell_c: the latch has\nno delay arc to an output"
     set path [file join $scratch left_out_cells.txt]
-    list [report_left_out -corner tt_125C_1v80 $path] [lindex [lines_of $path] 0] \
+    list [report_left_out -corner tt_025C_1v80 $path] [lindex [lines_of $path] 0] \
         [info exists ::epocharc::discovery(cell_c)]
 } -cleanup {
     array unset ::epocharc::left_out
-} -result {2 {epocharc:left_out:cell_c  at every corner, cell_c: the latch has no delay arc to an output} 0}
+    set ::epocharc::kit {}
+} -result {2 {epocharc:left_out:tt_025C_1v80/cell_c  at tt_025C_1v80, cell_c: the latch has no delay arc to an output} 0}
 
 test report-1.6 {leaving a cell out needs a reason} -body {
-    catch {leave_out cell_c} message options
+    catch {leave_out -corner tt_025C_1v80 cell_c} message options
     list [lindex [dict get $options -errorcode] 1] [array names ::epocharc::left_out]
 } -result {USAGE {}}
+
+test report-1.7 {a cell left out at a named corner is listed at that corner only} -body {
+    leave_out -corner tt_125C_1v80 -reason "no delay arc" cell_d
+    set hot [file join $scratch left_out_hot.txt]
+    set cold [file join $scratch left_out_cold.txt]
+    report_left_out -corner tt_125C_1v80 $hot
+    report_left_out -corner tt_025C_1v80 $cold
+    list [lsearch -all -inline [lines_of $hot] *cell_d*] [lsearch -all -inline [lines_of $cold] *cell_d*]
+} -cleanup {
+    array unset ::epocharc::left_out
+} -result {{{epocharc:left_out:tt_125C_1v80/cell_d  at tt_125C_1v80, no delay arc}} {}}
+
+test report-1.8 {a cell cannot be left out without a kit read or a corner named} -body {
+    catch {leave_out -reason "no delay arc" cell_e} message options
+    list [dict get $options -errorcode] $message [array names ::epocharc::left_out]
+} -result {{EPOCHARC NOKIT} {leave_out: no kit is read (run read_kit first)} {}}
+
+test report-1.9 {a garbled corner name fails and leaves nothing out} -body {
+    catch {leave_out -corner tt_125_1v80 -reason "no delay arc" cell_e} message options
+    list [dict get $options -errorcode] [array names ::epocharc::left_out]
+} -result {{EPOCHARC CORNER} {}}
+
+test report-1.10 {the usage names the corner} -body {
+    ::epocharc::cmd_usage leave_out
+} -result {usage: leave_out [-corner corner] -reason text cell}
 
 test report-2.1 {a grid entry without its misses fails} -setup {
     set saved $::epocharc::tables(tt_025C_1v80,cell_a)

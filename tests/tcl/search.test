@@ -179,6 +179,72 @@ test search-2.2 {the seeded deck takes its undisturbed delay at the wide bracket
         [llength [lsearch -all -glob $log {pass_end *}]]
 } -match glob -result {{reference 0 1 1 2 ns pass: *} 2}
 
+# judge_run with the transient and the criterion stood in for: each run
+# crosses 50% the next of the given delays after the clock, and the spec
+# of every criterion call is kept
+proc stubbed_runs {runs} {
+    set stimulus [first_case D/CLK/setup_rising rise]
+    set form [dict merge [::epocharc::char::stimulus_pwl $stimulus 1 $::inputs $::outputs 1.8 test brief] {index 1}]
+    foreach event [dict get $form events] {
+        if {[dict get $event role] eq "related"} {
+            set ::clock_time [dict get $event time]
+        }
+    }
+    set key {0 0 1}
+    set context [dict create session none path stub.sp kind constraint criterion capture place follow \
+        stop 12e-9 after 1e-9 vdd 1.8 nodes {v(q_1)} forms [dict create $key $form] \
+        entries [dict create $key [dict create stimulus $stimulus related_slew 0.01 constrained_slew 0.01 \
+            load 0.0005]]]
+    set state [dict create current {} references {} causes {} log {}]
+
+    rename ::epocharc::spice::tran ::saved_tran
+    rename ::epocharc::criteria::capture ::saved_capture
+    proc ::epocharc::spice::tran {session args} {
+        set ::run_params [dict get $args -params]
+        return {}
+    }
+    proc ::epocharc::criteria::capture {wave node spec} {
+        lappend ::specs $spec
+        set ::delays [lassign $::delays delay]
+        if {$delay eq ""} {
+            return {pass 0 reason "output does not cross 50% towards the high rail" delay ""}
+        }
+        set crossed [expr {[dict get $::run_params $::clock_time] + $delay}]
+        return [dict create pass 1 reason "new value taken" delay [expr {$crossed - [dict get $spec cause]}]]
+    }
+    set ::specs {}
+    set ::delays [lmap run $runs {lindex $run 2}]
+    set results {}
+    try {
+        foreach run $runs {
+            lassign $run phase value
+            lassign [::epocharc::char::judge_run $context $phase [dict create $key $value] $state] verdicts state
+            set reference [dict get $state references $key]
+            set score [dict get $verdicts $key score]
+            lappend results [list [if {$reference ne ""} {format %.4g [expr {$reference * 1e12}]}] \
+                [expr {[dict get $state causes $key] eq $::clock_time}] \
+                [if {$score ne ""} {format %.4f $score}]]
+        }
+    } finally {
+        rename ::epocharc::spice::tran {}
+        rename ::epocharc::criteria::capture {}
+        rename ::saved_tran ::epocharc::spice::tran
+        rename ::saved_capture ::epocharc::criteria::capture
+    }
+    return $results
+}
+
+test search-4.1 {the reference run records its delay from the clock, and a later step is scored against it} -body {
+    set results [stubbed_runs {{reference 2e-9 300e-12} {step 1e-10 360e-12}}]
+    set later [lindex $::specs 1]
+    list {*}$results [format %.4g [expr {[dict get $later reference] * 1e12}]] \
+        [expr {[dict get $later cause] == [dict get $::run_params $::clock_time]}]
+} -result {{300 1 -0.1000} {300 1 0.1000} 300 1}
+
+test search-4.2 {a reference run whose output does not switch records no delay, and nothing is scored} -body {
+    stubbed_runs {{reference 2e-9 {}} {step 1e-10 360e-12}}
+} -result {{{} 0 {}} {{} 0 {}}}
+
 # preambles of a search, on the slow-edge corner of the setup fall table
 
 set slow_entry [dict create {0 0 1} [dict create stimulus [first_case D/CLK/setup_rising fall] \

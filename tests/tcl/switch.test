@@ -46,6 +46,12 @@ test switch-1.4 {a gate that nothing drives is unknown} -body {
     list [level $model {A 0} Y] [level $model {A 1} Y]
 } -result {X X}
 
+test switch-1.5 {a pull-up or pull-down weaker than a square device still drives its output} -body {
+    set up [case_model case_weak_up weak_inverter.spice]
+    set down [case_model case_weak_down weak_inverter.spice]
+    list [level $up {A 0} Y] [level $up {A 1} Y] [level $down {A 0} Y] [level $down {A 1} Y]
+} -result {1 0 1 0}
+
 # fights: the stronger side wins only beyond 2 to 1
 test switch-2.1 {pull-down just past 2 to 1 wins} -body {
     level [case_model case_down_wins fights.spice] {A 0 B 1} Y
