@@ -30,9 +30,11 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
    * - ``report_grid``
      - ``report_grid [-corner corner] path``
    * - ``leave_out``
-     - ``leave_out -reason text cell``
+     - ``leave_out [-corner corner] -reason text cell``
    * - ``check_paths``
-     - ``check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count]``
+     - ``check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count] [-design file] [-top module] [-constraints file]``
+   * - ``check_constraints``
+     - ``check_constraints -corner corner -library path [-netlists folder] [-jobs count]``
    * - ``check_libraries``
      - ``check_libraries [-design file] library ...``
 
@@ -130,12 +132,12 @@ Splits the cell into stages, finds the storage loops, clocks and asynchronous pi
    * - writes
      - ``build/discovery/CELL.json``
    * - fails
-     - a loop that no pin clocks, a ring with no stable state, a sequential cell with no delay arc to an output
+     - a loop that no pin clocks, a ring with no stable state. A sequential cell with no delay arc to an output, or a combinational cell with no arc, is refused with ``EPOCHARC REFUSE``
 
 confirm_arcs
 ------------
 
-Writes one ngspice batch deck for each arc and runs it. The arc is confirmed when its enabling side state makes the output switch and the opposite state does not, or, for an arc whose case holds the output (removal, and a hold onto the stored value), when the case holds it and the same events in the other order move it (see the method). An arc for which no deck can be written, or whose deck fails to simulate, fails its confirmation and is named in the report with the reason. The command itself stops only when the cell has no discovery or no arcs.
+Writes one ngspice batch deck for each arc and runs it. The arc is confirmed when its enabling side state makes the output switch and the opposite state does not, or, for an arc whose case holds the output (removal, and a hold onto the stored value), when the case holds it and the same events in the other order move it (see the method). An arc for which no deck can be written, or whose deck fails to simulate, fails its confirmation and is named in the report with the reason. The command stops when the cell has no discovery or no arcs, and it refuses the cell with ``EPOCHARC REFUSE`` when no arc is confirmed, after the report is written.
 
 .. list-table::
    :header-rows: 1
@@ -231,22 +233,28 @@ Writes one library for one corner from the discovery and the tables. The header 
 report_left_out
 ---------------
 
-Writes the cells and arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason (``epocharc:left_out:CELL/ARC  at CORNER, reason``). CI fails when a line is missing from the pending list, or when the list holds such a row that no line gives. The file is written, with its header line only, when nothing is left out.
+Writes the cells and arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason. Cells come first, as ``epocharc:left_out:CORNER/CELL  at CORNER, REASON``, then arcs, as ``epocharc:left_out:CORNER/CELL/ARC  at CORNER, REASON``. With ``-corner`` only that corner's lines are written. The file is written, with its header line only, when nothing is left out.
 
 leave_out
 ---------
 
-Leaves a cell out of every library written after it and drops its discovery, so that ``char_arcs`` passes it over. ``report_left_out`` lists the cell ahead of the arcs as ``epocharc:left_out:CELL  at every corner, REASON``. The flows call it when ``discover_arcs`` or ``confirm_arcs`` stops on a cell with an ``EPOCHARC`` error, for example a sequential cell in which discovery finds no delay arc, and go on with the other cells. An error of any other kind still stops the flow.
+Leaves a cell out of every library written after it and drops its discovery, so that ``char_arcs`` passes it over. The cell is listed at the corner of the kit read, or at the corner given with ``-corner``, and the reason is kept on one line. A corner name that does not parse, or no kit read and no ``-corner``, stops the command.
+
+The flows call it only on a design refusal, which is an error with the code ``EPOCHARC REFUSE``. ``discover_arcs`` raises it on a cell in which it finds no delay arc to an output, and ``confirm_arcs`` on a cell none of whose arcs is confirmed. A cell with some arcs confirmed is kept, and its failed arcs are listed by ``report_left_out``. Any other error, such as a worker that dies (``EPOCHARC POOL``), an ngspice error or a missing measurement, stops the flow with a non-zero exit and no library, because a crash must never count as a caught fault.
 
 report_grid
 -----------
 
-Writes the delay grids that still have centres above the midpoint limit after the last refinement round, one line for each arc and edge, as the key ``epocharc:grid:CELL/ARC/EDGE`` and a reason naming each centre and its error. CI holds ``signoff/pending`` to it in the same way.
+Writes the delay grids that still have centres above the midpoint limit after the last refinement round, one line for each arc and edge, as the key ``epocharc:grid:CORNER/CELL/ARC/EDGE`` and a reason that gives the corner, the number of centres and rounds and each centre's slew, load and error.
 
 check_paths
 -----------
 
-Times the path design ``tests/cases/designs/path_sample.v`` with OpenSTA on one library and simulates each reported path in ngspice on the extracted netlists. The design is mapped by Yosys with ``synth/path_sample.tcl``, and OpenSTA reads the library, the mapped netlist and ``sta/path_sample.sdc`` in ``sta/paths.tcl``, which writes the worst register-to-register paths to each edge at a capture D (``report_checks -format full``) and every net with its pins and port loads (``report_net``). Each path becomes one deck from ``decks/path.sp``. A path more than 10% from ngspice, or one that cannot be simulated or measured, is a miss in the result, and a design that cannot be mapped or timed stops the command. The method is given in the timed-path section of the method chapter.
+Times a register-to-register design with OpenSTA on one library and simulates each reported path in ngspice on the extracted netlists. The design is the path design ``tests/cases/designs/path_sample.v`` unless ``-design`` names another. Yosys maps the path design with ``synth/path_sample.tcl``, which places its delay buffer, and any other design with ``synth/paths.tcl``. OpenSTA reads the library, the mapped netlist and the constraints in ``sta/paths.tcl``, which writes the worst register-to-register paths to each edge at a capture D (``report_checks -format full``) and every net with its pins and port loads (``report_net``). Each path becomes one deck from ``decks/path.sp``. The method is given in the timed-path section of the method chapter.
+
+The report must hold exactly as many paths to a rising capture D, and to a falling one, as ``-paths`` asks for. Each path missing from an edge is a miss, and a report with more paths than asked for stops the command. A design with fewer register-to-register paths than asked for therefore fails, and is checked with ``-paths`` set to the number it holds. A path more than 10% from ngspice, or one that cannot be simulated or measured, is a miss as well, and the corner passes only when every path asked for is reported and within the bound. A design that cannot be mapped or timed stops the command.
+
+A net that Yosys writes with an ``assign`` (a kept wire on an output port, or an output port fed straight from another port or net) has several names. OpenSTA reports it once for each name, always under the one name it keeps. The net is read once, every pin stands on that net alone, and each of its loads is placed in the deck once. A net that is reported again with other pins, or that shares a pin with another net, stops the command.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +269,25 @@ Times the path design ``tests/cases/designs/path_sample.v`` with OpenSTA on one 
    * - ``-netlists``
      - folder of extracted netlists, ``netlists/`` by default
    * - ``-paths``
-     - paths reported for each capture edge, 4 by default
+     - paths asked for to each capture edge, 4 by default
    * - ``-jobs``
      - number of ngspice workers, the core count by default
+   * - ``-design``
+     - Verilog file of the design, ``tests/cases/designs/path_sample.v`` by default
+   * - ``-top``
+     - top module, the design file's name without its extension by default
+   * - ``-constraints``
+     - SDC file with an ideal clock, ``sta/path_sample.sdc`` by default
    * - writes
      - ``build/paths/CORNER/`` (mapped netlist, OpenSTA and Yosys logs, decks and ngspice logs)
    * - returns
-     - each path's OpenSTA and ngspice arrival, its error and its stages, and the lines of the report
+     - each path's OpenSTA and ngspice arrival, its error and its stages, the paths found to each edge, the paths asked for and passed, and the lines of the report
    * - fails
-     - a missing tool, library or netlist, a Yosys or OpenSTA stop, a report section that is missing or cannot be read
+     - a missing tool, library, design, constraint file or netlist, a Yosys or OpenSTA stop, a report section that is missing or cannot be read, more paths to an edge than asked for, a net reported twice with other pins
 
 ``flows/paths.tcl`` (``make paths``) runs the command at every corner of ``build/lib/hd_sample__*.lib``, writes ``build/reports/paths.txt`` and exits with 1 on any miss.
+
+``tests/cases/designs/path_alias.v`` is a design of the second kind. Its inverter output is kept and drives two output ports, one through the other, and an input port feeds an output port straight. It holds two paths to each capture edge, of which the one from ``launch_reg`` to a falling ``y_reg`` D runs through the register, inv_1 and nand2_1. ``test_path_alias.py`` times it with ``-paths 2`` on the committed sample library and compares that path's ngspice arrival and its inv_1 stage with a second deck written in the test.
 
 check_libraries
 ---------------
@@ -325,6 +341,34 @@ Each module must map onto exactly its cells with every pin on the expected net, 
 
 ``flows/libraries.tcl`` (``make libraries``) runs the command on every ``build/lib/*.lib``, writes ``build/reports/libraries.txt`` and exits with 1 on any miss or when there is no library.
 
+check_constraints
+-----------------
+
+Searches the middle entry of every setup, hold, recovery, removal and minimum pulse width table of one written library again, by a second bisection in a deck of its own for each side state, and compares the slowest side state with the table. The cells are defined from the committed netlists and discovered again for their stimuli. The method and its bound are given in the constraint gate section of the method chapter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``-corner``
+     - the corner of the library, which must be the kit's corner
+   * - ``-library``
+     - the Liberty file to check
+   * - ``-netlists``
+     - the folder of extracted netlists, ``netlists/`` by default
+   * - ``-jobs``
+     - the number of ngspice workers, the core count by default
+   * - writes
+     - ``build/work/constraints/CORNER/`` (one folder for each side state of each entry, with its deck and search log)
+   * - returns
+     - the result of each entry (table value, second search, side state, difference, bound, pass), the number passed and the lines of the report
+   * - fails
+     - a missing library, tool or netlist, a library without constraint tables, a table that discovery gives no arc for, or a garbled table
+
+An entry whose bracket does not hold, or whose search stops on an ngspice error or a missing measurement, is a miss in the result and never a pass. ``flows/constraints.tcl`` (``make constraints``) runs the command on every ``build/lib/hd_sample__*.lib``, writes ``reports/constraints/hd_sample.txt`` and exits with 1 on any miss, on a corner that could not be checked or when there is no library.
+
 Error codes
 -----------
 
@@ -354,5 +398,7 @@ Error codes
      - a missing design, or a Yosys netlist that cannot be read
    * - ``EPOCHARC PATHS``
      - a path that cannot be mapped, timed, simulated or measured, a log at another temperature than the corner's
+   * - ``EPOCHARC CONSTRAINTS``
+     - a library that cannot be checked, a table that no discovered arc matches, or a value that is not a number
    * - ``EPOCHARC MODELS``
      - a model section, include or device that cannot be read, or a model wrapper whose currents differ from the kit's section

@@ -207,8 +207,8 @@ The plan was revised for confirmation gating, the cost of characterisation, the 
    * - R12
      - With confirmation gating, the dlxtn_1 polarity fault makes every arc fail. A flow that stopped would write no library, and a library left from an earlier build could pass ``logic`` and ``arcs``.
      - serious
-     - The flow deletes its outputs first, writes the library with the failed arcs left out and lists them. Under the polarity fault discovery finds no delay arc in dlxtn_1 and stops on it, and the flow leaves the cell out and lists it, so the fault is caught by the ``logic`` check of dlxtn_1 at 25 C. The 125 C part waits for that corner.
-     - tcltests ``gating-1.1`` to ``gating-1.5``, ``discover-8.1`` and ``report-1.5``, the ``[[fault]]`` of ``signoff/hd_sample.toml``, and ``epocharc:faults:dlxtn_enable_polarity`` on the pending list
+     - The flow deletes its outputs first, writes the library with the failed arcs left out and lists them. Under the polarity fault discovery finds no delay arc in dlxtn_1 and stops on it, and the flow leaves the cell out and lists it, so the fault is caught by the ``present`` item of dlxtn_1 at 25 C, because ``signoff`` judges nothing else of a cell missing from the library. The 125 C part waits for that corner.
+     - tcltests ``gating-1.1`` to ``gating-1.5``, ``discover-8.1``, ``report-1.5`` and ``flow-2.1`` to ``flow-2.3``, the ``[[fault]]`` of ``signoff/hd_sample.toml``, and ``epocharc:faults:dlxtn_enable_polarity`` on the pending list
    * - R13
      - A path deck from ``write_path_spice`` has no ``.temp``, so a 125 C path would run at 27 C, and the kit's own path delay moves only 1.2% from 25 to 100 C, which the 10% bound cannot see.
      - serious
@@ -355,3 +355,59 @@ Carrying dlxtn_1, dlclkp_4, dfbbp_1, sdfxtp_1 and edfxtp_1 through the flow foun
      - serious
      - Pulse widths are searched in the side states that load either value, and the table holds the longest.
      - tcltest ``discover-1.9``, and the arcs items of ``make signoff``
+
+
+Review of the checking code at commit 058a0c1
+---------------------------------------------
+
+A reading of the code at commit 058a0c1, a mutation score of the checking code (seed 20261221, 40 mutants, 33 killed) and a timed-path run on a deeper design found the faults below. Each is fixed, and each test named here fails on commit 058a0c1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - No check compared the constraint tables with a second bisection, and ``check_pending.tcl`` did not count constraints as an accuracy gate, so CI passed with the gate on the pending list. ``signoff`` checks only that a cell works at each constraint and fails 30% short of it.
+     - serious
+     - ``check_constraints`` searches the middle entry of every constraint and pulse-width table again in a single-instance deck with the steps 1 ns apart, a 1 ps step and a 0.25 ps resolution, from a 0.3 ns bracket whose ends must pass and fail, and holds the table to 5% or 2 ps. The table's own searches now end within 0.5 ps. CI runs it on the sample at every corner built and fails on a miss, and ``constraints`` is a gate area of the pending list. In the run that wrote the committed report all 14 entries passed, the worst 1.46 ps apart.
+     - tcltests ``constraints-*`` and ``pending-2.1``, the pytest ``test_gate_setup_entry_against_a_hand_run``, and the ``constraints`` line of the CI budget
+   * - G2
+     - ``check_paths`` asked OpenSTA for 4 paths to each capture edge but checked only that both edges were present, so a report of one path per edge passed as 2 of 2.
+     - serious
+     - Every path asked for counts. An edge with fewer paths is a miss for each one missing, and a report with more stops the command.
+     - tcltests ``paths-count-1.1`` to ``paths-count-1.5`` and ``paths-report-2.0``, on the committed one-path case
+   * - G3
+     - A kept net on an output port made OpenSTA report the net under both names, and ``read_nets`` stopped the corner with "net copy is reported twice".
+     - serious
+     - A net reported again with the same pins is kept once under its first name. A repeat with other pins, or a pin on two nets, stops the read. ``check_paths`` takes ``-design``, ``-top`` and ``-constraints``.
+     - tcltests ``paths-nets-2.1`` to ``paths-nets-2.5`` and ``paths-deck-1.3``, and the pytest ``test_path_alias.py``, which times ``tests/cases/designs/path_alias.v`` end to end (4 of 4 paths, worst -1.45%)
+   * - G4
+     - A hand-check assertion compared OpenSTA's arrival doubled with itself, so it could not fail, and no figure of ``check_paths`` had a second simulation.
+     - moderate
+     - The assertion doubles the hand sum. A deck written in pytest (a launch register and two gates of the committed netlists) gives CLK 50% to D 50% of 0.6059 ns against 0.6062 ns from ``check_paths``, and 0.1417 ns against 0.1419 ns for the inverter stage.
+     - the pytests ``test_hand_check_is_tight_enough`` and ``test_path_alias.py``
+   * - G5
+     - ``flows/library.tcl`` left a cell out on any ``EPOCHARC`` error, ``EPOCHARC POOL`` from a dead worker among them, so a fault build whose workers crashed would have counted as caught.
+     - serious
+     - Only a design refusal (``EPOCHARC REFUSE``) leaves a cell out: discovery that finds no delay arc, and confirmation that fails every arc. Any other error stops the flow with a non-zero exit and no library.
+     - tcltests ``flow-1.1``, ``flow-1.2`` (a worker made to die), ``flow-2.1`` to ``flow-2.3``, ``confirm-4.1``, ``confirm-4.2``, ``discover-8.1`` and ``discover-8.2``
+   * - G6
+     - ``check_pending.tcl`` compared keys only, so a grid row could keep figures that the build no longer gave, and a left-out key named no corner. The polarity fault row named the ``logic`` check, and the constraints row gave 2.9 ps where the known miss gives 3.2 ps.
+     - moderate
+     - Left-out and grid keys name their corner, and a row of those areas must equal its report line in every character. The two stale rows were rewritten or removed.
+     - tcltests ``pending-5.1`` to ``pending-5.11``, ``pending-3.4``, ``pending-3.5``, ``pending-4.4`` to ``pending-4.7``, ``report-1.1`` to ``report-1.10`` and ``gating-1.4``
+   * - G7
+     - Four mutants survived: the arrival tolerance of ``check_pins`` doubled, the path deck's clock fall at a third of the period, ``$strong1 > 1`` in the switch-level model, and the undisturbed delay's recording negated in the search.
+     - moderate
+     - Tests with a report whose arrival is 0.15 ps off its last pin, a check of the whole clock source, an inverter with a long pfet, and a search with the transient and criterion stubbed.
+     - tcltests ``paths-report-2.2``, ``paths-report-2.3``, ``paths-deck-1.2``, ``switch-1.5``, ``search-4.1`` and ``search-4.2``
+   * - G8
+     - The larger value of a min-max port load had no test.
+     - minor
+     - A test with the range in both orders, and garbled loads.
+     - tcltests ``paths-nets-1.5`` and ``paths-nets-1.6``

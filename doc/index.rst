@@ -114,7 +114,16 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
    * - ``SIGNOFF FAIL``, ``SIGNOFF ERROR``
      - A check failed, or the configuration could not be read.
 
-``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, arcs left out (``left_out``) and grids over the midpoint limit (``grid``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``) and the timed paths (``epocharc:paths``). The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row. ``flows/check_pending.tcl`` fails on any gate row, whatever its reason, on a line of ``build/reports/left_out.txt`` or ``build/reports/grid.txt`` missing from the list, and on a ``left_out`` or ``grid`` row that neither report gives.
+``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``) and grids over the midpoint limit (``grid``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row.
+
+``flows/check_pending.tcl`` holds the list to the flow's two reports, ``build/reports/left_out.txt`` and ``build/reports/grid.txt``. It fails on any of the following:
+
+* a gate row, whatever its reason
+* a report line missing from the list
+* a ``left_out`` or ``grid`` row that neither report gives
+* a ``left_out`` or ``grid`` row whose text after the key differs from its report line in any character, a figure, a word or a space
+* a ``left_out`` or ``grid`` key that does not begin with a corner, a key that stands twice, and a line that is not a key and a reason
+* a missing report, a report without the header line of ``report_left_out`` or ``report_grid``, and a key that stands in both reports
 
 Continuous integration
 ----------------------

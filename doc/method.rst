@@ -154,15 +154,15 @@ Each constraint is found by a bracketing search with its own pass criterion, so 
    * - Search
      - Rule
    * - first entry of each side state
-     - 12 halvings of the bracket -2 ns to +2 ns, both ends checked first (the pass end must pass and the fail end must fail)
+     - 13 halvings of the bracket -2 ns to +2 ns, to 0.49 ps, both ends checked first (the pass end must pass and the fail end must fail)
    * - first row and column
      - a bracket of plus and minus 0.15 ns about the first entry's value
    * - inner entries
      - a bracket of plus and minus 0.05 ns about the sum of the first entries of the entry's row and column less the first entry
    * - seeded brackets
-     - doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 1 ps limited to 12. The undisturbed delay is taken first at the full bracket's passing end, and entries with long edges run in a deck of their own.
+     - doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 0.5 ps limited to 13. The undisturbed delay is taken first at the full bracket's passing end, and entries with long edges run in a deck of their own.
    * - step
-     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and the steps left could still halve the bracket to 1 ps with one to spare, otherwise the midpoint
+     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and the steps left could still halve the bracket to 0.5 ps with one to spare, otherwise the midpoint
    * - value
      - the passing end of the last bracket
    * - pulse width
@@ -171,6 +171,36 @@ Each constraint is found by a bracketing search with its own pass criterion, so 
 A pulse width taken at the ramp length is the floor of a full-swing pulse, not a measured limit. Such entries (0.5 and 1.5 ns on dfrtp_1) are marked in ``floor`` of the table in ``build/char/CORNER/CELL.json``.
 
 Searches are limited by counts of steps, never by time. A run that ends with an ngspice error or a missing measurement stops its table with a message naming the deck, and nothing is written in its place.
+
+Constraint gate
+---------------
+
+The tables' own searches take several shortcuts (the brief preamble, a 10 ps step, seeded brackets, several entries in one deck and a stop 1 ns after the last edge), so ``check_constraints`` searches the middle entry of every setup, hold, recovery, removal and minimum pulse width table of a written library again without them. The middle entry is at 0.5 ns on both pins of a 3 by 3 table and at the middle slew of a pulse-width row. The pass criteria are those of the table, given above, so the gate measures the settings of the search and not the criteria, which the criterion tests and the hand checks cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Second search
+   * - netlist
+     - the committed extraction in ``netlists/``, which ``signoff`` simulates too, discovered again for the arc's stimuli
+   * - deck
+     - one instance of the cell at 0.5 fF in a deck of its own for each side state, the steps played 1 ns apart and settled for 4 ns, the related edge 2 ns after that, the run stopped 5 ns after the last edge, a 1 ps maximum step
+   * - bracket
+     - 0.3 ns about the table value, both ends run first, and the search fails unless the pass end passes and the fail end fails. A pulse bracket stops at the ramp length, where a pulse that passes is the floor. The undisturbed delay is taken at the passing end of the 2 ns bracket, as in the table's search
+   * - steps
+     - halvings to 0.25 ps, 12 at most
+   * - value
+     - the slowest side state, because the table holds it
+   * - bound
+     - 5% of the second search or 2 ps, whichever is larger
+
+A bracket that does not hold, a missing measurement or an ngspice error is a miss, never a pass. The gate is set by the near-zero holds, which are held to 2 ps. A search ends on its passing side within its resolution, and the two decks themselves differ by up to 0.89 ps (the worst setup difference of the cost benchmark against its 1 ps reference decks), so the table's searches end within 0.5 ps and the second search within 0.25 ps. dfrtp_1's falling hold at 0.5 ns and 0.5 ns was measured both ways before the gate was added. The table gave -0.12824 ns with its searches ending within 1 ps (the sample of commit 058a0c1) and -0.128236 ns within 0.5 ps, and the second search gave -0.12736 ns, 0.88 ps later in both cases, against a bound of 6.37 ps.
+
+In the sample at 0.5 ns every minimum pulse width is at the ramp length of 0.833 ns, so for those tables the gate shows only that a full-swing pulse at the floor works. The first entries at 0.01 ns, which are measured limits, are held to hand decks in ``tests/py/test_constraint_hand_checks.py``.
+
+The committed report ``reports/constraints/hd_sample.txt`` is written by ``flows/constraints.tcl`` (``make constraints``), and CI runs it after the sample flow and requires the committed report to match. In the run of commit 058a0c1 with the 0.5 ps searches on 4 cores, all 14 entries of the sample passed and the largest difference was 1.46 ps, on dlxtn_1's rising hold (-0.13184 ns in the table, -0.13037 ns in the second search). One entry of the report, dfrtp_1's rising setup at 0.5 ns and 0.5 ns (0.10556 ns), is held in pytest to a deck written in the test, which gave 0.10576 ns.
 
 Bounds
 ------
