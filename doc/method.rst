@@ -196,11 +196,11 @@ The tables' own searches take several shortcuts (the brief preamble, a 10 ps ste
    * - bound
      - 5% of the second search or 2 ps, whichever is larger
 
-A bracket that does not hold, a missing measurement or an ngspice error is a miss, never a pass. The gate is set by the near-zero holds, which are held to 2 ps. A search ends on its passing side within its resolution, and the two decks themselves differ by up to 0.89 ps (the worst setup difference of the cost benchmark against its 1 ps reference decks), so the table's searches end within 0.5 ps and the second search within 0.25 ps. dfrtp_1's falling hold at 0.5 ns and 0.5 ns was measured both ways before the gate was added. The table gave -0.12824 ns with its searches ending within 1 ps (the sample of commit 058a0c1) and -0.128236 ns within 0.5 ps, and the second search gave -0.12736 ns, 0.88 ps later in both cases, against a bound of 6.37 ps.
+A bracket that does not hold, a missing measurement or an ngspice error is a miss, never a pass. The gate is set by the near-zero holds, which are held to 2 ps. A search ends on its passing side within its resolution, and the two decks themselves differ by up to 0.89 ps (the worst setup difference of the cost benchmark against its 1 ps reference decks in the run of commit 1df992b, 0.90 ps in that of commit 2131506), so the table's searches end within 0.5 ps and the second search within 0.25 ps. dfrtp_1's falling hold at 0.5 ns and 0.5 ns was measured both ways before the gate was added. The table gave -0.12824 ns with its searches ending within 1 ps (the sample of commit 058a0c1) and -0.128236 ns within 0.5 ps, and the second search gave -0.12736 ns, 0.88 ps later in both cases, against a bound of 6.37 ps.
 
 In the sample at 0.5 ns every minimum pulse width is at the ramp length of 0.833 ns, so for those tables the gate shows only that a full-swing pulse at the floor works. The first entries at 0.01 ns, which are measured limits, are held to hand decks in ``tests/py/test_constraint_hand_checks.py``.
 
-The committed report ``reports/constraints/hd_sample.txt`` is written by ``flows/constraints.tcl`` (``make constraints``), and CI runs it after the sample flow and requires the committed report to match. In the run of commit 058a0c1 with the 0.5 ps searches on 4 cores, all 14 entries of the sample passed and the largest difference was 1.46 ps, on dlxtn_1's rising hold (-0.13184 ns in the table, -0.13037 ns in the second search). One entry of the report, dfrtp_1's rising setup at 0.5 ns and 0.5 ns (0.10556 ns), is held in pytest to a deck written in the test, which gave 0.10576 ns.
+The committed report ``reports/constraints/hd_sample.txt`` is written by ``flows/constraints.tcl`` (``make constraints``), and CI runs it after the sample flow and requires the committed report to match. In the run that wrote the committed report, of the sample built with the code of commit 7ca65a0 on 4 cores, all 14 entries passed and the largest difference was 1.46 ps, on dlxtn_1's rising hold (-0.13184 ns in the table, -0.13037 ns in the second search). One entry of the report, dfrtp_1's rising setup at 0.5 ns and 0.5 ns (0.10556 ns), is held in pytest to a deck written in the test, which gave 0.10576 ns.
 
 Bounds
 ------
@@ -255,6 +255,8 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-
      - 17 slews by 18 loads, 9 centres still above 2% (8.1% at most, at 1.18 ns and 0.6 fF), listed on ``signoff/pending``
    * - dlxtn_1 D to Q rising at 0.053 ns and 9.0 fF, table against a second simulation of one latch and one load with the trapezoidal method (``test_latch_hand_check.py``)
      - 0.3936 ns against 0.3932 ns, 0.11%
+
+Since commit 7ca65a0 the constraint searches end within 0.5 ps, which moved the constraint and pulse-width entries of the committed sample by 0.68 ps at most and left the delay tables unchanged. The CI run of commit 2131506 built a library equal to the committed one (``rebuilt`` 7 of 7), passed 118 of 118 arcs items, caught the polarity fault, timed 8 of 8 paths with the same figures as below and held all 14 constraint entries of the sample to their second search. Its time budget was 4 s for set-up, 230 s for the tests, 674 s for the sample, 136 s for sign-off with the fault build, 24 s for the timed paths, 347 s for the constraint gate and 2 s for the library checks, 1417 s in all.
 
 The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
 
@@ -323,7 +325,7 @@ The timed-path check of the same run gave these paths, the same to the last digi
 
 The worst whole path is 0.67% off. Single stages are further off, because OpenSTA drives each stage with a ramp of the slew it computed while ngspice passes the real waveform of the stage before, and the errors of neighbouring stages largely cancel. The worst stages are inv_1 A falling (+7.91% on paths 1 and 6, driving mux2_1's S and a register's D) and nand2_1 B rising (-7.53% on path 5), with the flip-flop's clock-to-Q within 1%. The kit's own Liberty, cut to the same five cells and timed by ``check_paths`` in a run of commit 0321bc6 outside CI, gave paths 6.0% to 11.1% faster than ngspice, and two of its eight paths missed the 10% bound.
 
-The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 1df992b on 2 cores it gave these figures.
+The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 2131506 on 4 cores, with the table searches ending within 0.5 ps, it gave these figures. The run of commit 1df992b on 2 cores, with searches ending within 1 ps, had given a ratio of 0.290 and a worst setup difference of 0.89 ps.
 
 .. list-table::
    :header-rows: 1
@@ -333,10 +335,10 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - these settings
      - previous settings
    * - transients, ngspice sessions, core-seconds
-     - 105, 18, 119.6
-     - 41, 6, 412.4
+     - 109, 18, 114.7
+     - 41, 6, 373.0
    * - core-seconds over those of the previous settings
-     - 0.290
+     - 0.308
      - 1
    * - worst delay difference from the reference decks (10 points)
      - 0.51 ps (0.15%)
@@ -345,7 +347,7 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - 0.61 ps (1.87%)
      - 0.61 ps (1.87%)
    * - worst setup difference (2 entries)
-     - 0.89 ps (0.58%)
+     - 0.90 ps (0.64%)
      - 0.00 ps
 
 A second benchmark (``make bench-rows``, report in ``reports/bench_rows.txt``) characterises dfrtp_1's two delay arcs from empty caches once with one transient a point (``char_arcs -loads point``) and once with a row of loads in each transient. In the run of commit 350b7da on 6 cores it gave 266.4 core-seconds, 1322 transients and 281 sessions a point, against 256.5 core-seconds, 220 transients and 68 sessions with rows, a ratio of 0.963, and the two sets of tables agreed within 0.01 ps. A second run, of commit 32aa12d, gave 333.2 core-seconds with rows against 262.5 a point (1.269), so the core-seconds of one run vary by more than the two methods differ. A row saves sessions and transients but hardly any time, because each instance adds its own equations to the transient, so the target of a third of the one-point cost is met only by the shorter transients and fewer search steps of the first benchmark. The miss stands on ``signoff/pending``.
