@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
 
-.PHONY: all setup test sample sample-commit full netlists signoff paths constraints libraries bench bench-rows clean
+.PHONY: all setup test sample sample-commit full netlists signoff paths constraints libraries devices bench bench-rows clean
 
 all: test sample
 
@@ -52,6 +52,9 @@ constraints: setup
 
 libraries: setup
 	$(TCLSH) flows/libraries.tcl
+
+devices: setup
+	$(TCLSH) flows/devices.tcl
 
 bench: setup
 	$(TCLSH) flows/bench.tcl

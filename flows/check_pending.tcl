@@ -1,6 +1,9 @@
 namespace eval ::pending {
     # rows that the flow's own reports list, kept equal to them
-    variable reported_areas {left_out grid}
+    variable reported_areas {left_out grid fits}
+
+    # areas whose keys name a corner ahead of the cell
+    variable cornered_areas {left_out grid}
     variable corner_pattern {^(tt|ff|ss|sf|fs)_n?[0-9]+C_[0-9]v[0-9]+(_[A-Za-z0-9]+)?/}
 }
 
@@ -21,6 +24,12 @@ proc ::pending::is_reported {key} {
     variable reported_areas
     lassign [split $key :] name area
     return [expr {$name eq "epocharc" && $area in $reported_areas}]
+}
+
+proc ::pending::is_cornered {key} {
+    variable cornered_areas
+    lassign [split $key :] name area
+    return [expr {$name eq "epocharc" && $area in $cornered_areas}]
 }
 
 # Each row is its key, its reason and the whole line. A row of a reported
@@ -46,7 +55,7 @@ proc ::pending::read_rows {path {what "pending list"}} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason] || [string first : $key] < 0} {
             error "check_pending: line $number of $path is not a key and a reason: $line"
         }
-        if {[is_reported $key] && ![regexp $corner_pattern [join [lrange [split $key :] 2 end] :]]} {
+        if {[is_cornered $key] && ![regexp $corner_pattern [join [lrange [split $key :] 2 end] :]]} {
             error "check_pending: line $number of $path does not name the corner of $key"
         }
         if {[dict exists $seen $key]} {
@@ -78,8 +87,8 @@ proc ::pending::report_rows {path} {
     set channel [open $path]
     set header [gets $channel]
     close $channel
-    if {![regexp {^# .*, from (report_left_out|report_grid) in \S.*$} $header]} {
-        error "check_pending: report $path does not begin with the header of report_left_out or report_grid"
+    if {![regexp {^# .*, from (report_left_out|report_grid|fit_devices) in \S.*$} $header]} {
+        error "check_pending: report $path does not begin with the header of report_left_out, report_grid or fit_devices"
     }
     return [read_rows $path report]
 }

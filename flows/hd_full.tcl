@@ -7,3 +7,7 @@ set library_name hd_full
 set reports build/reports/hd_full
 source flows/hd_full_cells.tcl
 source flows/library.tcl
+
+# device fits at the widths of the library's cells, for the scaled corners
+fit_devices -cells $cells -jobs $jobs -json [::epocharc::build_path devices $library_name.json] \
+    -report $reports/devices.txt

@@ -1,0 +1,30 @@
+* epoch-arc device sweep: {{TITLE}}
+* models
+.lib "{{MODELS}}" {{SECTION}}
+
+* gate and drain, swept together; a p-channel device gets them negated
+vg g 0 0
+vd d 0 {{VDS_HIGH}}
+
+* one device for each width, each behind its own ammeter
+{{DEVICES}}
+
+* the temperature that ngspice applies, written beside every point
+bt t 0 v=temper
+
+* Id against Vgs at both drain voltages for each temperature. The
+* temperature is set by option temp, with no reset after it, because a
+* reset drops it without a message.
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+set num_threads=1
+set appendwrite
+foreach temperature {{TEMPERATURES}}
+  option temp=$temperature
+  dc vg 0 {{VGS_STOP}} {{VGS_STEP}} vd {{VDS_LOW}} {{VDS_HIGH}} {{VDS_STEP}}
+  wrdata {{DATA}} v(d) v(t) {{CURRENTS}}
+end
+.endc
+.end
