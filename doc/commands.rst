@@ -37,6 +37,8 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``check_constraints -corner corner -library path [-netlists folder] [-jobs count]``
    * - ``check_libraries``
      - ``check_libraries [-design file] library ...``
+   * - ``fit_devices``
+     - ``fit_devices -cells cells [-fit temperatures] [-judge temperatures] [-extrapolate temperatures] [-netlists folder] [-jobs count] [-json path] [-report path] [-misses path]``
 
 read_kit
 --------
@@ -369,6 +371,44 @@ Searches the middle entry of every setup, hold, recovery, removal and minimum pu
 
 An entry whose bracket does not hold, or whose search stops on an ngspice error or a missing measurement, is a miss in the result and never a pass. ``flows/constraints.tcl`` (``make constraints``) runs the command on every ``build/lib/hd_sample__*.lib``, writes ``reports/constraints/hd_sample.txt`` and exits with 1 on any miss, on a corner that could not be checked or when there is no library.
 
+fit_devices
+-----------
+
+Sweeps every device flavour that the named cells use, and ``pfet_01v8`` beside them, in one ngspice session for each flavour, and fits the paper's mobility, threshold and alpha-power laws jointly for each width. The flavours and widths are read from the committed netlists of the cells, at L = 0.15 um. A flavour that the specification names and no cell uses is swept at every width that the cells give devices of its type. The sweep, the fit and the judging are described in the device fit section of the method chapter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``-cells``
+     - the cells whose devices are fitted
+   * - ``-fit``
+     - the fit temperatures in C, -40, 25 and 85 by default
+   * - ``-judge``
+     - the judged temperatures, 0, 50 and 125 by default, each bounded at 5%
+   * - ``-extrapolate``
+     - temperatures judged and reported as extrapolation, 150 by default, never bounded
+   * - ``-netlists``
+     - the folder of extracted netlists, ``netlists/`` by default
+   * - ``-jobs``
+     - the number of ngspice workers, the core count by default
+   * - ``-json``
+     - the full results, ``build/devices/fits.json`` by default
+   * - ``-report``
+     - the short text report
+   * - ``-misses``
+     - the flavours and widths whose law misses the sweep by more than 5% at a judged temperature, as ``epocharc:fits:FLAVOUR/WIDTH`` rows for ``signoff/pending``
+   * - writes
+     - ``build/work/devices/MODEL/`` (the deck, its data and its log)
+   * - returns
+     - for each flavour and width the fitted parameters, their standard errors and covariance, the fitted ranges, the worst prediction error at each judged temperature and the current sensitivity, with the report lines and the misses
+   * - fails
+     - a temperature off the sweep grid, a missing netlist or tool, a sweep at another temperature than asked, a garbled or truncated sweep, a width without current, and a fit that misses one of its limits
+
+Every temperature must lie on the sweep grid of -40 to 150 C in 5 C steps. The fitted laws of the last run are kept in ``::epocharc::devices::fits`` by model and width. ``flows/devices.tcl`` (``make devices``) fits every width of the sample and full cells and writes ``reports/devices/fits.txt``, and the sample and full flows fit the widths of their own cells.
+
 Error codes
 -----------
 
@@ -400,5 +440,9 @@ Error codes
      - a path that cannot be mapped, timed, simulated or measured, a log at another temperature than the corner's
    * - ``EPOCHARC CONSTRAINTS``
      - a library that cannot be checked, a table that no discovered arc matches, or a value that is not a number
+   * - ``EPOCHARC DEVICES``
+     - a device sweep that did not run, ran at another temperature than asked, or is garbled, truncated or without current
+   * - ``EPOCHARC FIT``
+     - a fit that misses one of its limits, or normal equations that cannot be solved
    * - ``EPOCHARC MODELS``
      - a model section, include or device that cannot be read, or a model wrapper whose currents differ from the kit's section

@@ -411,3 +411,28 @@ A reading of the code at commit 058a0c1, a mutation score of the checking code (
      - minor
      - A test with the range in both orders, and garbled loads.
      - tcltests ``paths-nets-1.5`` and ``paths-nets-1.6``
+
+Review of the Release 2 plan
+----------------------------
+
+Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C, and inv_1 at -40, 25, 85 and 125 C) sized the Release 2 plan before any of it was built, and the revised parts were then worked through on those runs. Each row below is added with the part that it guards. The rows for the scaled corner, the fits-only gate and the faults come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A temperature set by ``option temp`` before a ``reset`` is dropped without a message. inv_1 at 20 fF gave a fall of 111.30 ps at a requested 125 C, equal to 25 C to the digit, and 120.06 ps with the option set after the ``reset``.
+     - serious
+     - The device sweep sets ``option temp`` in its control loop with no ``reset`` after it, and every analysis is read back twice, from the ``Doing analysis at TEMP`` lines of the log in order and from a ``temper`` source written beside every point. A mismatch stops ``fit_devices`` with the file named.
+     - tcltest ``devices-job-1.1``, which runs a deck template with the ``reset`` after the option (``tests/cases/devices/sweep_reset_after_temp.sp``) and must fail at -40 C, ``devices-job-1.2``, ``devices-read-2.5`` to ``devices-read-2.9`` and ``devices-read-3.1`` to ``devices-read-3.5``, and the pytest ``test_hand_runs_are_at_their_temperatures``
+   * - R17
+     - A separate fit at each temperature trades alpha against V_T. pfet_01v8_hvt at 0.42 um gave alpha 1.77, 1.45 and 1.52 and V_T 0.899, 0.880 and 0.760 V at -40, 25 and 85 C, and the averaged law missed the current at 1.2 V by up to 17%.
+     - serious
+     - One joint fit for each flavour and width over the three fit temperatures, with one alpha and standard errors from the covariance. In the run that wrote ``reports/devices/fits.txt`` (commit aa7c8e4) every one of the 17 pairs of flavour and width stayed within 3.7% at 0, 50 and 125 C and within 5.3% at 150 C.
+     - tcltests ``fit-joint-1.1`` to ``fit-joint-1.7`` and ``fit-limits-1.1`` to ``fit-limits-1.11``, the pytest ``test_fit_against_an_independent_fit``, and the prediction columns of ``reports/devices/fits.txt``

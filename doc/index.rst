@@ -53,7 +53,7 @@ Files
    * - ``extract/extract.tcl``
      - the Magic batch script used by ``extract_cell``
    * - ``flows/``
-     - ``hd_sample.tcl`` (the CI sample) and ``hd_full.tcl`` (the six sequential cells), each with its cell list, both running ``library.tcl``, ``netlists.tcl`` (the committed extractions), ``paths.tcl`` (the timed paths), ``libraries.tcl`` (mapping and reads), ``bench.tcl`` and ``bench_rows.tcl`` (the cost benchmarks) and ``check_pending.tcl``
+     - ``hd_sample.tcl`` (the CI sample) and ``hd_full.tcl`` (the six sequential cells), each with its cell list, both running ``library.tcl``, ``netlists.tcl`` (the committed extractions), ``paths.tcl`` (the timed paths), ``libraries.tcl`` (mapping and reads), ``constraints.tcl`` (the constraint gate), ``devices.tcl`` (the device fits), ``bench.tcl`` and ``bench_rows.tcl`` (the cost benchmarks) and ``check_pending.tcl``
    * - ``synth/``, ``sta/``
      - the Yosys scripts that map the path design and the register design, the OpenSTA scripts and constraints that time the paths and read each library
    * - ``netlists/``
@@ -114,18 +114,18 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
    * - ``SIGNOFF FAIL``, ``SIGNOFF ERROR``
      - A check failed, or the configuration could not be read.
 
-``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``) and grids over the midpoint limit (``grid``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row.
+``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``), grids over the midpoint limit (``grid``) and device fits over their bound (``fits``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row.
 
-``flows/check_pending.tcl`` holds the list to the flow's two reports, ``build/reports/left_out.txt`` and ``build/reports/grid.txt``. It fails on any of the following:
+``flows/check_pending.tcl`` holds the list to three reports, ``build/reports/left_out.txt`` and ``build/reports/grid.txt`` of the sample flow and ``build/reports/devices_misses.txt`` of ``flows/devices.tcl``. It fails on any of the following:
 
 * a gate row, whatever its reason
 * a report line missing from the list
-* a ``left_out`` or ``grid`` row that neither report gives
-* a ``left_out`` or ``grid`` row whose text after the key differs from its report line in any character, a figure, a word or a space
+* a ``left_out``, ``grid`` or ``fits`` row that no report gives
+* a ``left_out``, ``grid`` or ``fits`` row whose text after the key differs from its report line in any character, a figure, a word or a space
 * a ``left_out`` or ``grid`` key that does not begin with a corner, a key that stands twice, and a line that is not a key and a reason
-* a missing report, a report without the header line of ``report_left_out`` or ``report_grid``, and a key that stands in both reports
+* a missing report, a report without the header line of ``report_left_out``, ``report_grid`` or ``fit_devices``, and a key that stands in two reports
 
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, runs the timed-path check (``make paths``) on the library just built and prints its paths, maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints ``signoff/pending`` and the two reports of the flow, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample, sign-off, the timed paths, the library checks and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample, sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.

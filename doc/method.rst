@@ -202,6 +202,82 @@ In the sample at 0.5 ns every minimum pulse width is at the ramp length of 0.833
 
 The committed report ``reports/constraints/hd_sample.txt`` is written by ``flows/constraints.tcl`` (``make constraints``), and CI runs it after the sample flow and requires the committed report to match. In the run that wrote the committed report, of the sample built with the code of commit 7ca65a0 on 4 cores, all 14 entries passed and the largest difference was 1.46 ps, on dlxtn_1's rising hold (-0.13184 ns in the table, -0.13037 ns in the second search). One entry of the report, dfrtp_1's rising setup at 0.5 ns and 0.5 ns (0.10556 ns), is held in pytest to a deck written in the test, which gave 0.10576 ns.
 
+Device fits
+-----------
+
+``fit_devices`` sweeps the drain current of every device flavour against its gate voltage, in one ngspice session for each flavour with one instance for each width behind its own ammeter. Each width is taken at L = 0.15 um, and the sweep runs from -40 to 150 C in 5 C steps, at a drain voltage of the supply and of 50 mV, with the gate in 10 mV steps from 0 V to the supply. A p-channel device is swept with both voltages negated, and its currents and voltages are fitted as magnitudes.
+
+The temperature of each analysis is set by ``option temp`` inside the control loop with no ``reset`` after it, because a ``reset`` drops an earlier ``option temp`` without a message and the analysis then runs at 27 C. Every analysis is checked twice against the temperature asked for: the log must carry one ``Doing analysis at TEMP`` line for each temperature in order, and a behavioural source that writes ``temper`` puts the applied temperature beside every point of the data. A mismatch, a missing block, a garbled or truncated file and a width that carries no current stop the command with the file named.
+
+The law is fitted once for each flavour and width over the three fit temperatures together, with one alpha.
+
+.. math::
+
+   I = K_0 \left(\frac{T}{T_0}\right)^{k_m} \left(V_{GS} - V_{T0} - \alpha_T (T - T_0)\right)^{\alpha}, \qquad T_0 = 298.15\ \mathrm{K}
+
+The fit is a damped Gauss-Newton least squares on ln I, limited to 100 iterations, and each parameter carries its standard error from the residual variance times the inverse normal matrix. The covariance is kept in the JSON for the loop checks. The points of each temperature run from 0.2 V above a first threshold estimate to the supply at full drain voltage. The estimate is the linear extrapolation of the 50 mV curve at its greatest transconductance, less half the drain voltage, and it fixes the range before the fit starts. A separate fit at each temperature is not used, because alpha then trades against V_T (design review R17). KI of the paper's Eq. (13) is taken as the temperature derivative of the fitted law without K0, because the printed expression has lost a factor 1/T0 in its first term and a factor alpha in its second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Limit
+     - Value
+   * - points at each fit temperature
+     - at least 20
+   * - fit temperatures
+     - at least 2
+   * - iterations
+     - at most 100, each with at most 40 damping steps
+   * - overdrive
+     - positive at every fitted point for the starting law and for every accepted step
+
+The fitted law is judged against the sweep at 0, 50 and 125 C, and at 150 C as extrapolation, for gate voltages from 1.2 V to the supply at full drain voltage. The worst error for each flavour and width is reported, and an error above 5% at a judged temperature is a miss, listed on ``signoff/pending`` as ``epocharc:fits:FLAVOUR/WIDTH`` with its value. The current sensitivity of the paper is (I at -40 C - I at 125 C) / I at -40 C at Vgs = Vds = supply, taken from the sweep. The paper's ranges for km (-2.0 to -1.2) and alpha_T (-3.0 to -0.5 mV/C) and its Table 1 sensitivities are printed beside the fitted values as a comparison, and bound nothing.
+
+The figures below come from ``flows/devices.tcl`` with the code of commit aa7c8e4, which wrote the committed report ``reports/devices/fits.txt``. All 17 pairs of flavour and width passed. km lies outside the paper's range for every flavour, and both p-channel flavours carry more current hot than cold at full gate and drain voltage, so their sensitivity is negative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 14 12 13 13
+
+   * - Flavour
+     - Widths (um)
+     - km
+     - alpha_T (mV/C)
+     - alpha
+     - Worst judged error, extrapolated error
+     - Sensitivity
+   * - ``nfet_01v8``
+     - 0.42 to 0.65 (4)
+     - -0.61 to -0.58
+     - -0.58 to -0.49
+     - 1.11 to 1.14
+     - 1.8%, 2.5%
+     - +0.19 to +0.21
+   * - ``special_nfet_01v8``
+     - 0.36
+     - -0.54
+     - -0.58
+     - 1.07
+     - 1.6%, 2.1%
+     - +0.18
+   * - ``pfet_01v8_hvt``
+     - 0.42 to 1.0 (6)
+     - -0.56 to -0.45
+     - -1.80 to -1.66
+     - 1.43 to 1.56
+     - 3.7%, 5.3%
+     - -0.23 to -0.15
+   * - ``pfet_01v8``
+     - 0.42 to 1.0 (6)
+     - -0.47 to -0.46
+     - -1.93 to -1.89
+     - 1.55 to 1.60
+     - 2.8%, 3.4%
+     - -0.22 to -0.17
+
+One value of each fitted figure is recomputed in ``tests/py/test_device_fit_hand_check.py``: the sensitivity by a second ngspice run with its temperature stated in the deck text, the parameters and their errors by an independent fit of the raw sweep, one prediction error, and KI by the corrected Eq. (13) against a finite difference of the law.
+
 Bounds
 ------
 

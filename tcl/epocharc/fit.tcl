@@ -16,6 +16,11 @@ namespace eval ::epocharc::fit {
     variable start_alpha 1.3
 }
 
+# a finite number; Tcl takes nan and inf as doubles
+proc ::epocharc::fit::is_number {value} {
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+}
+
 proc ::epocharc::fit::kelvin {celsius} {
     variable zero_celsius
     return [expr {$celsius + $zero_celsius}]
@@ -26,7 +31,7 @@ proc ::epocharc::fit::solve {matrix vector} {
     set size [llength $vector]
     set rows {}
     for {set i 0} {$i < $size} {incr i} {
-        lappend rows [concat [lindex $matrix $i] [list [lindex $vector $i]]]
+        lappend rows [lmap value [concat [lindex $matrix $i] [list [lindex $vector $i]]] {expr {double($value)}}]
     }
     set scale 0.0
     foreach row $matrix {
@@ -241,31 +246,27 @@ proc ::epocharc::fit::joint {points estimates} {
         }
         lassign $point vgs kelvin measured
         foreach value $point {
-            if {![string is double -strict $value]} {
+            if {![::epocharc::fit::is_number $value]} {
                 ::epocharc::fail FIT "a fitted point holds '$value', not a number"
             }
         }
         if {$measured <= 0 || $kelvin <= 0} {
-            ::epocharc::fail FIT "a fitted point at [format %.4g $vgs] V and $kelvin K has no current"
+            ::epocharc::fail FIT "a fitted point at [format %.4g $vgs] V and [format %.2f $kelvin] K has no current"
         }
-        dict incr counts $kelvin
+        dict incr counts [format %.6f $kelvin]
     }
     if {[dict size $counts] < $min_temperatures} {
         ::epocharc::fail FIT "the fit has [dict size $counts] temperatures, it needs $min_temperatures"
     }
     dict for {kelvin count} $counts {
         if {$count < $min_points} {
-            ::epocharc::fail FIT "the fit has $count points at [format %.2f [expr {$kelvin - 273.15}]] C,\
+            ::epocharc::fail FIT "the fit has $count points at [format %.2f [expr {$kelvin - $::epocharc::fit::zero_celsius}]] C,\
                 it needs $min_points"
         }
     }
 
     set vector [start $points $estimates]
-    set linear [linearise $points $vector]
-    if {$linear eq ""} {
-        ::epocharc::fail FIT "the starting law has no overdrive at a fitted point"
-    }
-    lassign $linear residuals jacobian
+    lassign [linearise $points $vector] residuals jacobian
     set sum [sum_squares $residuals]
     set damping 1e-3
     set converged 0

@@ -67,7 +67,7 @@ proc ::epocharc::devices::read_sweep {path log_text temperatures widths vdd type
             ::epocharc::fail DEVICES "$path: ngspice ran no analysis at $temperature C\
                 ([llength $ran] of [llength $temperatures] temperatures)"
         }
-        if {![string is double -strict $value] || abs($value - $temperature) > 1e-6} {
+        if {![::epocharc::fit::is_number $value] || abs($value - $temperature) > 1e-6} {
             ::epocharc::fail DEVICES "$path: the sweep asked for $temperature C and ngspice ran at $value C"
         }
     }
@@ -95,7 +95,7 @@ proc ::epocharc::devices::read_sweep {path log_text temperatures widths vdd type
             ::epocharc::fail DEVICES "$path:$number: [llength $words] columns, not $columns"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![::epocharc::fit::is_number $word]} {
                 ::epocharc::fail DEVICES "$path:$number: '$word' is not a number"
             }
         }
@@ -130,7 +130,8 @@ proc ::epocharc::devices::read_sweep {path log_text temperatures widths vdd type
                         is at Vgs = $gate V and Vds = $drain_voltage V"
                 }
                 if {abs($applied - $temperature) > 1e-6} {
-                    ::epocharc::fail DEVICES "$path: the sweep asked for $temperature C and ngspice ran at $applied C"
+                    ::epocharc::fail DEVICES "$path: the sweep asked for $temperature C and ngspice ran at\
+                        [format %g $applied] C"
                 }
                 set index 0
                 foreach value [lrange $row 3 end] {

@@ -345,3 +345,147 @@ def cell_measures(folder, name, netlists, body, measures):
         except ValueError:
             raise AssertionError(f"{key} = {found[0]} is not a number") from None
     return values
+
+
+T0 = 298.15
+ZERO_CELSIUS = 273.15
+GATE_STEP = 0.01
+LINEAR_DRAIN = 0.05
+LAW_NAMES = ("ln_k0", "km", "vt0", "alpha_t", "alpha")
+
+
+# A device sweep holds one block per temperature under a "v-sweep" header,
+# 181 rows at 50 mV and then 181 at full drain. Voltages and currents are
+# read as magnitudes so that a p-channel sweep reads like an n-channel one.
+def device_sweep(path, widths, vdd=VDD):
+    assert path.exists(), f"{path} is missing"
+    count = int(round(vdd / GATE_STEP)) + 1
+    columns = 3 + len(widths)
+    blocks = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "v-sweep":
+            blocks.append([])
+            continue
+        assert blocks, f"{path}:{number}: a row comes before the first v-sweep header"
+        assert len(words) == columns, f"{path}:{number}: {len(words)} columns, not {columns}"
+        try:
+            blocks[-1].append([float(word) for word in words])
+        except ValueError:
+            raise AssertionError(f"{path}:{number}: '{line.strip()}' is not a row of numbers") from None
+    assert blocks, f"{path} has no v-sweep block"
+
+    gates = np.arange(count) * GATE_STEP
+    currents = {}
+    for block in blocks:
+        table = np.asarray(block).reshape(-1, columns)
+        assert table.shape[0] == 2 * count, f"{path}: a block has {table.shape[0]} rows, not {2 * count}"
+        temperature = table[0, 2]
+        assert np.all(table[:, 2] == temperature), f"{path}: a block runs at more than one temperature"
+        temperature = int(round(temperature))
+        assert temperature not in currents, f"{path}: {temperature} C comes twice"
+        curves = {}
+        for drain, rows, level in (("low", table[:count], LINEAR_DRAIN), ("high", table[count:], vdd)):
+            assert np.allclose(np.abs(rows[:, 0]), gates, rtol=0, atol=1e-9), \
+                f"{path}: gates off the grid at {temperature} C"
+            assert np.allclose(np.abs(rows[:, 1]), level, rtol=0, atol=1e-9), \
+                f"{path}: drain is not {level} V at {temperature} C"
+            curves[drain] = np.abs(rows[:, 3:])
+        currents[temperature] = curves
+    return gates, currents
+
+
+# linear extrapolation of the 50 mV curve at its greatest central-difference
+# transconductance, less half the drain voltage
+def threshold_estimate(gates, currents, drain=LINEAR_DRAIN):
+    slopes = (currents[2:] - currents[:-2]) / (gates[2:] - gates[:-2])
+    best = int(np.argmax(slopes))
+    assert slopes[best] > 0, "the low-drain curve has no rising transconductance"
+    return gates[best + 1] - currents[best + 1] / slopes[best] - drain / 2
+
+
+def law_parameters(vector):
+    ln_k0, km, vt0, alpha_t, alpha = vector
+    return {"k0": float(np.exp(ln_k0)), "km": km, "vt0": vt0, "alpha_t": alpha_t, "alpha": alpha}
+
+
+def device_law(parameters, vgs, kelvin):
+    overdrive = vgs - parameters["vt0"] - parameters["alpha_t"] * (kelvin - T0)
+    assert np.all(overdrive > 0), "the law has no overdrive"
+    return parameters["k0"] * (kelvin / T0) ** parameters["km"] * overdrive ** parameters["alpha"]
+
+
+# temperature derivative of the law without K0
+def law_ki(parameters, vgs, kelvin):
+    km, alpha, alpha_t = parameters["km"], parameters["alpha"], parameters["alpha_t"]
+    overdrive = vgs - parameters["vt0"] - alpha_t * (kelvin - T0)
+    mobility = (kelvin / T0) ** km
+    return km / kelvin * mobility * overdrive ** alpha - alpha * alpha_t * mobility * overdrive ** (alpha - 1)
+
+
+def log_residuals(vector, vgs, kelvin, current):
+    ln_k0, km, vt0, alpha_t, alpha = vector
+    overdrive = vgs - vt0 - alpha_t * (kelvin - T0)
+    if np.any(overdrive <= 0):
+        return None, None
+    log_ratio = np.log(kelvin / T0)
+    log_overdrive = np.log(overdrive)
+    residuals = np.log(current) - (ln_k0 + km * log_ratio + alpha * log_overdrive)
+    jacobian = np.column_stack([np.ones_like(vgs), log_ratio, -alpha / overdrive,
+                                -alpha * (kelvin - T0) / overdrive, log_overdrive])
+    return residuals, jacobian
+
+
+# Least squares of ln I by Levenberg-Marquardt. The start takes V_T0 and
+# alpha_T from a line through the threshold estimates and the other three
+# from a linear fit of ln I.
+def fit_device_law(vgs, kelvin, current, estimates, iterations=200):
+    estimate_kelvin = np.array(sorted(estimates))
+    alpha_t, vt0 = np.polyfit(estimate_kelvin - T0, [estimates[k] for k in estimate_kelvin], 1)
+    overdrive = vgs - vt0 - alpha_t * (kelvin - T0)
+    assert np.all(overdrive > 0), "the starting threshold line leaves a point without overdrive"
+    design = np.column_stack([np.ones_like(vgs), np.log(kelvin / T0), np.log(overdrive)])
+    (ln_k0, km, alpha), *_ = np.linalg.lstsq(design, np.log(current), rcond=None)
+    vector = np.array([ln_k0, km, vt0, alpha_t, alpha])
+
+    residuals, jacobian = log_residuals(vector, vgs, kelvin, current)
+    total = residuals @ residuals
+    damping = 1e-3
+    for _ in range(iterations):
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residuals
+        while damping < 1e12:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+            trial_residuals, trial_jacobian = log_residuals(vector + step, vgs, kelvin, current)
+            if trial_residuals is not None and trial_residuals @ trial_residuals <= total:
+                break
+            damping *= 10
+        else:
+            # no step lowers the sum any more
+            break
+        vector = vector + step
+        residuals, jacobian = trial_residuals, trial_jacobian
+        drop = total - residuals @ residuals
+        total = residuals @ residuals
+        damping = max(damping / 10, 1e-15)
+        if drop <= 1e-15 * total and np.all(np.abs(step) <= 1e-12 * np.maximum(np.abs(vector), 1e-6)):
+            break
+    else:
+        raise AssertionError(f"the fit did not settle in {iterations} iterations")
+
+    variance = total / (len(vgs) - len(vector))
+    covariance = variance * np.linalg.inv(jacobian.T @ jacobian)
+    errors = dict(zip(LAW_NAMES, np.sqrt(np.diag(covariance))))
+    parameters = law_parameters(vector)
+    errors["k0"] = parameters["k0"] * errors["ln_k0"]
+    return parameters, errors, covariance
+
+
+# largest error by size, the first of equals, with its gate
+def worst_error(gates, errors):
+    errors = np.asarray(errors)
+    assert errors.size, "no error to judge"
+    worst = int(np.argmax(np.abs(errors)))
+    return gates[worst], errors[worst]

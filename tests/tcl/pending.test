@@ -132,7 +132,7 @@ test pending-5.8 {a difference is given with the listed and the reported reason}
 test pending-5.9 {a report without the header of its command fails, one with another command's header or empty too} -body {
     list [catch {unmatched matched.pending headless.report} message] $message \
         [catch {unmatched matched.pending other_header.report}] [catch {unmatched matched.pending empty.report}]
-} -match glob -result {1 {check_pending: report *headless.report does not begin with the header of report_left_out or report_grid} 1 1}
+} -match glob -result {1 {check_pending: report *headless.report does not begin with the header of report_left_out, report_grid or fit_devices} 1 1}
 
 test pending-5.10 {a report row that names no corner fails} -body {
     unmatched matched.pending no_corner.report
@@ -141,6 +141,47 @@ test pending-5.10 {a report row that names no corner fails} -body {
 test pending-5.11 {a row that stands in two reports fails} -body {
     unmatched matched.pending left_out.report left_out.report
 } -returnCodes error -result {check_pending: epocharc:left_out:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/Q/CLK/rising_edge stands in more than one report}
+
+# fitted laws that miss their sweep
+test pending-6.1 {fits rows matched word for word by the report leave nothing over} -body {
+    unmatched fits_matched.pending fits.report
+} -result {{} {} {}}
+
+test pending-6.2 {a fits row on the list that the report lacks is stale} -body {
+    unmatched fits_stale.pending fits.report
+} -result {{} epocharc:fits:pfet_01v8/1.0 {}}
+
+test pending-6.3 {a fits row in the report that the list lacks is missing} -body {
+    unmatched fits_missing.pending fits.report
+} -result {epocharc:fits:nfet_01v8/0.42 {} {}}
+
+test pending-6.4 {a missing, a stale and a differing fits row together, and the report beside the others in either order} -body {
+    list [unmatched fits_listed.pending fits.report] \
+        [lmap names [unmatched fits_listed.pending grid.report fits.report left_out.report] {lsort $names}]
+} -result {{epocharc:fits:nfet_01v8/0.42 epocharc:fits:pfet_01v8/1.0 epocharc:fits:pfet_01v8_hvt/0.64} {{epocharc:fits:nfet_01v8/0.42 epocharc:grid:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/Q/RESET_B/clear/fall epocharc:left_out:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/Q/CLK/rising_edge epocharc:left_out:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/RESET_B/CLK/removal_rising} epocharc:fits:pfet_01v8/1.0 epocharc:fits:pfet_01v8_hvt/0.64}}
+
+test pending-6.5 {a list equal to all three reports leaves nothing over} -body {
+    list [unmatched fits_all.pending left_out.report grid.report fits.report] \
+        [unmatched fits_all.pending fits.report grid.report left_out.report]
+} -result {{{} {} {}} {{} {} {}}}
+
+test pending-6.6 {fits rows name no corner, on the list and in the report, and are no gates} -body {
+    list [gate_keys fits_matched.pending] [llength [::pending::report_rows [file join $cases fits.report]]] \
+        [::pending::is_gate epocharc:fits:nfet_01v8/0.42] [::pending::is_reported epocharc:fits:nfet_01v8/0.42] \
+        [::pending::is_cornered epocharc:fits:nfet_01v8/0.42]
+} -result {{} 2 0 1 0}
+
+test pending-6.7 {a report under the fit_devices header with no rows is accepted and leaves every fits row stale} -body {
+    unmatched fits_matched.pending fits_none.report
+} -result {{} {epocharc:fits:pfet_01v8_hvt/0.64 epocharc:fits:nfet_01v8/0.42} {}}
+
+test pending-6.8 {a header one letter short of fit_devices fails} -body {
+    unmatched fits_matched.pending fits_short_header.report
+} -returnCodes error -match glob -result {check_pending: report *fits_short_header.report does not begin with the header of report_left_out, report_grid or fit_devices}
+
+test pending-6.9 {fits rows are stale beside reports that hold no fits report, and held to nothing without reports} -body {
+    list [unmatched fits_stale.pending left_out.report grid.report] [unmatched fits_stale.pending]
+} -result {{{epocharc:left_out:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/Q/CLK/rising_edge epocharc:left_out:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/RESET_B/CLK/removal_rising epocharc:grid:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/Q/RESET_B/clear/fall} {epocharc:fits:pfet_01v8_hvt/0.64 epocharc:fits:nfet_01v8/0.42 epocharc:fits:pfet_01v8/1.0} {}} {{} {} {}}}
 
 # lists that cannot be read
 test pending-3.1 {a missing list fails} -body {
@@ -199,5 +240,9 @@ test pending-4.6 {exit status 0 on a list equal to its reports, and 1 with the k
 test pending-4.7 {exit status 1 and a line for a constraints row} -body {
     run_check unbuilt.pending
 } -result {1 {{accuracy gate on the pending list} {accuracy gate on the pending list} {accuracy gate on the pending list} {accuracy gate on the pending list} {accuracy gate on the pending list}}}
+
+test pending-4.8 {exit status 0 on fits rows equal to their report, and 1 with a line each for a missing, a stale and a differing one} -body {
+    list [run_check fits_all.pending left_out.report grid.report fits.report] [run_check fits_listed.pending fits.report]
+} -result {{0 {}} {1 {{left open by the flow but not on the pending list} {on the pending list but not left open by the flow} {on the pending list but not as the flow reports it} {  listed} {  reported}}}}
 
 cleanupTests
