@@ -4,7 +4,7 @@ PYTHON ?= python3
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
 PYTHON_MODULES := pytest, liberty, numpy
-SAMPLE_LIB := build/lib/hd_sample__tt_025C_1v80.lib
+SAMPLE_LIBS := build/lib/hd_sample__tt_025C_1v80.lib build/lib/hd_sample__tt_125C_1v80_scaled.lib
 
 .PHONY: all setup test sample sample-commit full netlists signoff paths constraints libraries devices bench bench-rows clean
 
@@ -39,7 +39,7 @@ sample: setup
 
 sample-commit: sample
 	mkdir -p liberty
-	cp $(SAMPLE_LIB) liberty/
+	cp $(SAMPLE_LIBS) liberty/
 
 netlists: setup
 	$(TCLSH) flows/netlists.tcl

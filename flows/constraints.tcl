@@ -24,7 +24,9 @@ foreach library $libraries {
 
     # a corner that cannot be checked is a miss, and the others still run
     if {[catch {
-        read_kit sky130_fd_sc_hd -corner $corner
+        # a scaled corner takes the header of the corner it was scaled from
+        read_kit sky130_fd_sc_hd -corner [expr {[dict get [::epocharc::kit::parse_corner $corner] suffix] eq ""
+            ? $corner : "tt_025C_1v80"}]
         check_constraints -corner $corner -library $library -jobs $jobs
     } result]} {
         puts stderr "constraints.tcl: $corner: $result"

@@ -11,3 +11,6 @@ source flows/library.tcl
 # device fits at the widths of the library's cells, for the scaled corners
 fit_devices -cells $cells -jobs $jobs -json [::epocharc::build_path devices $library_name.json] \
     -report $reports/devices.txt
+
+report_left_out $reports/left_out.txt
+report_grid $reports/grid.txt

@@ -1,5 +1,5 @@
-# the library of the cells in $cells at 25 C, named $library_name, with its
-# reports in $reports
+# the library of the cells in $cells at 25 C, named $library_name; the flow
+# writes its reports
 set jobs [expr {[info exists env(EPOCHARC_JOBS)] ? $env(EPOCHARC_JOBS) : [exec nproc]}]
 set library [::epocharc::build_path lib ${library_name}__tt_025C_1v80.lib]
 
@@ -26,5 +26,3 @@ foreach cell $cells {
 
 char_arcs -corner tt_025C_1v80 -jobs $jobs
 write_liberty -corner tt_025C_1v80 -comment "Made by flows/$library_name.tcl." $library
-report_left_out $reports/left_out.txt
-report_grid $reports/grid.txt

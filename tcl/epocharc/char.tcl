@@ -79,9 +79,9 @@ proc ::epocharc::char::slowest {candidates} {
 # differ in slew by several percent, which leaves steps in a transition table
 # taken from the delay's state.
 proc ::epocharc::char::slowest_figures {candidates} {
-    set delay [slowest [lmap candidate $candidates {list [lindex $candidate 0] [lindex $candidate 2]}]]
+    set delay [slowest [lmap candidate $candidates {list [lindex $candidate 0] [lindex $candidate 2] [lindex $candidate 3]}]]
     set transition [slowest [lmap candidate $candidates {list [lindex $candidate 1] [lindex $candidate 2]}]]
-    return [list [lindex $delay 0] [lindex $transition 0] [lindex $delay 1] [lindex $transition 1]]
+    return [list [lindex $delay 0] [lindex $transition 0] [lindex $delay 1] [lindex $transition 1] [lindex $delay 2]]
 }
 
 # worker jobs; each returns {ok 1 ...} or {ok 0 error TEXT} so that one
@@ -219,7 +219,8 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
     if {[dict exists $method arcs] && [llength [dict get $method arcs]]} {
         set found [selected $found [dict get $method arcs] $cell_name]
     }
-    set base_spec [dict merge [dict create kit $kit temp $temp cell $record] [dict remove $method preamble]]
+    set base_spec [dict merge [dict create kit $kit temp $temp cell $record] \
+        [dict remove $method preamble kinds grids seeds]]
     set preambles [dict get $::epocharc::char::preambles [dict get $method preamble]]
 
     # the model wrapper is made here once, not by each worker
@@ -230,19 +231,30 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
 
     # pin capacitance needs only a reachable state, so any discovered
     # stimulus serves, confirmed or not
-    set groups [delay_groups $found $cell_name]
-    set searches [search_tables $found $cell_name]
+    set kinds [dict get $method kinds]
+    set groups [expr {"delay" in $kinds ? [delay_groups $found $cell_name] : {}}]
+    set searches [expr {"constraint" in $kinds ? [search_tables $found $cell_name] : {}}]
     set pins [dict create]
     foreach pin [dict get $found inputs] {
         dict set pins $pin [pincap_stimulus $discovered $pin]
     }
 
+    # another corner's grids, kept as they are, and its constraint values
+    # as seeds
+    set rounds_here $rounds
+    if {[dict get $method grids] ne ""} {
+        set groups [given_grids $groups [dict get $method grids] $cell_name]
+        set rounds_here 1
+    }
+
     # first round: pin caps, every constraint and pulse search, delay grids
     set jobs {}
-    set id [job_name pincap]
-    lappend jobs [dict create id $id folder [file join $work $id] \
-        command [list ::epocharc::char::pincap_job [dict merge $base_spec \
-            [dict create pins $pins title "$cell_name input pins" preamble [dict get $preambles pincap]]]]]
+    if {"pincap" in $kinds} {
+        set id [job_name pincap]
+        lappend jobs [dict create id $id folder [file join $work $id] \
+            command [list ::epocharc::char::pincap_job [dict merge $base_spec \
+                [dict create pins $pins title "$cell_name input pins" preamble [dict get $preambles pincap]]]]]
+    }
     set index 0
     foreach search $searches {
         set id [job_name [dict get $search kind] [dict get $search arc] [dict get $search edge]]
@@ -250,13 +262,16 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         set spec [dict merge $base_spec [dict create kind [dict get $search kind] \
             criterion [dict get $search criterion] entries [dict get $search entries] title $title \
             preamble [dict get $preambles search]]]
+        if {[dict get $method seeds] ne ""} {
+            dict set spec seeds [search_seeds $search [dict get $method seeds] $cell_name]
+        }
         lappend jobs [dict create id $id folder [file join $work $id] \
             command [list ::epocharc::char::constraint_job $spec] search $index]
         incr index
     }
 
     set stopped [dict create]
-    for {set round 1} {$round <= $rounds} {incr round} {
+    for {set round 1} {$round <= $rounds_here} {incr round} {
         set index 0
         foreach group $groups {
             if {![dict get $group done] && [dict get $group failed] eq ""} {
@@ -302,8 +317,8 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
                     dict set group failed [dict get $result error]
                 } else {
                     foreach point [dict get $result points] {
-                        lassign $point slew load delay transition
-                        dict set group points [dict get $job side] [key $slew $load] [list $delay $transition]
+                        lassign $point slew load delay transition crossings
+                        dict set group points [dict get $job side] [key $slew $load] [list $delay $transition $crossings]
                     }
                 }
                 lset groups $k $group
@@ -314,7 +329,11 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         # midpoint check of every delay grid
         set index 0
         foreach group $groups {
-            if {![dict get $group done] && [dict get $group failed] eq ""} {
+            if {![dict get $group done] && [dict get $group failed] eq "" && [dict exists $group fixed]} {
+                dict set group rounds $round
+                dict set group done 1
+                lset groups $index $group
+            } elseif {![dict get $group done] && [dict get $group failed] eq ""} {
                 dict set group rounds $round
                 set check [midpoint_check [dict get $group slews] [dict get $group loads] \
                     [lmap_points [merged_points $group]]]
@@ -322,7 +341,7 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
                 dict set group worst [dict get $check worst]
                 if {![llength $misses]} {
                     dict set group done 1
-                } elseif {$round < $rounds} {
+                } elseif {$round < $rounds_here} {
                     lassign [refined [dict get $group slews] [dict get $group loads] $misses] slews loads
                     dict set group slews $slews
                     dict set group loads $loads
@@ -372,13 +391,70 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         dict unset arcs $arc_id
         dict set omitted $arc_id [join $reasons "; "]
     }
-    set pins [grid_limits $found $arcs [expr {[info exists pin_caps] ? $pin_caps : {}}]]
+    set pins [expr {"pincap" in $kinds ? [grid_limits $found $arcs [expr {[info exists pin_caps] ? $pin_caps : {}}]] : {}}]
     set result [dict create cell $cell_name corner $corner arcs $arcs \
         pins $pins \
         stats [dict create transients [stat $stats transients] cached [stat $stats cached] \
             sessions [stat $stats sessions] core_seconds [format %.1f [stat $stats core_seconds]]] \
         grid $grid omitted $omitted]
     return [list $result $stopped]
+}
+
+# delay grids of another corner's tables, which must hold every group
+proc ::epocharc::char::given_grids {groups corner cell_name} {
+    set measured [given_tables $corner $cell_name]
+    set result {}
+    foreach group $groups {
+        set arc_id [dict get $group arc]
+        set table [lindex [dict get $group tables] 0]
+        if {![dict exists $measured arcs $arc_id $table]} {
+            ::epocharc::fail CHAR "char_arcs: $cell_name $arc_id has no $table at $corner to take the grid from"
+        }
+        dict set group slews [dict get $measured arcs $arc_id $table index_1]
+        dict set group loads [dict get $measured arcs $arc_id $table index_2]
+        dict set group fixed 1
+        lappend result $group
+    }
+    return $result
+}
+
+proc ::epocharc::char::given_tables {corner cell_name} {
+    if {![info exists ::epocharc::tables($corner,$cell_name)]} {
+        ::epocharc::fail CHAR "$cell_name has no tables at $corner"
+    }
+    return $::epocharc::tables($corner,$cell_name)
+}
+
+# Seeds of a constraint search, in seconds, from the same table of another
+# corner; every side state starts from the slowest state's value there.
+proc ::epocharc::char::search_seeds {search corner cell_name} {
+    set measured [given_tables $corner $cell_name]
+    set arc_id [dict get $search arc]
+    set name [dict get $search table]
+    if {![dict exists $measured arcs $arc_id $name]} {
+        ::epocharc::fail CHAR "char_arcs: $cell_name $arc_id has no $name at $corner to seed from"
+    }
+    set table [dict get $measured arcs $arc_id $name]
+    if {[dict get $table index_1] ne [dict get $search index_1]
+            || [dict get $table index_2] ne [dict get $search index_2]} {
+        ::epocharc::fail CHAR "char_arcs: $cell_name $arc_id $name at $corner has another grid"
+    }
+    set pulse [expr {[dict get $search kind] eq "pulse"}]
+    set seeds [dict create]
+    dict for {key entry} [dict get $search entries] {
+        if {$pulse} {
+            lassign $key i
+            set value [lindex [dict get $table values] 0 $i]
+        } else {
+            lassign $key i j
+            set value [lindex [dict get $table values] $i $j]
+        }
+        if {![::epocharc::is_number $value]} {
+            ::epocharc::fail CHAR "char_arcs: $cell_name $arc_id $name at $corner holds '$value'"
+        }
+        dict set seeds $key [expr {$value * 1e-9}]
+    }
+    return $seeds
 }
 
 # STA extrapolates past the last index, so each output is limited to the
@@ -435,7 +511,7 @@ proc ::epocharc::char::lmap_points {merged} {
 
 proc ::epocharc::char::json {result} {
     set table {object {index_1 {list number} index_2 {list number} values {list {list number}}
-        side {list {list string}} floor {list {list bool}}}}
+        side {list {list string}} floor {list {list bool}} crossings {list {list {dict number}}}}}
     set type [list object [list cell string corner string \
         arcs [list dict [list dict $table]] \
         pins {dict {object {rise_capacitance number fall_capacitance number capacitance number
@@ -448,12 +524,14 @@ proc ::epocharc::char::json {result} {
 }
 
 ::epocharc::define_cmd_args "char_arcs" {-corner corner [-jobs count] [-preamble long|short]\
-    [-stop fixed|follow] [-search halving|illinois] [-loads row|point] [-arcs arc_ids] [cell ...]}
+    [-stop fixed|follow] [-search halving|illinois] [-loads row|point] [-arcs arc_ids]\
+    [-kinds {pincap delay constraint}] [-grids corner] [-seeds corner] [cell ...]}
 
 proc ::epocharc::char_arcs {args} {
     variable discovery
     variable tables
-    parse_key_args "char_arcs" args keys {-corner -jobs -preamble -stop -search -loads -arcs} flags {}
+    parse_key_args "char_arcs" args keys {-corner -jobs -preamble -stop -search -loads -arcs -kinds -grids -seeds} \
+        flags {}
     if {![info exists keys(-corner)]} {
         cmd_usage_error "char_arcs" "-corner is required"
     }
@@ -476,6 +554,24 @@ proc ::epocharc::char_arcs {args} {
     }
     if {[info exists keys(-arcs)]} {
         dict set method arcs $keys(-arcs)
+    }
+    dict set method kinds {pincap delay constraint}
+    if {[info exists keys(-kinds)]} {
+        if {![llength $keys(-kinds)]} {
+            cmd_usage_error "char_arcs" "-kinds is empty"
+        }
+        foreach kind $keys(-kinds) {
+            if {$kind ni {pincap delay constraint}} {
+                cmd_usage_error "char_arcs" "-kinds takes pincap, delay and constraint, not $kind"
+            }
+        }
+        dict set method kinds $keys(-kinds)
+    }
+    foreach key {grids seeds} {
+        dict set method $key [expr {[info exists keys(-$key)] ? $keys(-$key) : ""}]
+    }
+    if {[dict get $method seeds] ne "" && [dict get $method search] ne "illinois"} {
+        cmd_usage_error "char_arcs" "-seeds needs the illinois search"
     }
     set kit [require_kit "char_arcs"]
     set conditions [::epocharc::kit::parse_corner $corner]
@@ -541,4 +637,78 @@ proc ::epocharc::char_arcs {args} {
         fail CHAR "char_arcs: stopped tables, none written: [join $failures {, }]"
     }
     return $results
+}
+
+# Delay and transition at given points of given arcs, each the slowest side
+# state, as the tables take them: requests is a dict of arc and edge to a
+# list of {slew load}. Returns the same keys to a dict of points.
+proc ::epocharc::char::delay_points {cell_name corner temp job_count requests} {
+    set kit [::epocharc::require_kit "delay_points"]
+    set discovered $::epocharc::discovery($cell_name)
+    set record [::epocharc::require_cell "delay_points" $cell_name]
+    set model [::epocharc::switch_model $record]
+    lassign [confirmed $cell_name [with_states $discovered $model]] found
+    set preambles [dict get $::epocharc::char::preambles short]
+    set base_spec [dict create kit $kit temp $temp cell $record stop follow search illinois loads row \
+        preamble [dict get $preambles delay] moving_preamble [dict get $preambles moving]]
+    ::epocharc::models::wrapper $kit [::epocharc::models::cell_devices $record]
+
+    set groups {}
+    set present {}
+    foreach group [delay_groups $found $cell_name] {
+        set arc_id [dict get $group arc]
+        set edge [dict get $group edge]
+        if {[dict exists $requests $arc_id $edge]} {
+            dict set group wanted [dict get $requests $arc_id $edge]
+            lappend groups $group
+            lappend present [list $arc_id $edge]
+        }
+    }
+    dict for {arc_id edges} $requests {
+        dict for {edge points} $edges {
+            if {[list $arc_id $edge] ni $present} {
+                ::epocharc::fail CHAR "delay_points: $cell_name has no confirmed delay arc $arc_id $edge"
+            }
+        }
+    }
+
+    set work [::epocharc::build_path work $corner $cell_name]
+    file delete -force $work
+    set jobs {}
+    set index 0
+    foreach group $groups {
+        lappend jobs {*}[delay_jobs $group $index 1 $base_spec $work]
+        incr index
+    }
+    set stats [dict create]
+    set results [run_jobs [pool_jobs $jobs] $job_count stats]
+    set failures {}
+    foreach job $jobs {
+        set result [dict get $results [dict get $job id]]
+        set k [dict get $job group]
+        if {![dict get $result ok]} {
+            lappend failures "[dict get [lindex $groups $k] arc] [dict get [lindex $groups $k] edge]: [dict get $result error]"
+            continue
+        }
+        set group [lindex $groups $k]
+        foreach point [dict get $result points] {
+            lassign $point slew load delay transition crossings
+            dict set group points [dict get $job side] [key $slew $load] [list $delay $transition $crossings]
+        }
+        lset groups $k $group
+    }
+    if {[llength $failures]} {
+        ::epocharc::fail CHAR "delay_points: $cell_name at $corner stopped: [join $failures {; }]"
+    }
+
+    set measured [dict create]
+    foreach group $groups {
+        set merged [merged_points $group]
+        foreach point [dict get $group wanted] {
+            lassign $point slew load
+            dict set measured [dict get $group arc] [dict get $group edge] [key $slew $load] \
+                [point $merged $slew $load]
+        }
+    }
+    return [list $measured $stats]
 }

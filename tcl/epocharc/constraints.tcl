@@ -256,10 +256,9 @@ proc ::epocharc::check_constraints {args} {
             cmd_usage_error "check_constraints" "$key is required"
         }
     }
-    set kit [require_kit "check_constraints"]
     set corner $keys(-corner)
-    if {[dict get $kit corner] ne $corner} {
-        fail CONSTRAINTS "check_constraints: the kit is read at [dict get $kit corner], not at $corner"
+    if {[catch {::epocharc::kit::at_corner "check_constraints" $corner} kit]} {
+        fail CONSTRAINTS $kit
     }
     set conditions [::epocharc::kit::parse_corner $corner]
     set options {}

@@ -9,12 +9,15 @@ proc ::epocharc::char::midpoints {values} {
 }
 
 # points to simulate
-proc ::epocharc::char::needed_points {slews loads} {
+proc ::epocharc::char::needed_points {slews loads {centres 1}} {
     set points {}
     foreach slew $slews {
         foreach load $loads {
             lappend points [list $slew $load]
         }
+    }
+    if {!$centres} {
+        return $points
     }
     set all_loads [lsort -real [concat $loads [midpoints $loads]]]
     foreach slew [midpoints $slews] {
@@ -184,6 +187,62 @@ proc ::epocharc::char::measured_delay {wave node stimulus tev rmp stop levels de
     return [list [expr {($middle - $tev) * 1e9}] [expr {($second - $first) * 1e9}]]
 }
 
+# Internal nodes that the related edge moves, with the level each ends
+# at, from the switch-level model. Their 50% crossings split a delay into
+# the shares of the stages on its path.
+proc ::epocharc::char::switching_nodes {model stimulus} {
+    set steps [dict get $stimulus steps]
+    set vector [lindex $steps 0]
+    set before [::epocharc::switch_eval $model $vector]
+    foreach step [lrange $steps 1 end] {
+        set vector [dict merge $vector $step]
+        set before [::epocharc::switch_eval $model $vector -previous $before]
+    }
+    foreach event [dict get $stimulus events] {
+        dict set vector [dict get $event pin] [expr {[dict get $event edge] eq "rise" ? 1 : 0}]
+    }
+    set after [::epocharc::switch_eval $model $vector -previous $before]
+    set moved [dict create]
+    foreach node [dict get $model nodes] {
+        if {$node eq [dict get $stimulus output] || $node in [dict get $model outputs]} {
+            continue
+        }
+        set from [dict get $before $node]
+        set to [dict get $after $node]
+        if {$from in {0 1} && $to in {0 1} && $from ne $to} {
+            dict set moved $node $to
+        }
+    }
+    return $moved
+}
+
+proc ::epocharc::char::internal_key {index node} {
+    return "v(x$index.$node)"
+}
+
+# 50% crossing of every moving node after the event starts, in ns from
+# the input's 50% crossing; a node that does not cross is left out
+proc ::epocharc::char::crossings {wave index moving tev rmp levels} {
+    set start [expr {$tev - $rmp / 2.0}]
+    set result [dict create]
+    dict for {node to} $moving {
+        set edge [expr {$to ? "rise" : "fall"}]
+        set key [internal_key $index $node]
+        if {![dict exists $wave $key]} {
+            ::epocharc::fail RUN "the run holds no $key"
+        }
+        if {[catch {::epocharc::wave::cross $wave $key [dict get $levels $edge middle] $edge -after $start} \
+                time options]} {
+            if {[dict get $options -errorcode] ne {EPOCHARC WAVE}} {
+                return -options $options $time
+            }
+            continue
+        }
+        dict set result $node [format %.6g [expr {($time - $tev) * 1e9}]]
+    }
+    return $result
+}
+
 proc ::epocharc::char::stop_mode {spec} {
     return [expr {[dict exists $spec stop] ? [dict get $spec stop] : "fixed"}]
 }
@@ -252,6 +311,7 @@ proc ::epocharc::char::delay_job {spec} {
         set mode [stop_mode $spec]
         set output [dict get $stimulus output]
         set to [dict get $stimulus to]
+        set moving [switching_nodes [::epocharc::switch_model $cell] $stimulus]
 
         set groups [list [dict create name delay first 0 count $count settle ""]]
         if {[dict exists $spec loads] && [dict get $spec loads] eq "point"} {
@@ -298,8 +358,12 @@ proc ::epocharc::char::delay_job {spec} {
                         pwl_times [dict get $form corners] $params "$path, instance $index"
                     }
                     set nodes {}
+                    set internal {}
                     for {set i 1} {$i <= $size} {incr i} {
                         lappend nodes [node $output $i]
+                        foreach moved [dict keys $moving] {
+                            lappend internal [internal_key $i $moved]
+                        }
                     }
 
                     # stop time, lengthened while the row ends short
@@ -319,7 +383,7 @@ proc ::epocharc::char::delay_job {spec} {
                     for {set try 1} {1} {incr try} {
                         set stop [expr {$ramp_end + $after}]
                         set wave [::epocharc::spice::tran [dict get $deck session] -params $params -stop $stop \
-                            -step $delay_step -nodes [lmap node $nodes {wave_key $node}]]
+                            -step $delay_step -nodes [concat [lmap node $nodes {wave_key $node}] $internal]]
                         if {$try >= $tries || [all_settled $wave $nodes $to $levels $stop]} {
                             break
                         }
@@ -329,8 +393,8 @@ proc ::epocharc::char::delay_job {spec} {
                     set i 0
                     foreach load $group_loads {
                         incr i
-                        dict set figures [expr {$first + $i - 1}] [measure_delay $wave [node $output $i] $stimulus \
-                            $tev $rmp $stop $levels $path]
+                        dict set figures [expr {$first + $i - 1}] [concat [measure_delay $wave [node $output $i] \
+                            $stimulus $tev $rmp $stop $levels $path] [list [crossings $wave $i $moving $tev $rmp $levels]]]
                         dict set settles [expr {$first + $i - 1}] [expr {[settled_at $wave [node $output $i] $to \
                             $levels [expr {$tev - $rmp / 2.0}]] - $ramp_end}]
                     }
@@ -450,7 +514,13 @@ proc ::epocharc::char::settle_hints {known loads} {
 # jobs for missing delay points
 proc ::epocharc::char::delay_jobs {group group_index round base_spec work} {
     set jobs {}
-    set needed [needed_points [dict get $group slews] [dict get $group loads]]
+    if {[dict exists $group wanted]} {
+        set needed [dict get $group wanted]
+    } elseif {[dict exists $group fixed]} {
+        set needed [needed_points [dict get $group slews] [dict get $group loads] 0]
+    } else {
+        set needed [needed_points [dict get $group slews] [dict get $group loads]]
+    }
     set n 0
     foreach stimulus [dict get $group stimuli] {
         incr n
@@ -494,7 +564,8 @@ proc ::epocharc::char::merged_points {group} {
         incr n
         set label [side_label [dict get $stimulus side]]
         dict for {where figures} [dict get $group points $n] {
-            lappend candidates($where) [list {*}$figures $label]
+            lassign $figures delay transition crossings
+            lappend candidates($where) [list $delay $transition $label $crossings]
         }
     }
     foreach where [array names candidates] {
@@ -514,13 +585,16 @@ proc ::epocharc::char::delay_tables {group} {
     set transitions {}
     set delay_sides {}
     set transition_sides {}
+    set crossing_rows {}
     foreach slew $slews {
+        set crossing_row {}
         set delay_row {}
         set transition_row {}
         set delay_side_row {}
         set transition_side_row {}
         foreach load $loads {
-            lassign [point $merged $slew $load] delay transition delay_label transition_label
+            lassign [point $merged $slew $load] delay transition delay_label transition_label crossings
+            lappend crossing_row $crossings
             lappend delay_row [format %.6g $delay]
             lappend transition_row [format %.6g $transition]
             lappend delay_side_row $delay_label
@@ -530,12 +604,14 @@ proc ::epocharc::char::delay_tables {group} {
         lappend transitions $transition_row
         lappend delay_sides $delay_side_row
         lappend transition_sides $transition_side_row
+        lappend crossing_rows $crossing_row
     }
     set edge [dict get $group edge]
     set result [dict create]
     foreach table [dict get $group tables] {
         if {$table eq "cell_$edge"} {
-            dict set result $table [dict create index_1 $slews index_2 $loads values $delays side $delay_sides]
+            dict set result $table [dict create index_1 $slews index_2 $loads values $delays side $delay_sides \
+                crossings $crossing_rows]
         } else {
             dict set result $table [dict create index_1 $slews index_2 $loads values $transitions side $transition_sides]
         }

@@ -100,7 +100,7 @@ proc ::epocharc::devices::worst {errors} {
     set found ""
     foreach pair $errors {
         lassign $pair gate error
-        if {![::epocharc::fit::is_number $error]} {
+        if {![::epocharc::is_number $error]} {
             ::epocharc::fail DEVICES "the prediction error at $gate V is '$error'"
         }
         if {$found eq "" || abs($error) > abs([lindex $found 1])} {

@@ -16,11 +16,6 @@ namespace eval ::epocharc::fit {
     variable start_alpha 1.3
 }
 
-# a finite number; Tcl takes nan and inf as doubles
-proc ::epocharc::fit::is_number {value} {
-    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
-}
-
 proc ::epocharc::fit::kelvin {celsius} {
     variable zero_celsius
     return [expr {$celsius + $zero_celsius}]
@@ -246,7 +241,7 @@ proc ::epocharc::fit::joint {points estimates} {
         }
         lassign $point vgs kelvin measured
         foreach value $point {
-            if {![::epocharc::fit::is_number $value]} {
+            if {![::epocharc::is_number $value]} {
                 ::epocharc::fail FIT "a fitted point holds '$value', not a number"
             }
         }

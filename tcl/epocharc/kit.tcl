@@ -26,6 +26,23 @@ proc ::epocharc::kit::parse_corner {corner} {
         vdd [format_number $vdd] suffix [string trimleft $suffix _]]
 }
 
+# The kit as a check at a corner sees it: read at that corner, or, for a
+# corner the kit does not ship (a suffix such as _scaled), read at another
+# corner of the same process and supply, with the corner's own temperature.
+proc ::epocharc::kit::at_corner {command corner} {
+    set kit [::epocharc::require_kit $command]
+    if {[dict get $kit corner] eq $corner} {
+        return $kit
+    }
+    set conditions [parse_corner $corner]
+    set read [parse_corner [dict get $kit corner]]
+    if {[dict get $conditions suffix] eq "" || [dict get $conditions process] ne [dict get $read process]
+            || [dict get $conditions vdd] != [dict get $read vdd]} {
+        ::epocharc::fail NOKIT "$command: the kit is read at [dict get $kit corner], not at $corner"
+    }
+    return [dict merge $kit [dict create temp [dict get $conditions temp]]]
+}
+
 proc ::epocharc::kit::format_number {value} {
     return [::epocharc::libread::format_number $value]
 }

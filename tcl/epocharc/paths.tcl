@@ -152,10 +152,9 @@ proc ::epocharc::check_paths {args} {
             cmd_usage_error "check_paths" "$key is required"
         }
     }
-    set kit [require_kit "check_paths"]
     set corner $keys(-corner)
-    if {[dict get $kit corner] ne $corner} {
-        fail PATHS "check_paths: the kit is read at [dict get $kit corner], not at $corner"
+    if {[catch {::epocharc::kit::at_corner "check_paths" $corner} kit]} {
+        fail PATHS $kit
     }
     set count $::epocharc::paths::count
     if {[info exists keys(-paths)]} {

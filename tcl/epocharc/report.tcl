@@ -48,18 +48,26 @@ proc ::epocharc::leave_out {args} {
     return $left_out($corner,$cell_name)
 }
 
-::epocharc::define_cmd_args "report_left_out" {[-corner corner] path}
+::epocharc::define_cmd_args "report_left_out" {[-corner corners] path}
 
 proc ::epocharc::report_left_out {args} {
     parse_key_args "report_left_out" args keys {-corner} flags {}
     check_argc "report_left_out" $args 1
-    set pattern [expr {[info exists keys(-corner)] ? "$keys(-corner),*" : "*"}]
-    set lines {}
-    foreach name [lsort [array names ::epocharc::left_out $pattern]] {
-        lassign [split $name ,] corner cell_name
-        lappend lines "epocharc:left_out:$corner/$cell_name  at $corner, $::epocharc::left_out($name)"
+    set patterns *
+    if {[info exists keys(-corner)]} {
+        set patterns [lmap corner $keys(-corner) {
+            kit::parse_corner $corner
+            string cat $corner ,*
+        }]
     }
-    foreach measured [report::measured_cells $pattern] {
+    set lines {}
+    foreach pattern $patterns {
+        foreach name [lsort [array names ::epocharc::left_out $pattern]] {
+            lassign [split $name ,] corner cell_name
+            lappend lines "epocharc:left_out:$corner/$cell_name  at $corner, $::epocharc::left_out($name)"
+        }
+    }
+    foreach measured [concat {*}[lmap pattern $patterns {report::measured_cells $pattern}]] {
         if {![dict exists $measured omitted]} {
             continue
         }

@@ -141,18 +141,28 @@ proc ::epocharc::char::constraint_search {spec} {
                 dict set phases inner $key $entry
             }
         }
-        set first [dict get $phases first]
-        set first_ends [dict map {key entry} $first {dict get $wide $key}]
-        set found [search_deck $spec first $first $first_ends {} \
-            [list -method halving -steps $::epocharc::char::steps -resolution 0] log]
-        foreach phase {edge inner} width [list $seed_width $inner_width] {
+        # seeds from another corner take every entry into one seeded phase
+        if {[dict exists $spec seeds]} {
+            set phases [dict create seeded $entries]
+            set phase_names seeded
+            set widths [list $seed_width]
+            set found [dict create values [dict get $spec seeds] steps {} floors {} calls 0]
+        } else {
+            set phase_names {edge inner}
+            set widths [list $seed_width $inner_width]
+            set first [dict get $phases first]
+            set first_ends [dict map {key entry} $first {dict get $wide $key}]
+            set found [search_deck $spec first $first $first_ends {} \
+                [list -method halving -steps $::epocharc::char::steps -resolution 0] log]
+        }
+        foreach phase $phase_names width $widths {
             set rest [dict get $phases $phase]
             if {![dict size $rest]} {
                 continue
             }
             set seeded [dict create]
             dict for {key entry} $rest {
-                set seed [seed_value [dict get $found values] $key]
+                set seed [expr {$phase eq "seeded" ? [dict get $found values $key] : [seed_value [dict get $found values] $key]}]
                 set seeded_ends [dict create pass [expr {$seed + $width}] fail [expr {$seed - $width}]]
                 if {[dict exists $wide $key floor]} {
                     set floor [dict get $wide $key floor]

@@ -43,8 +43,10 @@ proc ::epocharc::spice::open {deck_path} {
     set digest [::epocharc::cache::deck_digest $deck]
     set id spice[incr serial]
     set root [file rootname [file tail $deck]]
+    set temperature ""
+    regexp -line -nocase {^\s*\.temp\s+(\S+)} [::epocharc::read_text $deck] -> temperature
     set sessions($id) [dict create \
-        deck $deck folder [file dirname $deck] digest $digest \
+        deck $deck folder [file dirname $deck] digest $digest temperature $temperature \
         channel "" pid "" params [dict create] runs 0 \
         output $root.$id.data log [file join [file dirname $deck] $root.log]]
     return $id
@@ -177,6 +179,7 @@ proc ::epocharc::spice::tran {id args} {
         foreach line $lines {
             regexp {No\. of Data Rows\s*:\s*(\d+)} $line -> rows
         }
+        check_temperature $deck [dict get $state temperature] $lines
         if {$rows eq ""} {
             ::epocharc::fail SPICE "$deck: ngspice reported no transient data"
         }
@@ -199,6 +202,29 @@ proc ::epocharc::spice::tran {id args} {
     ::epocharc::cache::store $key $text
     dict incr totals transients
     return $wave
+}
+
+# A deck that states its temperature must run there: an option temp set
+# before a reset is dropped without a message.
+proc ::epocharc::spice::check_temperature {deck temperature lines} {
+    if {$temperature eq ""} {
+        return
+    }
+    set ran {}
+    foreach line $lines {
+        if {[regexp {Doing analysis at TEMP = (\S+)} $line -> value]} {
+            lappend ran $value
+        }
+    }
+    if {![llength $ran]} {
+        ::epocharc::fail SPICE "$deck: ngspice reported no analysis temperature"
+    }
+    foreach value $ran {
+        if {![::epocharc::is_number $value] || ![::epocharc::is_number $temperature]
+                || abs($value - $temperature) > 1e-6} {
+            ::epocharc::fail SPICE "$deck: the deck states $temperature C and ngspice ran at $value C"
+        }
+    }
 }
 
 proc ::epocharc::spice::check_end {wave stop label} {

@@ -67,7 +67,7 @@ proc ::epocharc::devices::read_sweep {path log_text temperatures widths vdd type
             ::epocharc::fail DEVICES "$path: ngspice ran no analysis at $temperature C\
                 ([llength $ran] of [llength $temperatures] temperatures)"
         }
-        if {![::epocharc::fit::is_number $value] || abs($value - $temperature) > 1e-6} {
+        if {![::epocharc::is_number $value] || abs($value - $temperature) > 1e-6} {
             ::epocharc::fail DEVICES "$path: the sweep asked for $temperature C and ngspice ran at $value C"
         }
     }
@@ -95,7 +95,7 @@ proc ::epocharc::devices::read_sweep {path log_text temperatures widths vdd type
             ::epocharc::fail DEVICES "$path:$number: [llength $words] columns, not $columns"
         }
         foreach word $words {
-            if {![::epocharc::fit::is_number $word]} {
+            if {![::epocharc::is_number $word]} {
                 ::epocharc::fail DEVICES "$path:$number: '$word' is not a number"
             }
         }

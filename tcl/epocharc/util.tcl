@@ -3,6 +3,11 @@ proc ::epocharc::fail {kind message} {
     return -code error -errorcode [list EPOCHARC $kind] $message
 }
 
+# a finite number; Tcl takes nan and inf as doubles
+proc ::epocharc::is_number {value} {
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+}
+
 proc ::epocharc::note {message} {
     puts stdout $message
     flush stdout

@@ -11,17 +11,26 @@ LINE = re.compile(rf"^(\S+) (\S+) (\S+) (\S+) (\S+) at {NUMBER} ns, {NUMBER} ns:
                   rf"second bisection {NUMBER} ns \(.*\), difference \S+ ps, bound \S+ ps, (pass|FAIL)$")
 
 
-def gate_entries(path=REPORT):
+CORNER = re.compile(r"^corner (\S+), library ")
+
+
+# entries of one corner's section of the report
+def gate_entries(path=REPORT, corner="tt_025C_1v80"):
     assert path.exists(), f"{path} is missing; flows/constraints.tcl writes it"
     entries = {}
+    current = None
     for line in path.read_text().splitlines():
+        heading = CORNER.match(line)
+        if heading:
+            current = heading.group(1)
+            continue
         found = LINE.match(line)
-        if found:
+        if found and current == corner:
             cell, pin, related, timing_type, table, related_slew, constrained_slew, _, second, _ = \
                 found.groups()
             entries[(cell, pin, related, timing_type, table)] = (float(related_slew), float(constrained_slew),
                                                                    float(second) * 1e-9)
-    assert entries, f"{path} holds no searched entry"
+    assert entries, f"{path} holds no searched entry at {corner}"
     return entries
 
 
@@ -45,15 +54,23 @@ def test_gate_setup_entry_against_a_hand_run(tmp_path):
 
 
 def test_gate_report_lines_are_read():
-    entries = gate_entries()
-    assert ("sky130_fd_sc_hd__dfrtp_1", "D", "CLK", "hold_rising", "fall_constraint") in entries
-    assert ("sky130_fd_sc_hd__dlxtn_1", "D", "GATE_N", "setup_rising", "rise_constraint") in entries
-    assert len(entries) == 10, "ten constraint tables of the sample have two slew axes"
+    for corner in ("tt_025C_1v80", "tt_125C_1v80_scaled"):
+        entries = gate_entries(corner=corner)
+        assert ("sky130_fd_sc_hd__dfrtp_1", "D", "CLK", "hold_rising", "fall_constraint") in entries
+        assert ("sky130_fd_sc_hd__dlxtn_1", "D", "GATE_N", "setup_rising", "rise_constraint") in entries
+        assert len(entries) == 10, "ten constraint tables of the sample have two slew axes"
+
+    # the two corners' sections are read apart
+    cold = gate_entries()[("sky130_fd_sc_hd__dfrtp_1", "D", "CLK", "setup_rising", "fall_constraint")][2]
+    hot = gate_entries(corner="tt_125C_1v80_scaled")[
+        ("sky130_fd_sc_hd__dfrtp_1", "D", "CLK", "setup_rising", "fall_constraint")][2]
+    assert cold != hot
 
 
 def test_a_garbled_report_line_is_not_taken(tmp_path):
     garbled = tmp_path / "hd_sample.txt"
-    garbled.write_text("sky130_fd_sc_hd__dfrtp_1 D CLK setup_rising rise_constraint at 0.5 ns, 0.5 ns: "
+    garbled.write_text("corner tt_025C_1v80, library lib/hd_sample__tt_025C_1v80.lib, bound 5% or 2 ps\n"
+                       "sky130_fd_sc_hd__dfrtp_1 D CLK setup_rising rise_constraint at 0.5 ns, 0.5 ns: "
                        "table 0.10585 ns, second bisection x ns (RESET_B=1), difference +0.29 ps, "
                        "bound 5.28 ps, pass\n")
     with pytest.raises(AssertionError, match="holds no searched entry"):

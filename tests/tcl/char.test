@@ -168,10 +168,10 @@ test char-2.5 {nothing to pick from is refused} -body {
     ::epocharc::char::slowest {}
 } -returnCodes error -result {no side state to pick from}
 
-test char-2.6 {delay and transition take their own slowest state, in both orders} -body {
-    list [::epocharc::char::slowest_figures {{0.31 0.06 {CLK=0 D=0}} {0.35 0.04 {CLK=1 D=1}}}] \
-        [::epocharc::char::slowest_figures {{0.35 0.04 {CLK=1 D=1}} {0.31 0.06 {CLK=0 D=0}}}]
-} -result {{0.35 0.06 {CLK=1 D=1} {CLK=0 D=0}} {0.35 0.06 {CLK=1 D=1} {CLK=0 D=0}}}
+test char-2.6 {delay and transition take their own slowest state, in both orders, and the node crossings follow the delay} -body {
+    list [::epocharc::char::slowest_figures {{0.31 0.06 {CLK=0 D=0} {n1 0.1}} {0.35 0.04 {CLK=1 D=1} {n1 0.2}}}] \
+        [::epocharc::char::slowest_figures {{0.35 0.04 {CLK=1 D=1} {n1 0.2}} {0.31 0.06 {CLK=0 D=0} {n1 0.1}}}]
+} -result {{0.35 0.06 {CLK=1 D=1} {CLK=0 D=0} {n1 0.2}} {0.35 0.06 {CLK=1 D=1} {CLK=0 D=0} {n1 0.2}}}
 
 test char-2.7 {a garbled transition is refused} -body {
     ::epocharc::char::slowest_figures {{0.31 0.06 a} {0.35 x b}}

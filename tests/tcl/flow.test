@@ -23,10 +23,10 @@ proc home_copy {name {patch ""}} {
     return $home
 }
 
-# The cell loop of flows/library.tcl runs in a tclsh of its own, with a
-# build folder of its own, so that it never deletes a library that a flow
-# built. Grids of two slews by two loads without refinement keep the gates
-# quick to characterise.
+# The cell loop of flows/library.tcl and the flows' two reports run in a
+# tclsh of its own, with a build folder of its own, so that it never deletes
+# a library that a flow built. Grids of two slews by two loads without
+# refinement keep the gates quick to characterise.
 proc run_flow {name home cells {prelude ""}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
@@ -39,7 +39,9 @@ proc run_flow {name home cells {prelude ""}} {
         {proc ::epocharc::kit::cell_grid {args} {return {index_1 {0.01 1.5} index_2 {0.0005 0.174876}}}} \
         {set ::epocharc::char::rounds 1} \
         $prelude \
-        [list source [file join $::repo flows library.tcl]]] \n]
+        [list source [file join $::repo flows library.tcl]] \
+        {report_left_out $reports/left_out.txt} \
+        {report_grid $reports/grid.txt}] \n]
     set path [file join $folder flow.tcl]
     ::epocharc::write_text $path $script
     set saved [array get ::env EPOCHARC_*]

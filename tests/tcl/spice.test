@@ -215,6 +215,39 @@ test spice-options-1.1 {an unknown session fails} -body {
     ::epocharc::spice::tran spice0 -stop 1e-9 -step 1e-12 -nodes v(y)
 } -returnCodes error -result {no ngspice session spice0}
 
+# temperature read back
+
+test spice-temperature-1.0 {every analysis must run at the temperature the deck states} -body {
+    set lines {{Doing analysis at TEMP = 125.000000 and TNOM = 27.000000} {No. of Data Rows : 10}}
+    list [catch {::epocharc::spice::check_temperature deck.sp 125.0 $lines}] \
+        [catch {::epocharc::spice::check_temperature deck.sp 125 [lreplace $lines 0 0 \
+            {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000}]} message] $message
+} -result {0 1 {deck.sp: the deck states 125 C and ngspice ran at 27.000000 C}}
+
+test spice-temperature-1.1 {no analysis line, or a garbled one, fails} -body {
+    list [catch {::epocharc::spice::check_temperature deck.sp 125 {{No. of Data Rows : 10}}} message] $message \
+        [catch {::epocharc::spice::check_temperature deck.sp 125 {{Doing analysis at TEMP = nan and TNOM = 27}}}]
+} -result {1 {deck.sp: ngspice reported no analysis temperature} 1}
+
+test spice-temperature-1.2 {a second analysis at another temperature fails} -body {
+    catch {::epocharc::spice::check_temperature deck.sp -40 {{Doing analysis at TEMP = -40.000000 and TNOM = 27}
+        {Doing analysis at TEMP = -39.000000 and TNOM = 27}}} message
+    set message
+} -result {deck.sp: the deck states -40 C and ngspice ran at -39.000000 C}
+
+test spice-temperature-1.3 {a session at 125 C reads its temperature back and runs} -body {
+    set folder [file join $::scratch hot]
+    set cell [::epocharc::deck::cell_copy sky130_fd_sc_hd__inv_1 $folder]
+    set text [::epocharc::deck::fill $::template [dict create HEADER [::epocharc::deck::header $::kit 125 \
+        [file tail $cell]] SLEW 100p LOAD 5f]]
+    ::epocharc::write_text [file join $folder hot.sp] $text
+    set hot [::epocharc::spice::open [file join $folder hot.sp]]
+    set wave [::epocharc::spice::tran $hot -stop 1e-9 -step 1e-12 -nodes $nodes]
+    set stated [dict get [::epocharc::spice::session $hot] temperature]
+    ::epocharc::spice::close $hot
+    list $stated [expr {[delay $wave] > [delay $fast]}]
+} -result {125 1}
+
 test spice-close-1.0 {close ends every session} -body {
     ::epocharc::spice::close
     array size ::epocharc::spice::sessions
