@@ -22,11 +22,11 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
    * - ``compare_reference``
      - ``compare_reference cell [-report path]``
    * - ``char_arcs``
-     - ``char_arcs -corner corner [-jobs count] [-preamble long|short] [-stop fixed|follow] [-search halving|illinois] [-loads row|point] [-arcs arc_ids] [cell ...]``
+     - ``char_arcs -corner corner [-jobs count] [-preamble long|short] [-stop fixed|follow] [-search halving|illinois] [-loads row|point] [-arcs arc_ids] [-kinds {pincap delay constraint}] [-grids corner] [-seeds corner] [cell ...]``
    * - ``write_liberty``
      - ``write_liberty -corner corner [-cells cells] [-library name] [-comment text] path``
    * - ``report_left_out``
-     - ``report_left_out [-corner corner] path``
+     - ``report_left_out [-corner corners] path``
    * - ``report_grid``
      - ``report_grid [-corner corner] path``
    * - ``leave_out``
@@ -39,6 +39,12 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``check_libraries [-design file] library ...``
    * - ``fit_devices``
      - ``fit_devices -cells cells [-fit temperatures] [-judge temperatures] [-extrapolate temperatures] [-netlists folder] [-jobs count] [-json path] [-report path] [-misses path]``
+   * - ``scale_corner``
+     - ``scale_corner -from corner -to corner -calibration {corner corner} [-jobs count] [cell ...]``
+   * - ``judge_corner``
+     - ``judge_corner [-jobs count] [-report path] corner``
+   * - ``kit_trial``
+     - ``kit_trial -from corner -calibration {corner corner} -reference corner [-report path] [cell ...]``
 
 read_kit
 --------
@@ -201,6 +207,12 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
      - ``row`` (default) runs the loads of a table row as instances of one transient, ``point`` runs every load in a deck and session of its own, one transient a point, for the benchmark ``make bench-rows``
    * - ``-arcs``
      - arc identifiers to characterise, each as ``ID`` or ``ID:rise`` or ``ID:fall`` for one edge's tables; every confirmed arc by default
+   * - ``-kinds``
+     - the kinds of table to characterise, ``pincap``, ``delay`` and ``constraint`` by default
+   * - ``-grids``
+     - takes the delay grids of another corner's tables as they stand, runs their grid points only and refines nothing (the calibration tables of a scaled corner)
+   * - ``-seeds``
+     - starts every constraint and pulse-width search from another corner's table value, with the seeded bracket widened as needed (the constraints of a scaled corner)
    * - reads
      - the discovery, ``confirmations(CELL)``, the cell's ``extracted`` netlist, the kit's combined models through the model wrapper
    * - writes
@@ -209,6 +221,8 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
      - ``tables(CORNER,CELL)``, with ``omitted`` holding each arc left out and its reason
    * - prints
      - transients, ngspice sessions, core-seconds, grid centres over the midpoint limit and arcs left out for each cell
+
+The corner's temperature is stated in each deck, and every transient's analysis temperature is read back from ngspice's output, so a deck that runs at another temperature stops its table. A corner away from the kit's own, such as ``tt_n40C_1v80``, runs at its temperature with the thresholds of the kit corner read.
 
 write_liberty
 -------------
@@ -235,7 +249,7 @@ Writes one library for one corner from the discovery and the tables. The header 
 report_left_out
 ---------------
 
-Writes the cells and arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason. Cells come first, as ``epocharc:left_out:CORNER/CELL  at CORNER, REASON``, then arcs, as ``epocharc:left_out:CORNER/CELL/ARC  at CORNER, REASON``. With ``-corner`` only that corner's lines are written. The file is written, with its header line only, when nothing is left out.
+Writes the cells and arcs left out of the libraries, one line for each, as the key that ``signoff/pending`` must hold and its reason. Cells come first, as ``epocharc:left_out:CORNER/CELL  at CORNER, REASON``, then arcs, as ``epocharc:left_out:CORNER/CELL/ARC  at CORNER, REASON``. With ``-corner`` only the lines of the corners it lists are written. The file is written, with its header line only, when nothing is left out.
 
 leave_out
 ---------
@@ -409,6 +423,53 @@ Sweeps every device flavour that the named cells use, and ``pfet_01v8`` beside t
 
 Every temperature must lie on the sweep grid of -40 to 150 C in 5 C steps. The fitted laws of the last run are kept in ``::epocharc::devices::fits`` by model and width. ``flows/devices.tcl`` (``make devices``) fits every width of the sample and full cells and writes ``reports/devices/fits.txt``, and the sample and full flows fit the widths of their own cells.
 
+scale_corner
+------------
+
+Writes the tables of a scaled corner (``tt_125C_1v80_scaled``) from the tables of the source corner, the device fits and the tables of two calibration corners on the same grids. Every delay and slew entry is predicted in both forms described in the temperature scaling section of the method chapter, and an entry whose source delay is below 15% of the input ramp is run at the corner instead. Constraint, pulse-width and pin capacitance tables are characterised at the corner by ``char_arcs`` with ``-seeds``. The corner's tables take the calibrated form until ``judge_corner`` chooses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``-from``
+     - the source corner, whose delay tables must carry the node crossings that ``char_arcs`` records
+   * - ``-to``
+     - the scaled corner, a corner name with a suffix
+   * - ``-calibration``
+     - two corners characterised with ``char_arcs -kinds delay -grids`` on the source grids
+   * - reads
+     - ``tables`` of the source and calibration corners, ``::epocharc::devices::fits``, the discovery and the switch-level model of each cell
+   * - sets
+     - ``tables(CORNER,CELL)`` and ``::epocharc::corner::scaled``
+   * - fails
+     - missing fits or tables, an entry whose stage chain cannot be traced or whose calibration is singular, and any stopped run at the corner
+
+judge_corner
+------------
+
+Runs ngspice at the scaled corner's temperature over the judging list of every delay and slew table (each grid point of the first and last rows and columns and the centre of every interval along them), compares both forms with the runs, and writes each arc in the form that passes, calibrated first. An arc that passes in neither is left out and kept in ``omitted`` with its worst error in each form, so that ``report_left_out`` lists it. The report gives the worst error of each arc in each form and a histogram of the errors of each arc class and form, with the direct entries counted apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``corner``
+     - a corner written by ``scale_corner``
+   * - ``-report``
+     - the text report
+   * - returns
+     - for each cell and arc the chosen form and the errors of both forms, and the report lines
+
+kit_trial
+---------
+
+Tries both temperature forms on the kit's own tables, as a comparison that bounds nothing. The form from the fits alone predicts the kit's entry at the reference corner (``tt_100C_1v80``) from its 25 C entry with the project's stage shares, and the calibrated form's predicted ratio to 25 C from the project's tables is compared with the kit's ratio, entry by entry at the project's grid points. The report holds a histogram of each arc class and form.
+
 Error codes
 -----------
 
@@ -444,5 +505,11 @@ Error codes
      - a device sweep that did not run, ran at another temperature than asked, or is garbled, truncated or without current
    * - ``EPOCHARC FIT``
      - a fit that misses one of its limits, or normal equations that cannot be solved
+   * - ``EPOCHARC SCALE``
+     - a scaled corner that cannot be predicted: missing fits or tables, a stage chain that cannot be traced, or a singular calibration
+   * - ``EPOCHARC JUDGE``
+     - a judging list or error that cannot be formed, or a value that is not a number
+   * - ``EPOCHARC TRIAL``
+     - a kit Liberty missing for the trial's reference corner
    * - ``EPOCHARC MODELS``
      - a model section, include or device that cannot be read, or a model wrapper whose currents differ from the kit's section

@@ -18,8 +18,8 @@ First review
    * - R1
      - A single 125 C factor for a whole arc cannot hold 5%. The kit's 100 C to 25 C ratio of dlxtn_1 D to Q fall runs from 0.87 at (1.5 ns, 0.5 fF) to 1.13 at (0.01 ns, 162 fF), and the best single factor is still 12.9% off.
      - serious
-     - Each entry is predicted on its own, from the threshold shift of the first stage and the share of each stage at that point, with a calibrated form beside the one from fits alone. Temperature scaling is not built yet.
-     - ``epocharc:scaling:temperature`` and ``epocharc:judge:unseen_points`` on the pending list
+     - Each entry is predicted on its own, from the threshold shift of the first stage and the share of each stage at that point, with a calibrated form beside the one from fits alone. Both are tried on the kit's own 25 C and 100 C tables.
+     - ``reports/corners/kit_trial.txt``, and ``judge_corner`` at 125 C on dlxtn_1 D to Q at (1.5 ns, 0.5 fF) and (0.01 ns, 162 fF), two corners of its judging list, in ``reports/corners/tt_125C_1v80_scaled.txt``
    * - R2
      - Taking dfrtp_1's transmission gate as the loop cut gives ``clocked_on : "!CLK"``, and edfxtp_1's 4-cycle through the master mux turns into extra loops.
      - serious
@@ -58,7 +58,7 @@ First review
    * - R9
      - The full build was put at about 100 minutes on 8 cores, and dfbbp_1 alone needs 26.8 core-minutes a corner.
      - serious
-     - The figure is restated after the first measured full run. At 25 C alone, ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, with 4682 core-seconds of ``char_arcs`` (dfbbp_1 1781, sdfxtp_1 1119, edfxtp_1 871, dfrtp_1 499, dlclkp_4 256, dlxtn_1 156), while a CI run used the other 2 cores. The scaled corners are not built yet.
+     - The figure is restated after the first measured full run. At 25 C alone, ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, with 4682 core-seconds of ``char_arcs`` (dfbbp_1 1781, sdfxtp_1 1119, edfxtp_1 871, dfrtp_1 499, dlclkp_4 256, dlxtn_1 156), while a CI run used the other 2 cores. The scaled corners of the full build are not built yet.
      - ``epocharc:signoff:hd_full`` on the pending list
    * - R10
      - dlxtn_1 D to Q fall is slowest at 125 C at (0.01 ns, 175 fF) but 25% slower at 25 C at (1.5 ns, 0.5 fF), so one slowest temperature per arc is wrong.
@@ -112,7 +112,7 @@ A second reading of the plan worked six more cases through it without simulating
    * - 3
      - The calibrated temperature form fits two weights for each entry to two direct tables, so it matches them whatever the sign of alpha_T, and a library that takes the form that passes hides the alpha_T fault.
      - serious
-     - The fits-only form is always judged on its own and gated at 125 C on named arcs that pass in the healthy build, and the alpha_T fault is held to that gate whichever form is written. Temperature scaling is not built yet.
+     - The fits-only form is always judged on its own and gated at 125 C on named arcs that pass in the healthy build, and the alpha_T fault is held to that gate whichever form is written. ``judge_corner`` judges both forms of every arc, and the gate itself is not built yet.
      - ``epocharc:review:fits_only_gate`` on the pending list
    * - 4
      - CI never simulates a timed path, so a whole-path error at 125 C would land unseen, and the sample holds no combinational cell that a path needs.
@@ -415,7 +415,7 @@ A reading of the code at commit 058a0c1, a mutation score of the checking code (
 Review of the Release 2 plan
 ----------------------------
 
-Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C, and inv_1 at -40, 25, 85 and 125 C) sized the Release 2 plan before any of it was built, and the revised parts were then worked through on those runs. Each row below is added with the part that it guards. The rows for the scaled corner, the fits-only gate and the faults come with those parts.
+Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C, and inv_1 at -40, 25, 85 and 125 C) sized the Release 2 plan before any of it was built, and the revised parts were then worked through on those runs. Each row below is added with the part that it guards, and the rows for the fits-only gate, the slowest-temperature picks, the loops and the faults come with those parts. Rows R24 and R25 came out of the first build of the 125 C corner.
 
 .. list-table::
    :header-rows: 1
@@ -430,9 +430,39 @@ Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C
      - A temperature set by ``option temp`` before a ``reset`` is dropped without a message. inv_1 at 20 fF gave a fall of 111.30 ps at a requested 125 C, equal to 25 C to the digit, and 120.06 ps with the option set after the ``reset``.
      - serious
      - The device sweep sets ``option temp`` in its control loop with no ``reset`` after it, and every analysis is read back twice, from the ``Doing analysis at TEMP`` lines of the log in order and from a ``temper`` source written beside every point. A mismatch stops ``fit_devices`` with the file named.
-     - tcltest ``devices-job-1.1``, which runs a deck template with the ``reset`` after the option (``tests/cases/devices/sweep_reset_after_temp.sp``) and must fail at -40 C, ``devices-job-1.2``, ``devices-read-2.5`` to ``devices-read-2.9`` and ``devices-read-3.1`` to ``devices-read-3.5``, and the pytest ``test_hand_runs_are_at_their_temperatures``
+     - tcltest ``devices-job-1.1``, which runs a deck template with the ``reset`` after the option (``tests/cases/devices/sweep_reset_after_temp.sp``) and must fail at -40 C, ``devices-job-1.2``, ``devices-read-2.5`` to ``devices-read-2.9`` and ``devices-read-3.1`` to ``devices-read-3.5``, the pytest ``test_hand_runs_are_at_their_temperatures``, and for the characterisation decks, which state ``.temp`` and have every transient's temperature read back, ``spice-temperature-1.0`` to ``spice-temperature-1.3``
    * - R17
      - A separate fit at each temperature trades alpha against V_T. pfet_01v8_hvt at 0.42 um gave alpha 1.77, 1.45 and 1.52 and V_T 0.899, 0.880 and 0.760 V at -40, 25 and 85 C, and the averaged law missed the current at 1.2 V by up to 17%.
      - serious
      - One joint fit for each flavour and width over the three fit temperatures, with one alpha and standard errors from the covariance. In the run that wrote ``reports/devices/fits.txt`` (commit aa7c8e4) every one of the 17 pairs of flavour and width stayed within 3.7% at 0, 50 and 125 C and within 5.3% at 150 C.
      - tcltests ``fit-joint-1.1`` to ``fit-joint-1.7`` and ``fit-limits-1.1`` to ``fit-limits-1.11``, the pytest ``test_fit_against_an_independent_fit``, and the prediction columns of ``reports/devices/fits.txt``
+   * - R18
+     - The form from the fits alone leaves slow-edge entries out. On inv_1 from 25 to 125 C it held 3.2% at 0.01 ns and was 6% to 39% off at 0.2 and 1.5 ns, light loads worst.
+     - serious
+     - The calibrated form is built in the same step, and the library takes, arc by arc, the form that passes. In the sample at 125 C the form from the fits alone failed on all 12 delay arcs (worst -7.2% to -27.5%), and the calibrated form passed on all 12 (worst -3.16%).
+     - the histograms of each arc class and form in ``reports/corners/tt_125C_1v80_scaled.txt``
+   * - R19
+     - A slew carried by the last stage's factor alone misses. inv_1's fall slew at 0.01 ns and 20 fF grows by 1.17 from 25 to 125 C where f is 1.11.
+     - serious
+     - Slews take the same two terms with the last stage's factor, and the calibrated weights. In the sample at 125 C the calibrated slews held -5.86% at worst (within 2 ps), and the slews from the fits alone reached -27.5%.
+     - the slew histograms of ``reports/corners/tt_125C_1v80_scaled.txt``
+   * - R20
+     - The calibrated form misses ramp-dominated entries. inv_1's fall at 1.5 ns and 0.5 fF is -10.1, -22.4, -10.1 and +3.6 ps at -40, 25, 85 and 125 C, and its two terms are 5.9 degrees apart.
+     - serious
+     - An entry whose 25 C delay is below 15% of slew/0.6 is run at the corner in both forms, named in the library's header comment and counted apart by the judge. The sample has 193 such entries (inv_1 87, nand2_1 76, mux2_1 18, buf_1 12).
+     - ``judge_corner``'s direct points in ``reports/corners/tt_125C_1v80_scaled.txt``, and tcltests ``scale-direct-1.1``, ``corner-scale-3.1`` and ``corner-scale-3.2``
+   * - R23
+     - The kit trial cannot try the calibrated form, because the kit ships tt only at 25 and 100 C.
+     - moderate
+     - The form from the fits alone is held to the kit's 100 C tables, and the calibrated form's ratio d(100)/d(25) from the project's tables to the kit's ratio, after the calibration tables are built.
+     - ``reports/corners/kit_trial.txt``
+   * - R24
+     - Two nearly parallel terms make the exact two-weight solve extrapolate wildly. dlxtn_1 GATE_N to Q fall at (0.01 ns, 61.8 fF) had terms 2.3 degrees apart, weights a = -6300 and b = 240, and a prediction 6.25% above ngspice at 125 C. dfrtp_1 RESET_B to Q fall at (53 ps, 65.9 fF), inside the table where the judging list does not reach, had terms 0.0 degrees apart and was 10.0% low, found by ``signoff``'s ``arcs`` check.
+     - serious
+     - Terms closer than 5 degrees to parallel are fitted along their common direction only, by the pseudo-inverse with the small singular value dropped. Both entries then pass, and all 236 ``arcs`` items of ``signoff`` pass at both corners.
+     - tcltests ``scale-calibrate-1.4``, ``scale-calibrate-1.5`` and ``scale-calibrate-1.7``, and ``signoff``'s ``arcs`` at ``tt_125C_1v80_scaled``
+   * - R25
+     - A latch whose clocked arc is left out is no model. With dlxtn_1's GATE_N to Q arc left out at 125 C, OpenSTA warned that the D to Q arc has no latch enable, and ``signoff``'s ``liberty`` check failed.
+     - serious
+     - A cell whose clocked arc misses its unseen points is left out of the corner whole, and listed at that corner.
+     - tcltests ``judge-clocked-1.1`` and ``judge-clocked-1.2``

@@ -15,7 +15,7 @@ The tool is the Tcl package ``epocharc``, loaded into plain ``tclsh``. Every com
 Flow
 ----
 
-A flow is a Tcl script that a library engineer can read from top to bottom. The sample flow, which CI builds on every landing, characterises dfrtp_1 and the four gates that the timed paths run through (inv_1, buf_1, nand2_1 and mux2_1) at ``tt_025C_1v80``. The cell list is kept in ``flows/hd_sample_cells.tcl``, which ``flows/netlists.tcl`` reads too.
+A flow is a Tcl script that a library engineer can read from top to bottom. The sample flow, which CI builds on every landing, characterises dfrtp_1, dlxtn_1 and the four gates that the timed paths run through (inv_1, buf_1, nand2_1 and mux2_1) at ``tt_025C_1v80``, fits the devices of those cells, and scales the tables to ``tt_125C_1v80_scaled``. The cell list is kept in ``flows/hd_sample_cells.tcl``, which ``flows/netlists.tcl`` reads too.
 
 .. code-block:: tcl
 
@@ -30,8 +30,15 @@ A flow is a Tcl script that a library engineer can read from top to bottom. The 
    }
    char_arcs -corner tt_025C_1v80 -jobs $jobs
    write_liberty -corner tt_025C_1v80 build/lib/hd_sample__tt_025C_1v80.lib
-   report_left_out build/reports/left_out.txt
-   report_grid build/reports/grid.txt
+   fit_devices -cells $cells -jobs $jobs
+   char_arcs -corner tt_n40C_1v80 -kinds delay -grids tt_025C_1v80 -jobs $jobs
+   char_arcs -corner tt_085C_1v80 -kinds delay -grids tt_025C_1v80 -jobs $jobs
+   kit_trial -from tt_025C_1v80 -calibration {tt_n40C_1v80 tt_085C_1v80} -reference tt_100C_1v80
+   scale_corner -from tt_025C_1v80 -to tt_125C_1v80_scaled -calibration {tt_n40C_1v80 tt_085C_1v80} -jobs $jobs
+   judge_corner tt_125C_1v80_scaled -jobs $jobs -report reports/corners/tt_125C_1v80_scaled.txt
+   write_liberty -corner tt_125C_1v80_scaled build/lib/hd_sample__tt_125C_1v80_scaled.lib
+   report_left_out -corner {tt_025C_1v80 tt_125C_1v80_scaled} build/reports/left_out.txt
+   report_grid -corner tt_025C_1v80 build/reports/grid.txt
 
 A cell without a storage loop is combinational. Its output function comes from the switch-level model by truth table, and each input that the function depends on gets one ``combinational`` arc with its ``timing_sense``. An input that moves the output both ways (the select of mux2_1) is ``non_unate``, and its tables hold the slowest side state at each entry. The kit writes such a pin as a ``positive_unate`` and a ``negative_unate`` group, which ``compare_reference`` reads as one ``non_unate`` arc and names in its report.
 
@@ -82,7 +89,7 @@ Libraries are judged by the ``signoff`` command. Each configuration includes its
      - Cells
      - Run by
    * - ``signoff/hd_sample.toml``
-     - dfrtp_1, dlxtn_1, inv_1, buf_1, nand2_1, mux2_1
+     - dfrtp_1, dlxtn_1, inv_1, buf_1, nand2_1, mux2_1, at ``tt_025C_1v80`` and ``tt_125C_1v80_scaled``
      - CI on every landing
    * - ``signoff/hd_full.toml``
      - dfrtp_1, dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_1, dlclkp_4
@@ -99,7 +106,7 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
      - Caught by
    * - the active-low enable of dlxtn_1 read as active-high
      - ``tests/faults/dlxtn_enable_polarity.patch``: the clock tracer counts an ``_N`` pin name as one more inversion
-     - discovery finds no delay arc in dlxtn_1, the flow leaves it out, and ``liberty`` item ``sky130_fd_sc_hd__dlxtn_1/tt_025C_1v80/present`` fails. The move of an arc at 125 C waits for that corner
+     - discovery finds no delay arc in dlxtn_1, the flow leaves it out, and ``liberty`` item ``sky130_fd_sc_hd__dlxtn_1/tt_025C_1v80/present`` fails. Its ``[[fault]]`` at ``tt_125C_1v80_scaled`` is not written yet
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +121,7 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
    * - ``SIGNOFF FAIL``, ``SIGNOFF ERROR``
      - A check failed, or the configuration could not be read.
 
-``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``), grids over the midpoint limit (``grid``) and device fits over their bound (``fits``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). The unseen points of a scaled corner are judged when the corner is built, so they stand under the corner's ``present`` row.
+``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``), grids over the midpoint limit (``grid``) and device fits over their bound (``fits``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). ``judge_corner`` judges the unseen points of a scaled corner whenever the flow builds it, and writes only arcs that pass, so an arc that misses stands under its ``left_out`` key with its error.
 
 ``flows/check_pending.tcl`` holds the list to three reports, ``build/reports/left_out.txt`` and ``build/reports/grid.txt`` of the sample flow and ``build/reports/devices_misses.txt`` of ``flows/devices.tcl``. It fails on any of the following:
 
@@ -128,4 +135,4 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample, sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The budget for the sample as it stands is 15 minutes, with 200 s of tests.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, runs the constraint gate at both corners (``make constraints``, failing when its report differs from the committed one), maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample (with its parts at 25 C, the fits, the calibration tables, the 125 C corner and the judge), sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The sample flow rewrites the committed reports of ``reports/corners/``, and CI fails when they change.

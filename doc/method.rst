@@ -278,6 +278,59 @@ The figures below come from ``flows/devices.tcl`` with the code of commit aa7c8e
 
 One value of each fitted figure is recomputed in ``tests/py/test_device_fit_hand_check.py``: the sensitivity by a second ngspice run with its temperature stated in the deck text, the parameters and their errors by an independent fit of the raw sweep, one prediction error, and KI by the corrected Eq. (13) against a finite difference of the law.
 
+Temperature scaling
+-------------------
+
+The 125 C corner of the sample (``tt_125C_1v80_scaled``) is scaled from the 25 C tables by ``scale_corner``, one entry at a time. Each 25 C delay deck records the 50% crossing of every internal node that the related edge moves, as the switch-level model gives them. At each entry the path is traced back from the output, taking for each node the gate input of its stage that crossed last before it, until the related pin is reached. The entry is then split into the shares of the stages on the path. A slow ramp can move the first stage's output before the input's own 50% crossing, so the first share can be negative.
+
+Each stage's factor f_k(T) is the ratio at T to 25 C of the paper's step-input delay, Eq. (2) for a falling stage output and Eq. (3) for a rising one, with K and V_T of the devices on the conducting path that sets the node in the switch-level model. The devices of a path are taken in series, K_eff = 1 / sum(1/K_i) and V_T the largest of the devices of the conducting type. A node of a loop whose keeper is never cut is written against the keeper, and its stage takes the appendix form (Eqs. (A3) to (A6)), integrated numerically because the printed Eq. (A5) does not follow from Eq. (A4). The ramp term is the shift of the first stage's switching threshold, where the fitted pull-down and pull-up currents are equal, times slew/0.6 over the supply, with the sign of the input edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Form
+     - Delay
+     - Slew
+   * - from the fits alone
+     - d25 + R(T) + sum d_k (f_k(T) - 1)
+     - s25 + s25 (f_last(T) - 1)
+   * - calibrated
+     - d25 + a R(T) + b sum d_k (f_k(T) - 1)
+     - s25 + a R(T) + b s25 (f_last(T) - 1)
+
+The calibrated weights a and b are solved for each entry from the direct tables at -40 and 85 C, which ``char_arcs -kinds delay -grids tt_025C_1v80`` characterises on the 25 C grids, grid points only. An entry whose 25 C delay is below 15% of slew/0.6 is dominated by the wait for a near-threshold crossing, which neither form carries, so it is run directly at 125 C in both forms and named in the library's header comment (design review R20). Constraint, pulse-width and pin capacitance tables are characterised at 125 C with every search seeded from the 25 C value.
+
+``judge_corner`` runs ngspice at 125 C over the judging list and takes, arc by arc, the calibrated form where it passes and the form from the fits alone where only that passes. The bound is 5% or 2 ps, whichever is larger, over the whole list of the arc's delay and slew tables. The direct entries are judged too, and counted apart in the report. An arc that passes in neither form is left out of the library and stands on ``signoff/pending`` as ``epocharc:left_out:tt_125C_1v80_scaled/CELL/ARC`` with its worst error in each form.
+
+``kit_trial`` tries both forms on the kit's own tables, ``tt_025C_1v80`` to ``tt_100C_1v80``. The form from the fits alone predicts each kit entry with the project's stage shares scaled to the kit's 25 C value. The calibrated form needs tables at -40 and 85 C, which the kit does not ship, so only its predicted ratio d(100)/d(25) from the project's tables is compared with the kit's ratio (design review R23). The trial bounds nothing.
+
+The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of commit 2cdb3aa on 7 cores of this machine, which wrote the committed reports ``reports/corners/tt_125C_1v80_scaled.txt`` and ``reports/corners/kit_trial.txt`` and the committed library ``liberty/hd_sample__tt_125C_1v80_scaled.lib``. All 12 delay arcs passed in the calibrated form and none in the form from the fits alone, and 193 entries were run directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Arc class
+     - Calibrated, median and worst
+     - From the fits alone, median and worst
+   * - ``combinational`` delays, rise and fall
+     - -0.04% and -0.13%, -1.99% and -3.04%
+     - -9.28% and -3.22%, -14.07% and +17.56%
+   * - ``combinational`` slews, rise and fall
+     - -0.02% and -0.19%, -3.16% and -5.86%
+     - -12.39% and -5.58%, -27.53% and -12.71%
+   * - ``rising_edge`` (dfrtp_1) and ``falling_edge`` (dlxtn_1) delays
+     - within -1.71%
+     - -4.49% to -7.17% at the median, -9.96% at worst
+   * - ``clear`` (dfrtp_1) delays and slews
+     - -3.00% and -1.52% at worst
+     - +6.77% and -7.20% at worst
+
+The -5.86% slew lies within the 2 ps floor. Every judged entry of the form from the fits alone is slower in ngspice than predicted at the median, because the alpha-power law does not carry the near-threshold current that a slow ramp waits on. In the kit trial the calibrated ratio d(100)/d(25) agrees with the kit's to -0.5% to -3.0% at the median of each class, and the form from the fits alone predicts the kit's 100 C entries to -2.5% to -15% at the median.
+
+The constraint gate held all 28 entries at both corners, the worst at 125 C 1.90 ps apart (dfrtp_1 falling setup at 0.5 ns and 0.5 ns), and the timed paths held 8 of 8 at 125 C, worst -0.80%. In the first build of the corner, from an empty cache on 6 cores, the parts of the flow took 287 s at 25 C, 3 s for the fits, 184 s for the calibration tables, 131 s for the 125 C corner and 104 s for the judge.
+
 Bounds
 ------
 
