@@ -46,13 +46,7 @@ proc ::epocharc::corner::device_list {record names} {
 # Switch-level view of one stimulus: the levels after the related edge,
 # the moving nodes with their final levels, and the related pin's edge.
 proc ::epocharc::corner::stimulus_view {model stimulus} {
-    set steps [dict get $stimulus steps]
-    set vector [lindex $steps 0]
-    set values [::epocharc::switch_eval $model $vector]
-    foreach step [lrange $steps 1 end] {
-        set vector [dict merge $vector $step]
-        set values [::epocharc::switch_eval $model $vector -previous $values]
-    }
+    lassign [::epocharc::char::after_steps $model $stimulus] vector values
     set related ""
     foreach event [dict get $stimulus events] {
         dict set vector [dict get $event pin] [expr {[dict get $event edge] eq "rise" ? 1 : 0}]

@@ -191,13 +191,7 @@ proc ::epocharc::char::measured_delay {wave node stimulus tev rmp stop levels de
 # at, from the switch-level model. Their 50% crossings split a delay into
 # the shares of the stages on its path.
 proc ::epocharc::char::switching_nodes {model stimulus} {
-    set steps [dict get $stimulus steps]
-    set vector [lindex $steps 0]
-    set before [::epocharc::switch_eval $model $vector]
-    foreach step [lrange $steps 1 end] {
-        set vector [dict merge $vector $step]
-        set before [::epocharc::switch_eval $model $vector -previous $before]
-    }
+    lassign [after_steps $model $stimulus] vector before
     foreach event [dict get $stimulus events] {
         dict set vector [dict get $event pin] [expr {[dict get $event edge] eq "rise" ? 1 : 0}]
     }

@@ -198,10 +198,8 @@ proc ::epocharc::char::output_moves {model stimulus} {
     return 0
 }
 
-# Levels of every storage-loop node after the steps, from the switch-level
-# model. A node the model leaves unknown cannot be set by .ic, so it stops
-# the table.
-proc ::epocharc::char::stored_state {model loops stimulus what} {
+# input levels and node levels once the stimulus's steps are played
+proc ::epocharc::char::after_steps {model stimulus} {
     set steps [dict get $stimulus steps]
     set vector [lindex $steps 0]
     set values [::epocharc::switch_eval $model $vector]
@@ -209,6 +207,14 @@ proc ::epocharc::char::stored_state {model loops stimulus what} {
         set vector [dict merge $vector $step]
         set values [::epocharc::switch_eval $model $vector -previous $values]
     }
+    return [list $vector $values]
+}
+
+# Levels of every storage-loop node after the steps, from the switch-level
+# model. A node the model leaves unknown cannot be set by .ic, so it stops
+# the table.
+proc ::epocharc::char::stored_state {model loops stimulus what} {
+    lassign [after_steps $model $stimulus] vector values
     set state [dict create]
     foreach loop $loops {
         foreach node [dict get $loop nodes] {

@@ -489,3 +489,54 @@ def worst_error(gates, errors):
     assert errors.size, "no error to judge"
     worst = int(np.argmax(np.abs(errors)))
     return gates[worst], errors[worst]
+
+
+# every analysis temperature in an ngspice log, each of which must be celsius
+def logged_temperatures(output, celsius):
+    found = re.findall(r"^Doing analysis at TEMP = (\S+)", output, re.MULTILINE)
+    assert found, "the log has no analysis temperature"
+    try:
+        temperatures = [float(value) for value in found]
+    except ValueError:
+        raise AssertionError(f"the log has the garbled temperatures {found}") from None
+    assert all(value == float(celsius) for value in temperatures), \
+        f"the log shows {temperatures}, not {celsius} C"
+    return temperatures
+
+
+# a hand deck at a stated temperature, run in batch like cell_measures; the
+# deck text and the log come back too, so that a caller can show where the
+# temperature was set and where ngspice applied it
+def corner_measures(folder, name, netlists, body, measures, celsius):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlists = [netlists] if isinstance(netlists, Path) else list(netlists)
+    for netlist in netlists:
+        assert netlist.exists(), f"{netlist} is missing"
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* hand check deck {name} at {celsius:g} C",
+        f'.lib "{hand_models(folder)}" tt',
+        *[f'.include "{netlist}"' for netlist in netlists],
+        f".temp {celsius:g}",
+        f"vpwr vpwr 0 {VDD}",
+        "vgnd vgnd 0 0",
+        body,
+        *[f".meas tran {key} {expression}" for key, expression in measures.items()],
+        ".control\nset num_threads=1\n.endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env=environment(), timeout=600)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"ngspice -b {deck} ended with {result.returncode}:\n{output[-2000:]}"
+    logged_temperatures(output, celsius)
+
+    values = {}
+    for key in measures:
+        found = re.findall(rf"^\s*{key}\s*=\s*(\S+)", output, re.MULTILINE)
+        assert len(found) == 1, f"ngspice gave {len(found)} results for {key}:\n{output[-2000:]}"
+        try:
+            values[key] = float(found[0])
+        except ValueError:
+            raise AssertionError(f"{key} = {found[0]} is not a number") from None
+    return values, deck.read_text(), output
