@@ -313,38 +313,7 @@ def measure(folder, body, stop, measures):
 # body, run in batch; the log must show the analysis at 25 C, and every
 # named measure must print exactly one number
 def cell_measures(folder, name, netlists, body, measures):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlists = [netlists] if isinstance(netlists, Path) else list(netlists)
-    for netlist in netlists:
-        assert netlist.exists(), f"{netlist} is missing"
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* hand check deck {name}",
-        f'.lib "{hand_models(folder)}" tt',
-        *[f'.include "{netlist}"' for netlist in netlists],
-        ".temp 25",
-        f"vpwr vpwr 0 {VDD}",
-        "vgnd vgnd 0 0",
-        body,
-        *[f".meas tran {key} {expression}" for key, expression in measures.items()],
-        ".control\nset num_threads=1\n.endc",
-        ".end",
-    ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            env=environment(), timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"ngspice -b {deck} ended with {result.returncode}:\n{output[-2000:]}"
-    temperatures = re.findall(r"^Doing analysis at TEMP = (\S+)", output, re.MULTILINE)
-    assert temperatures and all(float(value) == 25.0 for value in temperatures), temperatures
-    values = {}
-    for key in measures:
-        found = re.findall(rf"^\s*{key}\s*=\s*(\S+)", output, re.MULTILINE)
-        assert len(found) == 1, f"ngspice gave {len(found)} results for {key}:\n{output[-2000:]}"
-        try:
-            values[key] = float(found[0])
-        except ValueError:
-            raise AssertionError(f"{key} = {found[0]} is not a number") from None
-    return values
+    return corner_measures(folder, name, netlists, body, measures, 25)[0]
 
 
 T0 = 298.15

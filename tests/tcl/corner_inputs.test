@@ -291,7 +291,7 @@ test corner_inputs-points-1.5 {a fixed group's jobs ask for the grid rows only} 
     set fixed [dict replace $free fixed 1]
     lmap group [list $fixed $free] {
         set rows {}
-        foreach job [::epocharc::char::delay_jobs $group 0 1 [dict create] /tmp/unused] {
+        foreach job [::epocharc::char::delay_jobs $group 0 1 [dict create] [::epocharc::build_path unused]] {
             lappend rows {*}[dict get [lindex [dict get $job command] 1] rows]
         }
         lsort -real -index 0 $rows
