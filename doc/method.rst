@@ -387,6 +387,25 @@ The figures below come from the sample flow (``flows/hd_sample.tcl``), the sign-
 
 Since commit 7ca65a0 the constraint searches end within 0.5 ps, which moved the constraint and pulse-width entries of the committed sample by 0.68 ps at most and left the delay tables unchanged. The CI run of commit 2131506 built a library equal to the committed one (``rebuilt`` 7 of 7), passed 118 of 118 arcs items, caught the polarity fault, timed 8 of 8 paths with the same figures as below and held all 14 constraint entries of the sample to their second search. Its time budget was 4 s for set-up, 230 s for the tests, 674 s for the sample, 136 s for sign-off with the fault build, 24 s for the timed paths, 347 s for the constraint gate and 2 s for the library checks, 1417 s in all.
 
+With the device fits and the 125 C corner, the CI run of commit 5855327 on a clean clone restricted to 2 cores ended in ``SIGNOFF PASS``, with 236 of 236 arcs items at both corners and the polarity fault caught. Its time budget is given below, 49 minutes in all against the 60 allowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Line of the budget
+     - Seconds
+   * - set-up and tests
+     - 4 and 282
+   * - sample: 25 C, device fits, calibration tables, 125 C corner, judge
+     - 725, 25, 377, 223 and 234, 1585 in all
+   * - sign-off with the fault build
+     - 363
+   * - device fits of every width, timed paths at both corners, constraint gate at both corners, library checks
+     - 6, 38, 642 and 3
+   * - in all
+     - 2923
+
 The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
 
 ``make signoff`` on ``signoff/hd_full.toml`` (the six sequential cells at 25 C, run of commit a7abc70, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 157 of 157 arcs items, 7 of 7 logic items, a median of 5.90% against the kit's delays and slews and 12.90% against its constraints. ``make libraries`` on that library mapped all six register kinds onto their cells and read it with no warning. Every search of edfxtp_1 ran a second time with the steps 1 ns apart. ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, 4682 core-seconds of ``char_arcs`` of which dfbbp_1 took 1781 and sdfxtp_1 1119.
@@ -454,7 +473,7 @@ The timed-path check of the same run gave these paths, the same to the last digi
 
 The worst whole path is 0.67% off. Single stages are further off, because OpenSTA drives each stage with a ramp of the slew it computed while ngspice passes the real waveform of the stage before, and the errors of neighbouring stages largely cancel. The worst stages are inv_1 A falling (+7.91% on paths 1 and 6, driving mux2_1's S and a register's D) and nand2_1 B rising (-7.53% on path 5), with the flip-flop's clock-to-Q within 1%. The kit's own Liberty, cut to the same five cells and timed by ``check_paths`` in a run of commit 0321bc6 outside CI, gave paths 6.0% to 11.1% faster than ngspice, and two of its eight paths missed the 10% bound.
 
-The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 2131506 on 4 cores, with the table searches ending within 0.5 ps, it gave these figures. The run of commit 1df992b on 2 cores, with searches ending within 1 ps, had given a ratio of 0.290 and a worst setup difference of 0.89 ps.
+The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 9ef9c27 on 4 cores, whose delay decks also record the internal nodes that the scaled corners need, it gave these figures, while a CI run held the machine's other cores. The run of commit 2131506 had given a ratio of 0.308 with the same worst differences, and that of commit 1df992b, with searches ending within 1 ps, a ratio of 0.290 and a worst setup difference of 0.89 ps.
 
 .. list-table::
    :header-rows: 1
@@ -464,10 +483,10 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - these settings
      - previous settings
    * - transients, ngspice sessions, core-seconds
-     - 109, 18, 114.7
-     - 41, 6, 373.0
+     - 109, 18, 138.4
+     - 41, 6, 473.0
    * - core-seconds over those of the previous settings
-     - 0.308
+     - 0.293
      - 1
    * - worst delay difference from the reference decks (10 points)
      - 0.51 ps (0.15%)
