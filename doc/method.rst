@@ -327,7 +327,7 @@ The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of 
      - -3.00% and -1.52% at worst
      - +6.77% and -7.20% at worst
 
-One figure of the judge's report is held in ``tests/py/test_corner_hand_check.py`` to a deck written in the test: inv_1's worst calibrated entry, the rise transition at 0.650743 ns and 0.5 fF, is 92.29 ps in the library against 94.93 ps from the test's own deck at 125 C, -2.64 ps where the report gives -2.74 ps. The -5.86% slew lies within the 2 ps floor. Every judged entry of the form from the fits alone is slower in ngspice than predicted at the median, because the alpha-power law does not carry the near-threshold current that a slow ramp waits on. In the kit trial the calibrated ratio d(100)/d(25) agrees with the kit's to -0.5% to -3.0% at the median of each class, and the form from the fits alone predicts the kit's 100 C entries to -2.5% to -15% at the median.
+One figure of the judge's report is held in ``tests/py/test_corner_hand_check.py`` to a deck written in the test: inv_1's worst calibrated entry, the rise transition at 0.650743 ns and 0.5 fF, is 92.29 ps in the library against 94.93 ps from the test's own deck at 125 C, -2.64 ps where the report gives -2.74 ps. The -5.86% slew lies within the 2 ps floor. Every judged entry of the form from the fits alone is slower in ngspice than predicted at the median, because the alpha-power law does not carry the near-threshold current that a slow ramp waits on. In the kit trial the calibrated ratio d(100)/d(25) agrees with the kit's to -0.5% to -3.0% at the median of each class, and the form from the fits alone predicts the kit's 100 C entries to -1.7% to -15.1% at the median.
 
 The constraint gate held all 28 entries at both corners, the worst at 125 C 1.90 ps apart (dfrtp_1 falling setup at 0.5 ns and 0.5 ns), and the timed paths held 8 of 8 at 125 C, worst -0.80%. In the first build of the corner, from an empty cache on 6 cores, the parts of the flow took 287 s at 25 C, 3 s for the fits, 184 s for the calibration tables, 131 s for the 125 C corner and 104 s for the judge.
 
