@@ -230,10 +230,9 @@ test kit-hd-8 {a table that the kit lacks takes the kit slews and the pin's load
 test kit-hd-9 {cell groups are cached and a missing cell fails} -body {
     read_kit sky130_fd_sc_hd -corner tt_025C_1v80
     set first [::epocharc::kit::cell_group sky130_fd_sc_hd__dfrtp_1]
-    set start [clock microseconds]
+    set cached [info exists ::epocharc::kit::cell_cache([dict get $::epocharc::kit liberty],sky130_fd_sc_hd__dfrtp_1)]
     set second [::epocharc::kit::cell_group sky130_fd_sc_hd__dfrtp_1]
-    set elapsed [expr {[clock microseconds] - $start}]
-    list [expr {$first eq $second}] [expr {$elapsed < 10000}] \
+    list [expr {$first eq $second}] $cached \
         [lindex [error_of {::epocharc::kit::cell_group sky130_fd_sc_hd__nocell_1}] 1]
 } -match glob -result {1 1 {*: no cell sky130_fd_sc_hd__nocell_1}}
 

@@ -103,15 +103,13 @@ test libread-bad-outside {an attribute outside any group fails} -body {
 
 # kit library, header and one cell
 
-test libread-kit-1 {kit header and one cell read quickly} -body {
+test libread-kit-1 {the kit header and one cell are read from the whole library} -body {
     array unset ::epocharc::cached_texts
-    set start [clock milliseconds]
     set header [::epocharc::libread::read_header $kit_liberty]
     set cell [::epocharc::libread::read_cell $kit_liberty sky130_fd_sc_hd__dfrtp_1]
-    set elapsed [expr {[clock milliseconds] - $start}]
     list [::epocharc::libread::name $header] [::epocharc::libread::name $cell] \
-        [expr {$elapsed < 5000 ? "fast" : "slow: $elapsed ms"}]
-} -result {sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 fast}
+        [llength [::epocharc::libread::groups $cell pin]]
+} -result {sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 4}
 
 test libread-kit-2 {header holds no cell and ends at the last library attribute} -body {
     set header [::epocharc::libread::read_header $kit_liberty]

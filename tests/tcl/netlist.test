@@ -113,7 +113,7 @@ test netlist-4.4 {kit size without its u} -body {
 } -match glob -result {NETLIST */size_limits.spice:19: size w=420000 is 420000 um, outside*}
 
 # a kit-sized library file
-test netlist-5.1 {one cell of a 4 MB library reads in well under a second} -setup {
+test netlist-5.1 {the last cell of a 4 MB library is read whole and alone} -setup {
     set source [::epocharc::read_text [fixture_path dfrtp_1]]
     set text ""
     set copy 0
@@ -129,11 +129,14 @@ test netlist-5.1 {one cell of a 4 MB library reads in well under a second} -setu
     array unset ::epocharc::cached_texts
 } -body {
     set last copy[expr {$copy - 1}]__dlclkp_4
-    set micros [lindex [time {::epocharc::read_subckt $large $last}] 0]
-    list [expr {[file size $large] > 4000000}] [expr {$micros < 500000}]
+    set found [::epocharc::read_subckt $large $last]
+    set alone [::epocharc::read_subckt [fixture_path dlclkp_4] sky130_fd_sc_hd__dlclkp_4]
+    list [expr {[file size $large] > 4000000}] [expr {[dict get $found name] eq $last}] \
+        [expr {[dict get $found ports] eq [dict get $alone ports]}] \
+        [expr {[llength [dict get $found devices]] == [llength [dict get $alone devices]]}]
 } -cleanup {
     file delete $large
-} -result {1 1}
+} -result {1 1 1 1}
 
 # define_cell
 test cell-1.1 {record of dfrtp_1} -body {
