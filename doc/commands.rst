@@ -45,6 +45,8 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``judge_corner [-jobs count] [-report path] corner``
    * - ``kit_trial``
      - ``kit_trial -from corner -calibration {corner corner} -reference corner [-report path] [cell ...]``
+   * - ``report_picks``
+     - ``report_picks -corner corner -from corner -calibration {corner corner} path``
 
 read_kit
 --------
@@ -470,6 +472,11 @@ kit_trial
 
 Tries both temperature forms on the kit's own tables, as a comparison that bounds nothing. The form from the fits alone predicts the kit's entry at the reference corner (``tt_100C_1v80``) from its 25 C entry with the project's stage shares, and the calibrated form's predicted ratio to 25 C from the project's tables is compared with the kit's ratio, entry by entry at the project's grid points. The report holds a histogram of each arc class and form.
 
+report_picks
+------------
+
+Writes the temperature of the slowest delay of every entry of a scaled corner's delay tables, among the first calibration corner, the source corner, the second calibration corner and the scaled corner itself, in that order, and lists the tables whose pick changes across the table. Of equal delays the first in that order is named. Each table is printed as a matrix with a row for each input slew.
+
 Error codes
 -----------
 
@@ -509,6 +516,8 @@ Error codes
      - a scaled corner that cannot be predicted: missing fits or tables, a stage chain that cannot be traced, or a singular calibration
    * - ``EPOCHARC JUDGE``
      - a judging list or error that cannot be formed, or a value that is not a number
+   * - ``EPOCHARC PICK``
+     - a side state or temperature pick with nothing to pick from, a garbled value, or tables of another grid
    * - ``EPOCHARC TRIAL``
      - a kit Liberty missing for the trial's reference corner
    * - ``EPOCHARC MODELS``

@@ -63,8 +63,8 @@ First review
    * - R10
      - dlxtn_1 D to Q fall is slowest at 125 C at (0.01 ns, 175 fF) but 25% slower at 25 C at (1.5 ns, 0.5 fF), so one slowest temperature per arc is wrong.
      - serious
-     - The slowest temperature is picked for each entry, and arcs whose pick changes across the table are listed. The pick is not built yet.
-     - ``epocharc:picks:hot_cold`` on the pending list
+     - The slowest temperature is picked for each entry among -40, 25, 85 and 125 C, and the tables whose pick changes are listed. In the sample, 17 delay tables change, dlxtn_1 D to Q fall among them (125 C at a fast edge and heavy load, -40 C at a slow edge and light load), and inv_1's rise is slowest at -40 C at every entry.
+     - tcltests ``picks-slowest-1.1`` to ``picks-slowest-1.4`` and ``picks-table-1.1``, and ``reports/corners/picks.txt``
 
 Two smaller points came with the first review.
 

@@ -36,6 +36,7 @@ A flow is a Tcl script that a library engineer can read from top to bottom. The 
    kit_trial -from tt_025C_1v80 -calibration {tt_n40C_1v80 tt_085C_1v80} -reference tt_100C_1v80
    scale_corner -from tt_025C_1v80 -to tt_125C_1v80_scaled -calibration {tt_n40C_1v80 tt_085C_1v80} -jobs $jobs
    judge_corner tt_125C_1v80_scaled -jobs $jobs -report reports/corners/tt_125C_1v80_scaled.txt
+   report_picks -corner tt_125C_1v80_scaled -from tt_025C_1v80 -calibration {tt_n40C_1v80 tt_085C_1v80} reports/corners/picks.txt
    write_liberty -corner tt_125C_1v80_scaled build/lib/hd_sample__tt_125C_1v80_scaled.lib
    report_left_out -corner {tt_025C_1v80 tt_125C_1v80_scaled} build/reports/left_out.txt
    report_grid -corner tt_025C_1v80 build/reports/grid.txt
@@ -135,4 +136,4 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, runs the constraint gate at both corners (``make constraints``, failing when its report differs from the committed one), maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample (with its parts at 25 C, the fits, the calibration tables, the 125 C corner and the judge), sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The sample flow rewrites the committed reports of ``reports/corners/``, and CI fails when they change.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, runs the constraint gate at both corners (``make constraints``, failing when its report differs from the committed one), maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints the judge's error histograms of the 125 C corner for each arc class and form, prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample (with its parts at 25 C, the fits, the calibration tables, the 125 C corner and the judge), sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The sample flow rewrites the committed reports of ``reports/corners/``, and CI fails when they change.

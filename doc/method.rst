@@ -303,6 +303,8 @@ The calibrated weights a and b are solved for each entry from the direct tables 
 
 ``judge_corner`` runs ngspice at 125 C over the judging list and takes, arc by arc, the calibrated form where it passes and the form from the fits alone where only that passes. The bound is 5% or 2 ps, whichever is larger, over the whole list of the arc's delay and slew tables. The direct entries are judged too, and counted apart in the report. An arc that passes in neither form is left out of the library and stands on ``signoff/pending`` as ``epocharc:left_out:tt_125C_1v80_scaled/CELL/ARC`` with its worst error in each form.
 
+``report_picks`` names, for every delay entry, the temperature of its slowest delay among -40, 25, 85 and 125 C, from the calibration tables, the 25 C tables and the written 125 C tables (``reports/corners/picks.txt``). One answer for a whole arc is wrong for part of many tables. In the sample the pick changes across 17 of the 24 delay tables, and inv_1's rise is slowest at -40 C at every entry while its fall is slowest at 125 C at every edge up to 0.12 ns and at heavy loads, and at -40 C over a band of slower edges and lighter loads.
+
 ``kit_trial`` tries both forms on the kit's own tables, ``tt_025C_1v80`` to ``tt_100C_1v80``. The form from the fits alone predicts each kit entry with the project's stage shares scaled to the kit's 25 C value. The calibrated form needs tables at -40 and 85 C, which the kit does not ship, so only its predicted ratio d(100)/d(25) from the project's tables is compared with the kit's ratio (design review R23). The trial bounds nothing.
 
 The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of commit 2cdb3aa on 7 cores of this machine, which wrote the committed reports ``reports/corners/tt_125C_1v80_scaled.txt`` and ``reports/corners/kit_trial.txt`` and the committed library ``liberty/hd_sample__tt_125C_1v80_scaled.lib``. All 12 delay arcs passed in the calibrated form and none in the form from the fits alone, and 193 entries were run directly.

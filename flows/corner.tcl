@@ -18,6 +18,7 @@ scale_corner -from tt_025C_1v80 -to $scaled -calibration {tt_n40C_1v80 tt_085C_1
 lap "125 C"
 
 judge_corner $scaled -jobs $jobs -report reports/corners/$scaled.txt
+report_picks -corner $scaled -from tt_025C_1v80 -calibration {tt_n40C_1v80 tt_085C_1v80} reports/corners/picks.txt
 lap judge
 
 write_liberty -corner $scaled -comment "Made by flows/$library_name.tcl. [::epocharc::corner::comment $scaled]" \
