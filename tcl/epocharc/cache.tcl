@@ -1,5 +1,7 @@
 namespace eval ::epocharc::cache {
     variable folder ""
+    variable file_digests
+    array set file_digests {}
 }
 
 # EPOCHARC_CACHE lets a copied tree share the original cache
@@ -24,10 +26,21 @@ proc ::epocharc::cache::text_digest {text} {
     return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
 }
 
-# hashed afresh every time, because a cell copy with one length doubled
-# keeps its size and often its time stamp
+# Known by its content, because a cell copy with one length doubled keeps
+# its size and often its time stamp. Equal contents within one process are
+# hashed once.
 proc ::epocharc::cache::file_digest {path} {
-    return [::sha2::sha256 -hex -filename $path]
+    variable file_digests
+    set channel [open $path rb]
+    try {
+        set data [read $channel]
+    } finally {
+        close $channel
+    }
+    if {![info exists file_digests($data)]} {
+        set file_digests($data) [::sha2::sha256 -hex $data]
+    }
+    return $file_digests($data)
 }
 
 proc ::epocharc::cache::strip_quotes {word} {

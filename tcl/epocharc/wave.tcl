@@ -11,24 +11,30 @@ proc ::epocharc::wave::parse {text nodes {label "wave data"}} {
         set columns($node) {}
     }
 
+    # Each line is read as a Tcl list, which splits it on white space in
+    # one step; a line that is no list holds a quote or brace, no number.
     set row 0
     set last ""
     foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
+        if {[catch {llength $line} count]} {
+            incr row
+            ::epocharc::fail WAVE "$label: row $row holds a quote or brace, not numbers"
+        }
+        if {!$count} {
             continue
         }
         incr row
-        if {[llength $fields] != $width} {
-            ::epocharc::fail WAVE "$label: row $row has [llength $fields] columns, expected $width"
+        if {$count != $width} {
+            ::epocharc::fail WAVE "$label: row $row has $count columns, expected $width"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                ::epocharc::fail WAVE "$label: row $row holds a non-number \"$field\""
+        set now [lindex $line 0]
+        foreach {column_time value} $line node $nodes {
+            if {![string is double -strict $column_time]} {
+                ::epocharc::fail WAVE "$label: row $row holds a non-number \"$column_time\""
             }
-        }
-        set now [lindex $fields 0]
-        foreach {column_time value} $fields node $nodes {
+            if {![string is double -strict $value]} {
+                ::epocharc::fail WAVE "$label: row $row holds a non-number \"$value\""
+            }
             if {$column_time != $now} {
                 ::epocharc::fail WAVE "$label: row $row has unequal time columns"
             }

@@ -106,6 +106,21 @@ test cache-digest-1.2 {an included file changed at the same size changes the dig
     list [expr {[file size $path] == $size}] [expr {$before ne $after}]
 } -result {1 1}
 
+test cache-digest-1.7 {a file is known by its content: a copy gives its digest, and an edit and its undoing give theirs} -body {
+    set path [file join $deck_folder digest_a.txt]
+    set copy [file join $deck_folder digest_b.txt]
+    ::epocharc::write_text $path "m1 d g s b nfet w=1 l=0.15\n"
+    ::epocharc::write_text $copy "m1 d g s b nfet w=1 l=0.15\n"
+    set first [::epocharc::cache::file_digest $path]
+    set same [::epocharc::cache::file_digest $copy]
+    ::epocharc::write_text $path "m1 d g s b nfet w=1 l=0.30\n"
+    set edited [::epocharc::cache::file_digest $path]
+    ::epocharc::write_text $path "m1 d g s b nfet w=1 l=0.15\n"
+    set undone [::epocharc::cache::file_digest $path]
+    list [expr {$first eq [::sha2::sha256 -hex "m1 d g s b nfet w=1 l=0.15\n"]}] [expr {$same eq $first}] \
+        [expr {$edited ne $first}] [expr {$undone eq $first}]
+} -result {1 1 1 1}
+
 test cache-digest-1.3 {another model path changes the digest} -body {
     set before [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
     ::epocharc::write_text [file join $deck_folder other.sp] \

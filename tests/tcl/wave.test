@@ -31,6 +31,12 @@ test wave-parse-1.2 {a word in place of a value fails} -body {
     ::epocharc::wave::parse "0 0.1\n1e-12 nan?\n" {v(a)}
 } -returnCodes error -match glob -result {*non-number*}
 
+test wave-parse-1.2a {a brace or quote in a row fails with its row, and so does a word in a time column} -body {
+    list [catch {::epocharc::wave::parse "0 0.1\n1e-12 \{0.2\n" {v(a)} deck.data} message] $message \
+        [catch {::epocharc::wave::parse "0 0.1\n1e-12 \"0.2\n" {v(a)} deck.data} message] $message \
+        [catch {::epocharc::wave::parse "0 0.1\nt 0.2\n" {v(a)} deck.data} message] $message
+} -result {1 {deck.data: row 2 holds a quote or brace, not numbers} 1 {deck.data: row 2 holds a quote or brace, not numbers} 1 {deck.data: row 2 holds a non-number "t"}}
+
 test wave-parse-1.3 {time columns that disagree fail} -body {
     ::epocharc::wave::parse "0 0.1 0 1.7\n1e-12 0.2 2e-12 1.6\n" {v(a) v(b)}
 } -returnCodes error -match glob -result {*unequal time columns*}
