@@ -6,7 +6,7 @@ SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 PYTHON_MODULES := pytest, liberty, numpy
 SAMPLE_LIBS := build/lib/hd_sample__tt_025C_1v80.lib build/lib/hd_sample__tt_125C_1v80_scaled.lib
 
-.PHONY: all setup test sample sample-commit full netlists signoff paths constraints libraries devices bench bench-rows clean
+.PHONY: all setup test sample sample-commit full netlists signoff paths constraints libraries devices gate bench bench-rows clean
 
 all: test sample
 
@@ -55,6 +55,10 @@ libraries: setup
 
 devices: setup
 	$(TCLSH) flows/devices.tcl
+
+# the fits-only gate at 125 C, on the judge's results of make sample
+gate: setup
+	$(TCLSH) flows/fits_only_gate.tcl
 
 bench: setup
 	$(TCLSH) flows/bench.tcl

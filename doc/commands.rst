@@ -47,6 +47,8 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
      - ``kit_trial -from corner -calibration {corner corner} -reference corner [-report path] [cell ...]``
    * - ``report_picks``
      - ``report_picks -corner corner -from corner -calibration {corner corner} path``
+   * - ``check_fits_only``
+     - ``check_fits_only -corner corner -entries entries [-results path] [-report path]``
 
 read_kit
 --------
@@ -477,6 +479,28 @@ report_picks
 
 Writes the temperature of the slowest delay of every entry of a scaled corner's delay tables, among the first calibration corner, the source corner, the second calibration corner and the scaled corner itself, in that order, and lists the tables whose pick changes across the table. Of equal delays the first in that order is named. Each table is printed as a matrix with a row for each input slew.
 
+check_fits_only
+---------------
+
+Holds the form from the fits alone of a scaled corner to ngspice on a fixed list of entries, whichever form the library writes. An entry is a cell, an arc, a delay table (``cell_rise`` or ``cell_fall``) and an input slew in ns, and stands for every load of that slew on the table's judging list. The values are read from the judge's results (``build/corners/CORNER.judge.json`` unless ``-results`` names another file), and each error is worked out again from the predicted and ngspice values. The bound is that of ``judge_corner``, 5% or 2 ps. An entry fails on a miss at any load, and the command fails on an empty or doubled list, an entry that the judge did not run, a point without its ngspice value, an entry that was run directly at the corner, or results that cannot be read. The report gives each entry's worst error and then every load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - ``-corner``
+     - a corner judged by ``judge_corner``
+   * - ``-entries``
+     - a list of ``{cell arc table slew}``
+   * - ``-results``
+     - the judge's results, by default those of the corner in the build folder
+   * - ``-report``
+     - the text report
+   * - returns
+     - for each entry its errors at every load, its worst and whether it passes, and the counts and report lines
+
 Error codes
 -----------
 
@@ -518,6 +542,8 @@ Error codes
      - a judging list or error that cannot be formed, or a value that is not a number
    * - ``EPOCHARC PICK``
      - a side state or temperature pick with nothing to pick from, a garbled value, or tables of another grid
+   * - ``EPOCHARC GATE``
+     - a gate list, judge result or value that cannot be read, or an entry that the judge did not run
    * - ``EPOCHARC TRIAL``
      - a kit Liberty missing for the trial's reference corner
    * - ``EPOCHARC MODELS``

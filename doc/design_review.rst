@@ -112,8 +112,8 @@ A second reading of the plan worked six more cases through it without simulating
    * - 3
      - The calibrated temperature form fits two weights for each entry to two direct tables, so it matches them whatever the sign of alpha_T, and a library that takes the form that passes hides the alpha_T fault.
      - serious
-     - The fits-only form is always judged on its own and gated at 125 C on named arcs that pass in the healthy build, and the alpha_T fault is held to that gate whichever form is written. ``judge_corner`` judges both forms of every arc, and the gate itself is not built yet.
-     - ``epocharc:review:fits_only_gate`` on the pending list
+     - The fits-only form is always judged on its own and gated at 125 C on named entries that pass with margin in the healthy build, and the alpha_T fault is held to that gate whichever form is written (rows R21 and R22).
+     - the fits-only gate in ``.ci/run`` (``make gate``), tcltests ``gate-*`` and the alpha_T ``[[fault]]``
    * - 4
      - CI never simulates a timed path, so a whole-path error at 125 C would land unseen, and the sample holds no combinational cell that a path needs.
      - serious
@@ -415,7 +415,7 @@ A reading of the code at commit 058a0c1, a mutation score of the checking code (
 Review of the Release 2 plan
 ----------------------------
 
-Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C, and inv_1 at -40, 25, 85 and 125 C) sized the Release 2 plan before any of it was built, and the revised parts were then worked through on those runs. Each row below is added with the part that it guards, and the rows for the fits-only gate, the slowest-temperature picks, the loops and the faults come with those parts. Rows R24 and R25 came out of the first build of the 125 C corner.
+Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C, and inv_1 at -40, 25, 85 and 125 C) sized the Release 2 plan before any of it was built, and the revised parts were then worked through on those runs. Each row below is added with the part that it guards, and the rows for the loops and the keeper fault come with those parts. Rows R24 and R25 came out of the first build of the 125 C corner, and rows R26 and R27 out of the build of the fits-only gate.
 
 .. list-table::
    :header-rows: 1
@@ -439,18 +439,28 @@ Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C
    * - R18
      - The form from the fits alone leaves slow-edge entries out. On inv_1 from 25 to 125 C it held 3.2% at 0.01 ns and was 6% to 39% off at 0.2 and 1.5 ns, light loads worst.
      - serious
-     - The calibrated form is built in the same step, and the library takes, arc by arc, the form that passes. In the sample at 125 C the form from the fits alone failed on all 12 delay arcs (worst -7.2% to -27.5%), and the calibrated form passed on all 12 (worst -3.16%).
+     - The calibrated form is built in the same step, and the library takes, arc by arc, the form that passes. In the sample at 125 C the form from the fits alone failed on all 12 delay arcs (worst between 14.4% and 24.1% either way, with the matched drive of row R26), and the calibrated form passed on all 12 (worst -3.16%).
      - the histograms of each arc class and form in ``reports/corners/tt_125C_1v80_scaled.txt``
    * - R19
      - A slew carried by the last stage's factor alone misses. inv_1's fall slew at 0.01 ns and 20 fF grows by 1.17 from 25 to 125 C where f is 1.11.
      - serious
-     - Slews take the same two terms with the last stage's factor, and the calibrated weights. In the sample at 125 C the calibrated slews held -5.86% at worst (within 2 ps), and the slews from the fits alone reached -27.5%.
+     - Slews take the same two terms with the last stage's factor, and the calibrated weights. In the sample at 125 C the calibrated slews held -5.86% at worst (within 2 ps), and the slews from the fits alone reached +17.6%.
      - the slew histograms of ``reports/corners/tt_125C_1v80_scaled.txt``
    * - R20
      - The calibrated form misses ramp-dominated entries. inv_1's fall at 1.5 ns and 0.5 fF is -10.1, -22.4, -10.1 and +3.6 ps at -40, 25, 85 and 125 C, and its two terms are 5.9 degrees apart.
      - serious
      - An entry whose 25 C delay is below 15% of slew/0.6 is run at the corner in both forms, named in the library's header comment and counted apart by the judge. The sample has 193 such entries (inv_1 87, nand2_1 76, mux2_1 18, buf_1 12).
      - ``judge_corner``'s direct points in ``reports/corners/tt_125C_1v80_scaled.txt``, and tcltests ``scale-direct-1.1``, ``corner-scale-3.1`` and ``corner-scale-3.2``
+   * - R21
+     - Leaving a missed arc out hides the keeper and alpha_T faults from ``signoff``'s ``arcs`` check. Under the alpha_T patch every delay arc of the sample misses at 125 C in both forms, ``judge_corner`` leaves all 12 out, and a missing arc is only noted by ``arcs``, so no item turns from pass to fail.
+     - serious
+     - Each such fault is a ``[[fault]]`` whose command is the project's own gate, built by the product's flow from the cache. The fits-only gate (``flows/fits_only_gate.tcl``, ``make gate``) holds 13 named delay tables of the sample at 0.01 ns, at every load of the judging list, to 5% or 2 ps of ngspice at 125 C. They are the tables whose form from the fits alone used at most three quarters of the bound in the healthy build, inv_1 and dfrtp_1 CLK to Q on both edges among them. The gate fails on a miss, a missing run or a missing result.
+     - tcltests ``gate-*``, the gate's step in ``.ci/run``, ``reports/corners/fits_only_gate.txt``, the pytest ``test_fits_only_gate_hand_check.py`` and the alpha_T ``[[fault]]``
+   * - R22
+     - A flip written into the fitted law is undone by the fit. With +alpha_T in the law, the joint least squares returns +0.547 mV/C for nfet_01v8 with every current unchanged, so no table moves.
+     - serious
+     - The patch ``tests/faults/alpha_t_sign.patch`` negates alpha_T as the fitter returns it, with V_T0 kept. In its build the fits-only gate fails 11 of 13 entries, and inv_1's fall at 0.01 ns moves from +0.31% to +7.53% at 181 fF and to +8.13% at worst.
+     - the alpha_T ``[[fault]]`` of ``signoff/hd_sample.toml`` and the pytest ``test_alpha_t_fault.py``
    * - R23
      - The kit trial cannot try the calibrated form, because the kit ships tt only at 25 and 100 C.
      - moderate
@@ -466,3 +476,13 @@ Short ngspice runs on the committed extractions (device sweeps from -40 to 150 C
      - serious
      - A cell whose clocked arc misses its unseen points is left out of the corner whole, and listed at that corner.
      - tcltests ``judge-clocked-1.1`` and ``judge-clocked-1.2``
+   * - R26
+     - The step-input equations assume a square law, and fed with the alpha-power law's own K and V_T they give a threshold too much of the current's drift. At 0.01 ns the form from the fits alone missed inv_1's rise by -10.2% to -13.8% and dfrtp_1's clock to Q rise by -7.3% to -10.0% in the healthy build, so no gate could name them.
+     - serious
+     - For the form from the fits alone each device enters Eqs. (2) and (3) as the square law with the fitted law's current and transconductance at VDD (the matched drive). Those entries then hold -1.8% to +2.2% and +0.3% to +2.5%. The calibrated form keeps the fitted law's own K and V_T as its stage term, because a trial build with the matched drive in both forms made the two terms nearly parallel and four arcs missed at 1.5 ns, worst +8.81% (dlxtn_1 D to Q).
+     - tcltests ``scale-square-1.1`` to ``scale-square-1.5``, ``scale-drive-1.1``, ``corner-terms-1.1`` and ``corner-scale-1.1`` to ``corner-scale-1.3``, and the pytest ``test_fits_only_gate_hand_check.py``
+   * - R27
+     - Where the fitted thresholds add up to more than VDD, the pull-down and pull-up are both off over a zone of inputs and the switching threshold has no single value. Under the alpha_T patch inv_1's zone at 125 C runs from 0.752 to 0.820 V, and ``kit_trial`` stopped at 100 C. At 1.60 V, the supply of the kit's ss corners, the healthy tt fits of nfet_01v8 and pfet_01v8_hvt (0.78 V and 0.84 V at 25 C) leave such a zone too.
+     - moderate
+     - The ramp term takes the side of the zone that its input edge turns on: the top for a rising input, where the pull-down starts to conduct, and the foot for a falling one. Without an input edge a zone still fails.
+     - tcltests ``scale-threshold-1.5`` to ``scale-threshold-1.7`` and ``scale-ramp-1.3``, and the alpha_T fault build, which runs to its end

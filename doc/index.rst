@@ -96,7 +96,7 @@ Libraries are judged by the ``signoff`` command. Each configuration includes its
      - dfrtp_1, dfbbp_1, sdfxtp_1, edfxtp_1, dlxtn_1, dlclkp_4
      - ``make signoff``, before a release, with its short report in ``reports/signoff/hd_full.txt``
 
-Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sample.toml``, built with the part it tests. ``signoff`` applies the patch in ``tests/faults/`` to a copy of the tree and its build, runs the build and expects the named item to go from pass to fail. The runs cached in the copied build are found again, because the cache key leaves out the folder of the model wrapper, so a fault build runs only the decks that its patch changes and the confirmation decks.
+Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sample.toml``, built with the part it tests. ``signoff`` applies the patch in ``tests/faults/`` to a copy of the tree and its build, runs the build and expects the named item to go from pass to fail, or, for a fault with a ``command``, that command to pass on the clean copy and fail on the patched one with the line it names. The runs cached in the copied build are found again, because the cache key leaves out the folder of the model wrapper, so a fault build runs only the decks that its patch changes and the confirmation decks.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,10 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
      - Caught by
    * - the active-low enable of dlxtn_1 read as active-high
      - ``tests/faults/dlxtn_enable_polarity.patch``: the clock tracer counts an ``_N`` pin name as one more inversion
-     - discovery finds no delay arc in dlxtn_1, the flow leaves it out, and ``liberty`` item ``sky130_fd_sc_hd__dlxtn_1/tt_025C_1v80/present`` fails. Its ``[[fault]]`` at ``tt_125C_1v80_scaled`` is not written yet
+     - discovery finds no delay arc in dlxtn_1, the flow leaves it out, and ``liberty`` items ``sky130_fd_sc_hd__dlxtn_1/tt_025C_1v80/present`` and ``sky130_fd_sc_hd__dlxtn_1/tt_125C_1v80_scaled/present`` fail, one ``[[fault]]`` each
+   * - alpha_T returned with its sign flipped
+     - ``tests/faults/alpha_t_sign.patch``: the joint fit negates alpha_T after the least squares, with V_T0 kept (design review R22)
+     - its ``command`` is the fits-only gate (``make gate``), which fails 11 of its 13 entries and prints inv_1's fall at 0.01 ns at +8.13% at worst
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +125,7 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
    * - ``SIGNOFF FAIL``, ``SIGNOFF ERROR``
      - A check failed, or the configuration could not be read.
 
-``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``), grids over the midpoint limit (``grid``) and device fits over their bound (``fits``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). ``judge_corner`` judges the unseen points of a scaled corner whenever the flow builds it, and writes only arcs that pass, so an arc that misses stands under its ``left_out`` key with its error.
+``signoff/pending`` holds one row for each item not met, as a key and a reason. Keys of the form ``hd_sample:CHECK:ITEM`` belong to ``signoff``, and keys of the form ``epocharc:AREA:ITEM`` are the project's own list of parts not built yet, cells and arcs left out (``left_out``), grids over the midpoint limit (``grid``) and device fits over their bound (``fits``). The item of a ``left_out`` or ``grid`` key begins with its corner (``epocharc:grid:tt_025C_1v80/CELL/ARC/EDGE``). An accuracy gate never stands on the list. The gates are the kit median (``reference``) and the delay and slew arcs (``arcs``) of any configuration, the unseen-point judge (``epocharc:judge``), the fits-only gate (``epocharc:fits_only``), the timed paths (``epocharc:paths``) and the constraints against a second bisection (``epocharc:constraints``). ``judge_corner`` judges the unseen points of a scaled corner whenever the flow builds it, and writes only arcs that pass, so an arc that misses stands under its ``left_out`` key with its error.
 
 ``flows/check_pending.tcl`` holds the list to three reports, ``build/reports/left_out.txt`` and ``build/reports/grid.txt`` of the sample flow and ``build/reports/devices_misses.txt`` of ``flows/devices.tcl``. It fails on any of the following:
 
@@ -136,4 +139,4 @@ Each fault that the specification names is a ``[[fault]]`` of ``signoff/hd_sampl
 Continuous integration
 ----------------------
 
-``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, runs the constraint gate at both corners (``make constraints``, failing when its report differs from the committed one), maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints the judge's error histograms of the 125 C corner for each arc class and form, prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample (with its parts at 25 C, the fits, the calibration tables, the 125 C corner and the judge), sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The sample flow rewrites the committed reports of ``reports/corners/``, and CI fails when they change.
+``.ci/run`` installs Tcl and tcllib where they are absent and the Python test packages, and stops with a message if ``ngspice``, ``magic``, ``sta``, ``yosys`` or ``signoff`` is missing. It then runs ``make test``, which runs the Tcl test files on both cores beside the pytest files, builds the sample afresh in an empty ``build/`` (failing when the build changes a committed discovery report), runs the fits-only gate (``make gate``, failing on a miss or when its report differs from the committed one), runs ``signoff run signoff/hd_sample.toml`` whole, fits the devices of the sample and full cells (``make devices``, failing when the fit report differs from the committed one), runs the timed-path check (``make paths``) on the library just built and prints its paths, runs the constraint gate at both corners (``make constraints``, failing when its report differs from the committed one), maps the register design with Yosys onto every library built and reads each with OpenSTA (``make libraries``), prints the judge's error histograms of the 125 C corner for each arc class and form, prints ``signoff/pending`` and the reports it is held to, and holds the list to them with ``flows/check_pending.tcl``. It fails on a verdict of ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, on a missed or unchecked path and on a library that does not map or read cleanly. It prints the seconds spent on set-up, tests, the sample (with its parts at 25 C, the fits, the calibration tables, the 125 C corner and the judge), the fits-only gate, sign-off, the device fits, the timed paths, the constraint gate, the library checks and in total, and must end within 60 minutes on 2 cores. The sample flow rewrites the committed reports of ``reports/corners/``, and CI fails when they change.

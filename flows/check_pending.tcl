@@ -7,15 +7,15 @@ namespace eval ::pending {
     variable corner_pattern {^(tt|ff|ss|sf|fs)_n?[0-9]+C_[0-9]v[0-9]+(_[A-Za-z0-9]+)?/}
 }
 
-# kit median and arcs of any configuration, unseen points, timed paths and
-# constraints against a second bisection
+# kit median and arcs of any configuration, unseen points, the form from
+# the fits alone, timed paths and constraints against a second bisection
 proc ::pending::is_gate {key} {
     lassign [split $key :] name area
     if {$name eq "" || $area eq ""} {
         return 0
     }
     if {$name eq "epocharc"} {
-        return [expr {$area in {judge paths constraints}}]
+        return [expr {$area in {judge fits_only paths constraints}}]
     }
     return [expr {$area in {reference arcs}}]
 }

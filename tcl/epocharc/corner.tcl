@@ -120,10 +120,11 @@ proc ::epocharc::corner::uncut_loop {loops node} {
     return ""
 }
 
-# Temperature factor of one stage of a chain. A node of a loop whose
-# keeper stays enabled is written against it, in the appendix form.
-proc ::epocharc::corner::stage_factor {context link celsius} {
-    set key [list [dict get $link node] [dict get $link edge] $celsius [dict get $context label]]
+# Temperature factor of one stage of a chain by a drive of
+# ::epocharc::scale::drive. A node of a loop whose keeper stays enabled is
+# written against it, in the appendix form.
+proc ::epocharc::corner::stage_factor {context link celsius drive} {
+    set key [list [dict get $link node] [dict get $link edge] $celsius [dict get $context label] $drive]
     set memo [dict get $context memo]
     if {[info exists ::epocharc::corner::memo($memo,$key)]} {
         return $::epocharc::corner::memo($memo,$key)
@@ -150,9 +151,9 @@ proc ::epocharc::corner::stage_factor {context link celsius} {
         if {![llength $keeper]} {
             ::epocharc::fail SCALE "[dict get $record name]: the keeper of $node has no conducting path"
         }
-        set factor [::epocharc::scale::keeper_factor $driver $keeper [dict get $link edge] $fits $vdd $celsius]
+        set factor [::epocharc::scale::keeper_factor $driver $keeper [dict get $link edge] $fits $vdd $celsius $drive]
     } else {
-        set factor [::epocharc::scale::stage_factor $driver [dict get $link edge] $fits $vdd $celsius]
+        set factor [::epocharc::scale::stage_factor $driver [dict get $link edge] $fits $vdd $celsius $drive]
     }
     set ::epocharc::corner::memo($memo,$key) $factor
     return $factor
@@ -187,8 +188,8 @@ proc ::epocharc::corner::input_devices {record stages chain pin} {
 }
 
 # The two terms of one entry at one temperature: the ramp term and the
-# stage term, for a delay or a slew.
-proc ::epocharc::corner::terms {context chain slew value kind celsius} {
+# stage term by one drive, for a delay or a slew.
+proc ::epocharc::corner::terms {context chain slew value kind celsius drive} {
     variable memo
     lassign [dict get $context view related] pin input_edge
     set record [dict get $context record]
@@ -202,12 +203,12 @@ proc ::epocharc::corner::terms {context chain slew value kind celsius} {
     }
     set ramp $memo($key)
     if {$kind eq "slew"} {
-        set last [stage_factor $context [lindex $chain end] $celsius]
+        set last [stage_factor $context [lindex $chain end] $celsius $drive]
         return [list $ramp [::epocharc::scale::slew_stage_term $value $last]]
     }
     set stage_term 0.0
     foreach link $chain {
-        set stage_term [expr {$stage_term + [dict get $link share] * ([stage_factor $context $link $celsius] - 1.0)}]
+        set stage_term [expr {$stage_term + [dict get $link share] * ([stage_factor $context $link $celsius $drive] - 1.0)}]
     }
     return [list $ramp $stage_term]
 }
@@ -302,19 +303,23 @@ proc ::epocharc::corner::scale_cell {cell_name from calibration celsius fits vdd
                         loops [dict get $found loops] fits $fits vdd $vdd view $view label "$arc_id $edge $label" \
                         memo $cell_name]
                     foreach {kind value name} [list delay $delay $delay_name slew $transition $slew_name] {
+                        # the calibrated form weighs the fitted drive's
+                        # terms; the form from the fits alone adds the
+                        # matched drive's (design review R26)
                         set items {}
                         foreach corner $calibration measured $calibrated_tables temperature $temperatures {
-                            lassign [terms $context $chain $slew $value $kind $temperature] ramp stage
+                            lassign [terms $context $chain $slew $value $kind $temperature fitted] ramp stage
                             lappend items [list [table_value $measured $arc_id $name $i $j "$cell_name at $corner"] \
                                 $ramp $stage]
                         }
-                        lassign [terms $context $chain $slew $value $kind $celsius] ramp stage
-                        lappend term_rows($kind) [list $ramp $stage]
+                        lassign [terms $context $chain $slew $value $kind $celsius fitted] ramp stage
                         if {[catch {::epocharc::scale::calibrate $value $items} weights]} {
                             ::epocharc::fail SCALE "$what, $name: $weights"
                         }
                         lappend rows(calibrated,$kind) [format %.6g \
                             [::epocharc::scale::calibrated $value $weights $ramp $stage]]
+                        lassign [terms $context $chain $slew $value $kind $celsius matched] ramp stage
+                        lappend term_rows($kind) [list $ramp $stage]
                         if {$kind eq "delay"} {
                             set fits_only [expr {$value + $ramp + $stage}]
                         } else {

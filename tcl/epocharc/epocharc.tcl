@@ -29,7 +29,7 @@ foreach area {
     criteria bisect char stimulus delay search pincap confirm
     extract report
     paths stareport pathdeck mapping constraints
-    fit sweep devices scale judge corner trial picks
+    fit sweep devices scale judge gate corner trial picks
 } {
     source [file join [file dirname [info script]] $area.tcl]
 }
@@ -37,7 +37,7 @@ unset area
 
 namespace eval ::epocharc {
     namespace export read_kit define_cell extract_cell discover_arcs confirm_arcs \
-        compare_reference char_arcs write_liberty report_left_out report_grid check_paths check_libraries check_constraints leave_out fit_devices scale_corner judge_corner kit_trial report_picks
+        compare_reference char_arcs write_liberty report_left_out report_grid check_paths check_libraries check_constraints leave_out fit_devices scale_corner judge_corner kit_trial report_picks check_fits_only
 }
 namespace import -force ::epocharc::*
 

@@ -152,6 +152,69 @@ proc ::epocharc::scale::path_drive {devices type fits celsius} {
     return [dict create k [expr {1.0 / $resistance}] vt [tcl::mathfunc::max {*}$own]]
 }
 
+# The step-input equations assume a square law, while the fit is an
+# alpha-power law, whose threshold carries more of the current's drift
+# with temperature than a square law's would. For the form from the fits
+# alone each device enters Eqs. (2) and (3) as the square law with the
+# fitted law's current and transconductance at full gate drive: a span of
+# 2 (VDD - V_T) / alpha below VDD for the threshold, and the fitted current
+# at VDD over the span squared for K. The threshold of a device with alpha
+# near 1 lies below zero.
+proc ::epocharc::scale::square_drive {devices type fits vdd celsius} {
+    if {$type ni {n p}} {
+        ::epocharc::fail SCALE "a device type is n or p, not '$type'"
+    }
+    if {[catch {llength $devices} count] || $count == 0} {
+        ::epocharc::fail SCALE "a conducting path has no devices"
+    }
+    set vdd [positive $vdd "VDD"]
+    set kelvin [kelvin $celsius]
+    set resistance 0.0
+    set own {}
+    set every {}
+    foreach device $devices {
+        set law [law $device $fits]
+        set overdrive [expr {$vdd - [::epocharc::fit::threshold $law $kelvin]}]
+        if {$overdrive <= 0} {
+            ::epocharc::fail SCALE "[lindex $device 0] at [format %g [lindex $device 1]] um has no overdrive at $celsius C"
+        }
+        set alpha [dict get $law alpha]
+        if {$alpha <= 0} {
+            ::epocharc::fail SCALE "[lindex $device 0] at [format %g [lindex $device 1]] um has an alpha of $alpha"
+        }
+        set span [expr {2.0 * $overdrive / $alpha}]
+        set current [::epocharc::fit::current $law $vdd $kelvin]
+        set resistance [expr {$resistance + $span ** 2 / $current}]
+        set threshold [expr {$vdd - $span}]
+        lappend every $threshold
+        if {[device_type [lindex $device 0]] eq $type} {
+            lappend own $threshold
+        }
+    }
+    if {![llength $own]} {
+        set own $every
+    }
+    return [dict create k [expr {1.0 / $resistance}] vt [tcl::mathfunc::max {*}$own]]
+}
+
+# K and V_T of a conducting path by one of the two drives: fitted, the
+# fitted law's own K and V_T, which the calibrated form takes as its
+# stage term; or matched, the square law above, for the form from the fits
+# alone
+proc ::epocharc::scale::drive {name devices type fits vdd celsius} {
+    switch -- $name {
+        fitted {
+            set path [path_drive $devices $type $fits $celsius]
+            if {[dict get $path vt] < 0} {
+                ::epocharc::fail SCALE "the fitted threshold is a magnitude, not [dict get $path vt] V"
+            }
+            return $path
+        }
+        matched {return [square_drive $devices $type $fits $vdd $celsius]}
+    }
+    ::epocharc::fail SCALE "a drive is fitted or matched, not '$name'"
+}
+
 # step-input delay for C_L = 1. Eq. (3) with V_TP = -vt is Eq. (2) with
 # V_TN = vt, so the edge only names the equation.
 proc ::epocharc::scale::step_delay {edge k vt vdd} {
@@ -159,9 +222,6 @@ proc ::epocharc::scale::step_delay {edge k vt vdd} {
     set k [positive $k "the drive K"]
     set vt [number $vt "the threshold"]
     set vdd [positive $vdd "VDD"]
-    if {$vt < 0} {
-        ::epocharc::fail SCALE "the threshold is a magnitude, not $vt V"
-    }
     if {$vdd <= $vt} {
         ::epocharc::fail SCALE "VDD of $vdd V does not exceed the threshold of $vt V"
     }
@@ -180,11 +240,11 @@ proc ::epocharc::scale::step_delay {edge k vt vdd} {
     return $delay
 }
 
-proc ::epocharc::scale::stage_factor {devices edge fits vdd celsius} {
+proc ::epocharc::scale::stage_factor {devices edge fits vdd celsius {drive_name fitted}} {
     variable reference
     set type [conducting_type $edge]
-    set drive [path_drive $devices $type $fits $celsius]
-    set base [path_drive $devices $type $fits $reference]
+    set drive [drive $drive_name $devices $type $fits $vdd $celsius]
+    set base [drive $drive_name $devices $type $fits $vdd $reference]
     set delay [step_delay $edge [dict get $drive k] [dict get $drive vt] $vdd]
     set base_delay [step_delay $edge [dict get $base k] [dict get $base vt] $vdd]
     return [expr {$delay / $base_delay}]
@@ -201,23 +261,24 @@ proc ::epocharc::scale::keeper_current {k vt keeper_k keeper_vt vdd swing} {
 
 # T1 + T2 of Eq. (A6) for C_L = 1, with T1 from Eq. (A3) and T2 the
 # integral of 1 / I_total2 by Simpson's rule
-proc ::epocharc::scale::keeper_delay {driver keeper driver_type keeper_type fits vdd celsius} {
+proc ::epocharc::scale::keeper_delay {driver keeper driver_type keeper_type fits vdd celsius {drive_name fitted}} {
     variable intervals
-    set drive [path_drive $driver $driver_type $fits $celsius]
+    set drive [drive $drive_name $driver $driver_type $fits $vdd $celsius]
     set k [dict get $drive k]
     set vt [dict get $drive vt]
 
     # an empty keeper list is no keeper
     if {[llength $keeper]} {
-        set hold [path_drive $keeper $keeper_type $fits $celsius]
+        set hold [drive $drive_name $keeper $keeper_type $fits $vdd $celsius]
         set keeper_k [dict get $hold k]
         set keeper_vt [dict get $hold vt]
     } else {
         set keeper_k 0.0
         set keeper_vt 0.0
     }
+    # a matched square law's threshold may lie below zero, a fitted one not
     foreach {value what} [list $vt "the driver's threshold" $keeper_vt "the keeper's threshold"] {
-        if {$value < 0 || $value >= $vdd} {
+        if {$value >= $vdd || ($drive_name eq "fitted" && $value < 0)} {
             ::epocharc::fail SCALE "$what of [format %.4g $value] V at $celsius C lies outside 0 to VDD"
         }
     }
@@ -267,7 +328,7 @@ proc ::epocharc::scale::keeper_delay {driver keeper driver_type keeper_type fits
 
 # A node written high pits the driver's pull-up against the keeper's
 # pull-down, and a node written low the reverse.
-proc ::epocharc::scale::keeper_factor {driver keeper edge fits vdd celsius} {
+proc ::epocharc::scale::keeper_factor {driver keeper edge fits vdd celsius {drive_name fitted}} {
     variable reference
     set driver_type [conducting_type $edge]
     set keeper_type [expr {$driver_type eq "n" ? "p" : "n"}]
@@ -275,8 +336,8 @@ proc ::epocharc::scale::keeper_factor {driver keeper edge fits vdd celsius} {
     if {[catch {llength $keeper}]} {
         ::epocharc::fail SCALE "the keeper is not a list of devices: $keeper"
     }
-    set delay [keeper_delay $driver $keeper $driver_type $keeper_type $fits $vdd $celsius]
-    set base_delay [keeper_delay $driver $keeper $driver_type $keeper_type $fits $vdd $reference]
+    set delay [keeper_delay $driver $keeper $driver_type $keeper_type $fits $vdd $celsius $drive_name]
+    set base_delay [keeper_delay $driver $keeper $driver_type $keeper_type $fits $vdd $reference $drive_name]
     return [expr {$delay / $base_delay}]
 }
 
@@ -294,8 +355,18 @@ proc ::epocharc::scale::chain_current {laws gate kelvin} {
     return [expr {1.0 / $resistance}]
 }
 
-proc ::epocharc::scale::switching_threshold {pull_down pull_up fits vdd celsius} {
+# The input voltage at which the pull-down's current meets the pull-up's.
+# Where the fitted thresholds add up to more than VDD (at 1.60 V, or with a
+# fit gone wrong) both sides are off over a zone of inputs, and the output
+# only moves once the side that the input edge turns on conducts. A rising
+# input switches at the zone's top, where the pull-down turns on, and a
+# falling one at its foot, where the pull-up does. Without an input edge
+# such a zone fails.
+proc ::epocharc::scale::switching_threshold {pull_down pull_up fits vdd celsius {input_edge ""}} {
     variable halvings
+    if {$input_edge ni {"" rise fall}} {
+        ::epocharc::fail SCALE "an input edge is rise or fall, not '$input_edge'"
+    }
     set vdd [positive $vdd "VDD"]
     set kelvin [kelvin $celsius]
     foreach {devices side} [list $pull_down pull-down $pull_up pull-up] {
@@ -324,9 +395,26 @@ proc ::epocharc::scale::switching_threshold {pull_down pull_up fits vdd celsius}
     }
 
     # The upper end always carries at least the pull-up's current, so a
-    # pull-down still off there means a gap where both are off.
-    if {[chain_current $down_laws $high $kelvin] <= 0} {
+    # pull-down still off there means a zone where both are off, whose foot
+    # this is.
+    if {[chain_current $down_laws $high $kelvin] > 0} {
+        return [expr {0.5 * ($low + $high)}]
+    }
+    if {$input_edge eq ""} {
         ::epocharc::fail SCALE "the pull-down and pull-up are both off where they meet at $celsius C"
+    }
+    if {$input_edge eq "fall"} {
+        return [expr {0.5 * ($low + $high)}]
+    }
+    set low $high
+    set high $vdd
+    for {set i 0} {$i < $halvings} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[chain_current $down_laws $middle $kelvin] > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
     }
     return [expr {0.5 * ($low + $high)}]
 }
@@ -343,8 +431,8 @@ proc ::epocharc::scale::ramp_shift {input_edge pull_down pull_up fits vdd slew c
     }
     set vdd [positive $vdd "VDD"]
     set slew [positive $slew "the input slew"]
-    set shift [expr {[switching_threshold $pull_down $pull_up $fits $vdd $celsius]
-        - [switching_threshold $pull_down $pull_up $fits $vdd $reference]}]
+    set shift [expr {[switching_threshold $pull_down $pull_up $fits $vdd $celsius $input_edge]
+        - [switching_threshold $pull_down $pull_up $fits $vdd $reference $input_edge]}]
     return [expr {$sign * $shift / $vdd * $slew / $slew_span}]
 }
 

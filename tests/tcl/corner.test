@@ -247,27 +247,36 @@ test corner-chain-3.4 {a missing crossing inside dfrtp_1 fails} -body {
 
 # stage factors and terms
 
-test corner-terms-1.1 {each stage takes the factor of its own conducting device} -setup {
+test corner-terms-1.1 {each stage takes the factor of its own conducting device, by either drive} -setup {
     array unset ::epocharc::corner::memo
 } -body {
     set context [context_of $buf $arc_id rise $fits]
     set chain [::epocharc::corner::stage_chain [stages_of $buf] [dict get $context view] {a_27_47# 0.036} 0.09]
-    set first [::epocharc::corner::stage_factor $context [lindex $chain 0] 125.0]
-    set last [::epocharc::corner::stage_factor $context [lindex $chain 1] 125.0]
-    list [near $first [::epocharc::scale::stage_factor [list [list $nfet 0.52]] fall $fits 1.8 125.0]] \
-        [near $last [::epocharc::scale::stage_factor [list [list $pfet 0.79]] rise $fits 1.8 125.0]] \
-        [expr {$first != $last}]
-} -result {1 1 1}
+    set result {}
+    foreach drive {fitted matched} {
+        set first [::epocharc::corner::stage_factor $context [lindex $chain 0] 125.0 $drive]
+        set last [::epocharc::corner::stage_factor $context [lindex $chain 1] 125.0 $drive]
+        lappend result [near $first [::epocharc::scale::stage_factor [list [list $nfet 0.52]] fall $fits 1.8 125.0 $drive]] \
+            [near $last [::epocharc::scale::stage_factor [list [list $pfet 0.79]] rise $fits 1.8 125.0 $drive]] \
+            [expr {$first != $last}]
+    }
+    lappend result [expr {[::epocharc::corner::stage_factor $context [lindex $chain 0] 125.0 fitted]
+        != [::epocharc::corner::stage_factor $context [lindex $chain 0] 125.0 matched]}]
+} -result {1 1 1 1 1 1 1}
 
 test corner-terms-1.2 {the slew terms are the ramp shift and the last stage over the whole slew} -setup {
     array unset ::epocharc::corner::memo
 } -body {
     set context [context_of $buf $arc_id fall $fits]
     set chain [::epocharc::corner::stage_chain [stages_of $buf] [dict get $context view] {a_27_47# 0.0336} 0.08]
-    lassign [::epocharc::corner::terms $context $chain 0.6 0.06 slew -40.0] ramp stage
-    list [near $ramp [::epocharc::scale::ramp_shift fall [list [list $nfet 0.52]] [list [list $pfet 0.79]] $fits 1.8 0.6 -40.0]] \
-        [near $stage [expr {0.06 * ([::epocharc::scale::stage_factor [list [list $nfet 0.52]] fall $fits 1.8 -40.0] - 1.0)}]]
-} -result {1 1}
+    set result {}
+    foreach drive {fitted matched} {
+        lassign [::epocharc::corner::terms $context $chain 0.6 0.06 slew -40.0 $drive] ramp stage
+        lappend result [near $ramp [::epocharc::scale::ramp_shift fall [list [list $nfet 0.52]] [list [list $pfet 0.79]] $fits 1.8 0.6 -40.0]] \
+            [near $stage [expr {0.06 * ([::epocharc::scale::stage_factor [list [list $nfet 0.52]] fall $fits 1.8 -40.0 $drive] - 1.0)}]]
+    }
+    set result
+} -result {1 1 1 1}
 
 # scaling buf_1
 
@@ -276,11 +285,11 @@ proc hand_delay {edge slew delay crossing celsius} {
     set n [list [list $nfet 0.52]]
     set p [list [list $pfet 0.79]]
     if {$edge eq "rise"} {
-        set inner [::epocharc::scale::stage_factor $n fall $fits 1.8 $celsius]
-        set outer [::epocharc::scale::stage_factor $p rise $fits 1.8 $celsius]
+        set inner [::epocharc::scale::stage_factor $n fall $fits 1.8 $celsius matched]
+        set outer [::epocharc::scale::stage_factor $p rise $fits 1.8 $celsius matched]
     } else {
-        set inner [::epocharc::scale::stage_factor $p rise $fits 1.8 $celsius]
-        set outer [::epocharc::scale::stage_factor $n fall $fits 1.8 $celsius]
+        set inner [::epocharc::scale::stage_factor $p rise $fits 1.8 $celsius matched]
+        set outer [::epocharc::scale::stage_factor $n fall $fits 1.8 $celsius matched]
     }
     set ramp [::epocharc::scale::ramp_shift $edge $n $p $fits 1.8 $slew $celsius]
     expr {$delay + $ramp + $crossing * ($inner - 1.0) + ($delay - $crossing) * ($outer - 1.0)}
@@ -289,9 +298,9 @@ proc hand_delay {edge slew delay crossing celsius} {
 proc hand_slew {edge slew celsius} {
     global nfet pfet fits
     if {$edge eq "rise"} {
-        set outer [::epocharc::scale::stage_factor [list [list $pfet 0.79]] rise $fits 1.8 $celsius]
+        set outer [::epocharc::scale::stage_factor [list [list $pfet 0.79]] rise $fits 1.8 $celsius matched]
     } else {
-        set outer [::epocharc::scale::stage_factor [list [list $nfet 0.52]] fall $fits 1.8 $celsius]
+        set outer [::epocharc::scale::stage_factor [list [list $nfet 0.52]] fall $fits 1.8 $celsius matched]
     }
     expr {$slew + $slew * ($outer - 1.0)}
 }
@@ -342,8 +351,8 @@ test corner-scale-1.3 {the fits-only delay at one entry, written out} -setup {
     set n [list [list $nfet 0.52]]
     set p [list [list $pfet 0.79]]
     set ramp [::epocharc::scale::ramp_shift rise $n $p $fits 1.8 0.6 125.0]
-    set inner [::epocharc::scale::stage_factor $n fall $fits 1.8 125.0]
-    set outer [::epocharc::scale::stage_factor $p rise $fits 1.8 125.0]
+    set inner [::epocharc::scale::stage_factor $n fall $fits 1.8 125.0 matched]
+    set outer [::epocharc::scale::stage_factor $p rise $fits 1.8 125.0 matched]
     set expected [expr {0.45 + $ramp + 0.18 * ($inner - 1.0) + 0.27 * ($outer - 1.0)}]
     list [near [lindex [dict get $data $arc_id cell_rise fits_only] 1 2] $expected 6e-6] \
         [expr {abs($expected - 0.45) > 0.001}]
@@ -368,7 +377,7 @@ proc calibrated_misses {data celsius} {
                     set value [lindex [dict get $source values] $i $j]
                     set weights [lindex [dict get $data $arc_id $name weights] $i $j]
                     foreach corner {tt_n40C_1v80 tt_085C_1v80 {}} temperature [list -40.0 85.0 $celsius] {
-                        lassign [::epocharc::corner::terms $context $chain $slew $value $kind $temperature] ramp stage
+                        lassign [::epocharc::corner::terms $context $chain $slew $value $kind $temperature fitted] ramp stage
                         set predicted [expr {$value + [dict get $weights a] * $ramp + [dict get $weights b] * $stage}]
                         if {$corner eq ""} {
                             set target [lindex [dict get $data $arc_id $name calibrated] $i $j]

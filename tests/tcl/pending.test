@@ -56,6 +56,12 @@ test pending-1.constraints {constraints against a second bisection are a gate, a
     }
 } -result {1 0 0}
 
+test pending-1.fits_only {the fits-only gate is a gate, a key one letter short or of a signoff configuration is not} -body {
+    lmap key {epocharc:fits_only:tt_125C_1v80_scaled epocharc:fit_only:tt_125C_1v80_scaled hd_sample:fits_only:tt_125C_1v80_scaled} {
+        ::pending::is_gate $key
+    }
+} -result {1 0 0}
+
 # rows
 test pending-2.1 {a gate not built yet stands, the timed paths too} -body {
     gate_keys unbuilt.pending

@@ -57,6 +57,17 @@ proc equation_3 {k vtp vdd} {
     expr {-2.0 * $vtp / ($k * ($vdd + $vtp) ** 2) + log((1.5 * $vdd + 2.0 * $vtp) / (0.5 * $vdd)) / ($k * ($vdd + $vtp))}
 }
 
+# the square law with the fitted law's current and transconductance at
+# 1.8 V and celsius, written out: {K V_T}
+proc square {law celsius} {
+    set kelvin [expr {$celsius + 273.15}]
+    set threshold [expr {[dict get $law vt0] + [dict get $law alpha_t] * ($kelvin - 298.15)}]
+    set span [expr {2.0 * (1.8 - $threshold) / [dict get $law alpha]}]
+    set current [expr {[dict get $law k0] * pow($kelvin / 298.15, [dict get $law km])
+        * pow(1.8 - $threshold, [dict get $law alpha])}]
+    list [expr {$current / $span ** 2}] [expr {1.8 - $span}]
+}
+
 # the law
 
 test scale-law-1.1 {K is K0 at 25 C and follows (T/T0)^km elsewhere} -body {
@@ -88,12 +99,13 @@ test scale-step-1.2 {a rising output follows Eq. (3) at K 1e-4, V_TP -0.45 V and
 
 # Eq. (3) with V_TP = -vt is Eq. (2) with V_TN = vt, so the edge can only
 # be told apart where it picks the conducting devices (scale-stage-1.4)
-test scale-step-1.3 {the two equations agree on a threshold magnitude, and an edge that is neither fails} -body {
+# a matched square law's threshold lies below zero for alpha near 1
+test scale-step-1.3 {the two equations agree on a threshold magnitude, a threshold below zero follows Eq. (2), and an edge that is neither fails} -body {
     list [expr {[::epocharc::scale::step_delay rise 2e-4 0.6 1.8] == [::epocharc::scale::step_delay fall 2e-4 0.6 1.8]}] \
         [near [equation_3 2e-4 -0.6 1.8] [equation_2 2e-4 0.6 1.8]] \
         [failure {::epocharc::scale::step_delay up 2e-4 0.6 1.8}] \
-        [failure {::epocharc::scale::step_delay rise 2e-4 -0.45 1.8}]
-} -result {1 1 {{EPOCHARC SCALE} {an edge is rise or fall, not 'up'}} {{EPOCHARC SCALE} {the threshold is a magnitude, not -0.45 V}}}
+        [near [::epocharc::scale::step_delay rise 2e-4 -0.45 1.8] [equation_2 2e-4 -0.45 1.8]]
+} -result {1 1 {{EPOCHARC SCALE} {an edge is rise or fall, not 'up'}} 1}
 
 test scale-step-1.4 {the logarithm's argument at 1.8 V reaches zero at a threshold of 1.35 V} -body {
     list [failure {::epocharc::scale::step_delay fall 2e-4 1.35 1.8}] \
@@ -173,6 +185,60 @@ test scale-path-1.8 {a fitted model of no known type fails} -body {
 } -result {{EPOCHARC SCALE} {no device type is known for nokit_nfet}}
 
 # stage factors
+
+# the matched drive
+
+test scale-square-1.1 {the square law of a device carries the fitted current and transconductance at full drive} -body {
+    set drive [::epocharc::scale::square_drive [list [list $nfet 1.0]] n $fits 1.8 125]
+    lassign [square $n_law 125] k vt
+    set current [expr {[dict get $drive k] * (1.8 - [dict get $drive vt]) ** 2}]
+    set law_current [::epocharc::fit::current $n_law 1.8 398.15]
+    set slope [expr {2.0 * [dict get $drive k] * (1.8 - [dict get $drive vt])}]
+    set law_slope [expr {[dict get $n_law alpha] * $law_current / (1.8 - (0.78 - 0.58e-3 * 100))}]
+    list [near [dict get $drive k] $k] [near [dict get $drive vt] $vt] [near $current $law_current] \
+        [near $slope $law_slope 1e-9] [expr {[dict get $drive vt] < 0}]
+} -result {1 1 1 1 1}
+
+test scale-square-1.2 {two series devices of unequal K give the same drive in either order} -body {
+    set forward [::epocharc::scale::square_drive [list [list $nfet 1.0] [list $pfet 1.0]] p $fits 1.8 25]
+    set backward [::epocharc::scale::square_drive [list [list $pfet 1.0] [list $nfet 1.0]] p $fits 1.8 25]
+    list [near [dict get $forward k] [dict get $backward k]] [near [dict get $forward vt] [lindex [square $p_law 25] 1]]
+} -result {1 1}
+
+test scale-square-1.3 {a device without overdrive, a zero alpha and an empty path fail} -body {
+    set broken [dict create $nfet [dict create 1.0 [fit_of [sized $n_law 1.0 {vt0 1.8}]] 2.0 [fit_of [sized $n_law 1.0 {alpha 0}]]]]
+    list [failure {::epocharc::scale::square_drive [list [list $nfet 1.0]] n $broken 1.8 25}] \
+        [failure {::epocharc::scale::square_drive [list [list $nfet 2.0]] n $broken 1.8 25}] \
+        [failure {::epocharc::scale::square_drive {} n $fits 1.8 25}]
+} -result {{{EPOCHARC SCALE} {sky130_fd_pr__nfet_01v8 at 1 um has no overdrive at 25 C}} {{EPOCHARC SCALE} {sky130_fd_pr__nfet_01v8 at 2 um has an alpha of 0.0}} {{EPOCHARC SCALE} {a conducting path has no devices}}}
+
+test scale-square-1.4 {the factor of an n stage at 125 C by the matched drive is the ratio of Eq. (2) by hand, apart from the fitted drive's} -body {
+    set expected [expr {[equation_2 {*}[square $n_law 125] 1.8] / [equation_2 {*}[square $n_law 25] 1.8]}]
+    set factor [::epocharc::scale::stage_factor [list [list $nfet 1.0]] fall $fits 1.8 125 matched]
+    set fitted [::epocharc::scale::stage_factor [list [list $nfet 1.0]] fall $fits 1.8 125 fitted]
+    list [format %.4f $expected] [near $factor $expected] [near $factor $fitted 1e-2]
+} -result {1.1466 1 0}
+
+test scale-square-1.5 {a p stage by the matched drive follows Eq. (3), and a swapped edge misses it} -body {
+    lassign [square $p_law -40] k vt
+    lassign [square $p_law 25] base_k base_vt
+    set expected [expr {[equation_3 $k [expr {-$vt}] 1.8] / [equation_3 $base_k [expr {-$base_vt}] 1.8]}]
+    set path [list [list $nfet 1.0] [list $pfet 1.0]]
+    lassign [square $n_law -40] n_k
+    lassign [square $n_law 25] base_n_k
+    set series [expr {[equation_3 [expr {1.0 / (1.0 / $k + 1.0 / $n_k)}] [expr {-$vt}] 1.8]
+        / [equation_3 [expr {1.0 / (1.0 / $base_k + 1.0 / $base_n_k)}] [expr {-$base_vt}] 1.8]}]
+    list [near [::epocharc::scale::stage_factor [list [list $pfet 1.0]] rise $fits 1.8 -40 matched] $expected] \
+        [near [::epocharc::scale::stage_factor $path rise $fits 1.8 -40 matched] $series] \
+        [near [::epocharc::scale::stage_factor $path fall $fits 1.8 -40 matched] $series 1e-3]
+} -result {1 1 0}
+
+test scale-drive-1.1 {a drive that is neither fitted nor matched fails, and so does a fitted threshold below zero} -body {
+    set negative [dict create $nfet [dict create 1.0 [fit_of [sized $n_law 1.0 {vt0 -0.1}]]]]
+    list [failure {::epocharc::scale::drive square [list [list $nfet 1.0]] n $fits 1.8 25}] \
+        [failure {::epocharc::scale::stage_factor [list [list $nfet 1.0]] fall $negative 1.8 25 fitted}] \
+        [expr {[::epocharc::scale::stage_factor [list [list $nfet 1.0]] fall $negative 1.8 25 matched] == 1.0}]
+} -result {{{EPOCHARC SCALE} {a drive is fitted or matched, not 'square'}} {{EPOCHARC SCALE} {the fitted threshold is a magnitude, not -0.1 V}} 1}
 
 test scale-stage-1.1 {the factor is exactly 1 at 25 C} -body {
     list [::epocharc::scale::stage_factor [list [list $nfet 1.0]] fall $fits 1.8 25] \
@@ -354,6 +420,42 @@ test scale-threshold-1.5 {thresholds that sum a millivolt under VDD cross, a mil
     list [expr {$found > 0.78 && $found < 0.781}] \
         [failure {::epocharc::scale::switching_threshold [list [list $nfet 1.0]] [list [list $pfet 2.0]] $edge 1.8 25}]
 } -result {1 {{EPOCHARC SCALE} {the pull-down and pull-up are both off where they meet at 25 C}}}
+
+# The pull-down turns on at 0.78 V and a pull-up of V_TP 1.05 V turns off
+# at 0.75 V, so both are off from 0.75 to 0.78 V at 25 C.
+test scale-threshold-1.6 {in a zone where both sides are off a rising input switches at its top and a falling one at its foot} -body {
+    set zone [dict create $nfet [dict create 1.0 [fit_of $n_law]] $pfet [dict create 1.0 [fit_of [sized $p_law 1.0 {vt0 1.05}]]]]
+    set down [list [list $nfet 1.0]]
+    set up [list [list $pfet 1.0]]
+    list [near [::epocharc::scale::switching_threshold $down $up $zone 1.8 25 rise] 0.78 1e-9] \
+        [near [::epocharc::scale::switching_threshold $down $up $zone 1.8 25 fall] 0.75 1e-9] \
+        [failure {::epocharc::scale::switching_threshold $down $up $zone 1.8 25}] \
+        [failure {::epocharc::scale::switching_threshold $down $up $zone 1.8 25 up}]
+} -result {1 1 {{EPOCHARC SCALE} {the pull-down and pull-up are both off where they meet at 25 C}} {{EPOCHARC SCALE} {an input edge is rise or fall, not 'up'}}}
+
+test scale-threshold-1.7 {outside a zone both input edges give the same threshold} -body {
+    set down [list [list $nfet 1.0]]
+    set up [list [list $pfet 1.0]]
+    set plain [::epocharc::scale::switching_threshold $down $up $fits 1.8 125]
+    list [expr {[::epocharc::scale::switching_threshold $down $up $fits 1.8 125 rise] == $plain}] \
+        [expr {[::epocharc::scale::switching_threshold $down $up $fits 1.8 125 fall] == $plain}]
+} -result {1 1}
+
+# With V_TP 0.95 V and alpha_T +1.7 mV/K the pull-up turns off at
+# 1.8 - 1.12 = 0.68 V at 125 C, under the pull-down's 0.78 - 0.058 =
+# 0.722 V, while at 25 C the two still overlap.
+test scale-ramp-1.3 {a ramp term into a zone takes the edge's side of it} -body {
+    set flipped [dict create $nfet [dict create 1.0 [fit_of $n_law]] \
+        $pfet [dict create 1.0 [fit_of [sized $p_law 1.0 {vt0 0.95 alpha_t 1.7e-3}]]]]
+    set down [list [list $nfet 1.0]]
+    set up [list [list $pfet 1.0]]
+    set rising [::epocharc::scale::ramp_shift rise $down $up $flipped 1.8 0.3 125]
+    set falling [::epocharc::scale::ramp_shift fall $down $up $flipped 1.8 0.3 125]
+    set base [::epocharc::scale::switching_threshold $down $up $flipped 1.8 25]
+    list [near $rising [expr {(0.722 - $base) / 1.8 * 0.3 / 0.6}] 1e-9] \
+        [near $falling [expr {-(0.68 - $base) / 1.8 * 0.3 / 0.6}] 1e-9] \
+        [failure {::epocharc::scale::switching_threshold $down $up $flipped 1.8 125}]
+} -result {1 1 {{EPOCHARC SCALE} {the pull-down and pull-up are both off where they meet at 125 C}}}
 
 test scale-ramp-1.1 {the ramp term is the threshold shift over VDD times the ramp, its sign set by the input edge} -body {
     set down [list [list $nfet 1.0]]

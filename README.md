@@ -42,6 +42,7 @@ Both start with `make setup`, which installs Tcl and tcllib with `apt-get` where
 | `make libraries` | runs `flows/libraries.tcl` on every library in `build/lib/`: Yosys maps `tests/cases/designs/seq_mix.v` (one register of each kind the library holds) and OpenSTA reads the library, failing on any warning; it writes `build/reports/libraries.txt` |
 | `make paths` | runs `flows/paths.tcl` on the built sample: Yosys maps `tests/cases/designs/path_sample.v`, OpenSTA times it, and each worst path is simulated in ngspice on `netlists/` and held to 10%; it writes `build/reports/paths.txt` and exits with 1 on a miss |
 | `make constraints` | runs `flows/constraints.tcl` on the built sample: the middle entry of every constraint and pulse-width table is searched again in a deck of its own on `netlists/` and held to 5% or 2 ps; it writes `reports/constraints/hd_sample.txt` and exits with 1 on a miss |
+| `make gate` | runs `flows/fits_only_gate.tcl` on the built sample: `check_fits_only` holds the form from the fits alone at 125 C to ngspice on 13 named delay tables at 0.01 ns, every load of the judging list, within 5% or 2 ps; it writes `reports/corners/fits_only_gate.txt` and exits with 1 on a miss |
 | `make devices` | runs `flows/devices.tcl`: `fit_devices` sweeps every device flavour of the sample and full cells from -40 to 150 C, fits the mobility, threshold and alpha-power laws jointly at -40, 25 and 85 C for each width, and judges them at 0, 50 and 125 C; it writes `reports/devices/fits.txt`, the JSON in `build/devices/fits.json`, and the flavours and widths over 5% in `build/reports/devices_misses.txt` |
 | `make bench` | runs `flows/bench.tcl`, which characterises dfrtp_1's clock-to-Q and one setup table with the default settings and with the previous ones, and compares both with reference decks; it writes `build/reports/bench.txt` |
 | `make bench-rows` | runs `flows/bench_rows.tcl`, which characterises dfrtp_1's delay tables with one transient a point and with a row of loads in each transient, from empty caches, and writes `build/reports/bench_rows.txt` |
