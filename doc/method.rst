@@ -283,7 +283,11 @@ Temperature scaling
 
 The 125 C corner of the sample (``tt_125C_1v80_scaled``) is scaled from the 25 C tables by ``scale_corner``, one entry at a time. Each 25 C delay deck records the 50% crossing of every internal node that the related edge moves, as the switch-level model gives them. At each entry the path is traced back from the output, taking for each node the gate input of its stage that crossed last before it, until the related pin is reached. The entry is then split into the shares of the stages on the path. A slow ramp can move the first stage's output before the input's own 50% crossing, so the first share can be negative.
 
-Each stage's factor f_k(T) is the ratio at T to 25 C of the paper's step-input delay, Eq. (2) for a falling stage output and Eq. (3) for a rising one, with K and V_T of the devices on the conducting path that sets the node in the switch-level model. The devices of a path are taken in series, K_eff = 1 / sum(1/K_i) and V_T the largest of the devices of the conducting type. A node of a loop whose keeper is never cut is written against the keeper, and its stage takes the appendix form (Eqs. (A3) to (A6)), integrated numerically because the printed Eq. (A5) does not follow from Eq. (A4). The ramp term is the shift of the first stage's switching threshold, where the fitted pull-down and pull-up currents are equal, times slew/0.6 over the supply, with the sign of the input edge.
+Each stage's factor f_k(T) is the ratio at T to 25 C of the paper's step-input delay, Eq. (2) for a falling stage output and Eq. (3) for a rising one, with K and V_T of the devices on the conducting path that sets the node in the switch-level model. The devices of a path are taken in series, K_eff = 1 / sum(1/K_i) and V_T the largest of the devices of the conducting type. A node of a loop whose keeper is never cut is written against the keeper, and its stage takes the appendix form (Eqs. (A3) to (A6)), integrated numerically because the printed Eq. (A5) does not follow from Eq. (A4).
+
+The equations assume a square law, and two drives put the fitted alpha-power law into them. The form from the fits alone takes the matched drive, the square law with the fitted law's current and transconductance at VDD: a span of 2 (VDD - V_T) / alpha below VDD for the threshold, and the fitted current at VDD over the span squared for K. The calibrated form takes the fitted drive, the fitted law's own K0 (T/T0)^km and V_T, as its stage term (design review R26). The matched threshold of nfet_01v8 lies near zero, because its alpha is close to 1.
+
+The ramp term is the shift of the first stage's switching threshold, where the fitted pull-down and pull-up currents are equal, times slew/0.6 over the supply, with the sign of the input edge. Where the fitted thresholds add up to more than VDD both sides are off over a zone of inputs, and a rising input takes the top of the zone and a falling one its foot (design review R27).
 
 .. list-table::
    :header-rows: 1
@@ -303,11 +307,13 @@ The calibrated weights a and b are solved for each entry from the direct tables 
 
 ``judge_corner`` runs ngspice at 125 C over the judging list and takes, arc by arc, the calibrated form where it passes and the form from the fits alone where only that passes. The bound is 5% or 2 ps, whichever is larger, over the whole list of the arc's delay and slew tables. The direct entries are judged too, and counted apart in the report. An arc that passes in neither form is left out of the library and stands on ``signoff/pending`` as ``epocharc:left_out:tt_125C_1v80_scaled/CELL/ARC`` with its worst error in each form.
 
+The form from the fits alone is also held on its own, whichever form is written, because two weights fitted at two temperatures would absorb a wrong fit (design review R21). ``check_fits_only`` (``flows/fits_only_gate.tcl``, ``make gate``) reads the judge's results and holds 13 named delay tables at 0.01 ns, every load of their judging lists, to 5% or 2 ps of ngspice at 125 C. The list is fixed in the flow. It holds the tables whose form from the fits alone used at most three quarters of the bound at that edge in the healthy build, among them inv_1 and dfrtp_1 CLK to Q on both edges. CI runs the gate after the sample and fails on a miss or when ``reports/corners/fits_only_gate.txt`` changes. The alpha_T fault is held to it (design review R22).
+
 ``report_picks`` names, for every delay entry, the temperature of its slowest delay among -40, 25, 85 and 125 C, from the calibration tables, the 25 C tables and the written 125 C tables (``reports/corners/picks.txt``). One answer for a whole arc is wrong for part of many tables. In the sample the pick changes across 17 of the 24 delay tables, and inv_1's rise is slowest at -40 C at every entry while its fall is slowest at 125 C at every edge up to 0.12 ns and at heavy loads, and at -40 C over a band of slower edges and lighter loads.
 
 ``kit_trial`` tries both forms on the kit's own tables, ``tt_025C_1v80`` to ``tt_100C_1v80``. The form from the fits alone predicts each kit entry with the project's stage shares scaled to the kit's 25 C value. The calibrated form needs tables at -40 and 85 C, which the kit does not ship, so only its predicted ratio d(100)/d(25) from the project's tables is compared with the kit's ratio (design review R23). The trial bounds nothing.
 
-The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of commit 2cdb3aa on 7 cores of this machine, which wrote the committed reports ``reports/corners/tt_125C_1v80_scaled.txt`` and ``reports/corners/kit_trial.txt`` and the committed library ``liberty/hd_sample__tt_125C_1v80_scaled.lib``. All 12 delay arcs passed in the calibrated form and none in the form from the fits alone, and 193 entries were run directly.
+The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of commit 4d79bf5 on 6 cores of this machine, which wrote the committed reports ``reports/corners/tt_125C_1v80_scaled.txt``, ``reports/corners/kit_trial.txt`` and ``reports/corners/fits_only_gate.txt`` and the committed library ``liberty/hd_sample__tt_125C_1v80_scaled.lib``. All 12 delay arcs passed in the calibrated form and none in the form from the fits alone, and 193 entries were run directly. The fits-only gate passed all 13 entries, the worst at +3.86% (inv_1's fall at 0.71 fF).
 
 .. list-table::
    :header-rows: 1
@@ -318,18 +324,18 @@ The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of 
      - From the fits alone, median and worst
    * - ``combinational`` delays, rise and fall
      - -0.04% and -0.13%, -1.99% and -3.04%
-     - -9.28% and -3.22%, -14.07% and +17.56%
+     - +2.17% and +3.37%, +22.50% and +24.12%
    * - ``combinational`` slews, rise and fall
      - -0.02% and -0.19%, -3.16% and -5.86%
-     - -12.39% and -5.58%, -27.53% and -12.71%
+     - -0.70% and -0.21%, -17.54% and +17.58%
    * - ``rising_edge`` (dfrtp_1) and ``falling_edge`` (dlxtn_1) delays
      - within -1.71%
-     - -4.49% to -7.17% at the median, -9.96% at worst
+     - +2.50% to +4.66% at the median, +14.59% at worst
    * - ``clear`` (dfrtp_1) delays and slews
      - -3.00% and -1.52% at worst
-     - +6.77% and -7.20% at worst
+     - +16.02% and +10.73% at worst
 
-One figure of the judge's report is held in ``tests/py/test_corner_hand_check.py`` to a deck written in the test: inv_1's worst calibrated entry, the rise transition at 0.650743 ns and 0.5 fF, is 92.29 ps in the library against 94.93 ps from the test's own deck at 125 C, -2.64 ps where the report gives -2.74 ps. The -5.86% slew lies within the 2 ps floor. Every judged entry of the form from the fits alone is slower in ngspice than predicted at the median, because the alpha-power law does not carry the near-threshold current that a slow ramp waits on. In the kit trial the calibrated ratio d(100)/d(25) agrees with the kit's to -0.5% to -3.0% at the median of each class, and the form from the fits alone predicts the kit's 100 C entries to -1.7% to -15.1% at the median.
+One figure of the judge's report is held in ``tests/py/test_corner_hand_check.py`` to a deck written in the test: inv_1's worst calibrated entry, the rise transition at 0.650743 ns and 0.5 fF, is 92.29 ps in the library against 94.93 ps from the test's own deck at 125 C, -2.64 ps where the report gives -2.74 ps. The -5.86% slew lies within the 2 ps floor. The form from the fits alone holds its delays within 5% at the median of every class, and misses most at slow ramps and light loads, where the delay waits on the near-threshold current that neither drive carries. In the kit trial the calibrated ratio d(100)/d(25) agrees with the kit's to -0.5% to -3.0% at the median of each class, and the form from the fits alone predicts the kit's 100 C entries to -6.4% to +3.7% at the median.
 
 The constraint gate held all 28 entries at both corners, the worst at 125 C 1.90 ps apart (dfrtp_1 falling setup at 0.5 ns and 0.5 ns), and the timed paths held 8 of 8 at 125 C, worst -0.80%. In the first build of the corner, from an empty cache on 6 cores, the parts of the flow took 287 s at 25 C, 3 s for the fits, 184 s for the calibration tables, 131 s for the 125 C corner and 104 s for the judge.
 
@@ -515,8 +521,6 @@ These rules come from the second review of the plan and apply when each part is 
 
    * - Part
      - Rule
-   * - temperature scaling
-     - the form from the fits alone is judged on its own at 125 C on named arcs, and the alpha_T fault is held to that gate whichever form is written
    * - loop temperature coefficients
      - a sign is predicted for each write direction and confirmed by rising and falling stage delays measured apart; the undecided test applies to the whole Eq. (12) difference with the errors of both terms combined
 
