@@ -123,24 +123,23 @@ proc ::epocharc::scale::law_k {parameters celsius} {
     return [expr {$k0 * pow($kelvin / $::epocharc::fit::t0, $km)}]
 }
 
-# series devices add as resistors; the threshold is the largest of the
-# conducting type, or of all devices where that type is missing
-proc ::epocharc::scale::path_drive {devices type fits celsius} {
+# Series devices add as resistors, and the threshold is the largest of the
+# conducting type, or of all devices where that type is missing. The
+# device drive is a command that takes a device and its law and returns
+# its K and V_T.
+proc ::epocharc::scale::series {devices type fits device_drive} {
     if {$type ni {n p}} {
         ::epocharc::fail SCALE "a device type is n or p, not '$type'"
     }
     if {[catch {llength $devices} count] || $count == 0} {
         ::epocharc::fail SCALE "a conducting path has no devices"
     }
-    set kelvin [kelvin $celsius]
-
     set resistance 0.0
     set own {}
     set every {}
     foreach device $devices {
-        set law [law $device $fits]
-        set resistance [expr {$resistance + 1.0 / [law_k $law $celsius]}]
-        set threshold [::epocharc::fit::threshold $law $kelvin]
+        lassign [{*}$device_drive $device [law $device $fits]] k threshold
+        set resistance [expr {$resistance + 1.0 / $k}]
         lappend every $threshold
         if {[device_type [lindex $device 0]] eq $type} {
             lappend own $threshold
@@ -152,6 +151,10 @@ proc ::epocharc::scale::path_drive {devices type fits celsius} {
     return [dict create k [expr {1.0 / $resistance}] vt [tcl::mathfunc::max {*}$own]]
 }
 
+proc ::epocharc::scale::fitted_device {celsius kelvin device law} {
+    list [law_k $law $celsius] [::epocharc::fit::threshold $law $kelvin]
+}
+
 # The step-input equations assume a square law, while the fit is an
 # alpha-power law, whose threshold carries more of the current's drift
 # with temperature than a square law's would. For the form from the fits
@@ -160,41 +163,28 @@ proc ::epocharc::scale::path_drive {devices type fits celsius} {
 # 2 (VDD - V_T) / alpha below VDD for the threshold, and the fitted current
 # at VDD over the span squared for K. The threshold of a device with alpha
 # near 1 lies below zero.
+proc ::epocharc::scale::matched_device {vdd celsius kelvin device law} {
+    set overdrive [expr {$vdd - [::epocharc::fit::threshold $law $kelvin]}]
+    if {$overdrive <= 0} {
+        ::epocharc::fail SCALE "[lindex $device 0] at [format %g [lindex $device 1]] um has no overdrive at $celsius C"
+    }
+    set alpha [dict get $law alpha]
+    if {$alpha <= 0} {
+        ::epocharc::fail SCALE "[lindex $device 0] at [format %g [lindex $device 1]] um has an alpha of $alpha"
+    }
+    set span [expr {2.0 * $overdrive / $alpha}]
+    list [expr {[::epocharc::fit::current $law $vdd $kelvin] / $span ** 2}] [expr {$vdd - $span}]
+}
+
+proc ::epocharc::scale::path_drive {devices type fits celsius} {
+    set kelvin [kelvin $celsius]
+    series $devices $type $fits [list ::epocharc::scale::fitted_device $celsius $kelvin]
+}
+
 proc ::epocharc::scale::square_drive {devices type fits vdd celsius} {
-    if {$type ni {n p}} {
-        ::epocharc::fail SCALE "a device type is n or p, not '$type'"
-    }
-    if {[catch {llength $devices} count] || $count == 0} {
-        ::epocharc::fail SCALE "a conducting path has no devices"
-    }
     set vdd [positive $vdd "VDD"]
     set kelvin [kelvin $celsius]
-    set resistance 0.0
-    set own {}
-    set every {}
-    foreach device $devices {
-        set law [law $device $fits]
-        set overdrive [expr {$vdd - [::epocharc::fit::threshold $law $kelvin]}]
-        if {$overdrive <= 0} {
-            ::epocharc::fail SCALE "[lindex $device 0] at [format %g [lindex $device 1]] um has no overdrive at $celsius C"
-        }
-        set alpha [dict get $law alpha]
-        if {$alpha <= 0} {
-            ::epocharc::fail SCALE "[lindex $device 0] at [format %g [lindex $device 1]] um has an alpha of $alpha"
-        }
-        set span [expr {2.0 * $overdrive / $alpha}]
-        set current [::epocharc::fit::current $law $vdd $kelvin]
-        set resistance [expr {$resistance + $span ** 2 / $current}]
-        set threshold [expr {$vdd - $span}]
-        lappend every $threshold
-        if {[device_type [lindex $device 0]] eq $type} {
-            lappend own $threshold
-        }
-    }
-    if {![llength $own]} {
-        set own $every
-    }
-    return [dict create k [expr {1.0 / $resistance}] vt [tcl::mathfunc::max {*}$own]]
+    series $devices $type $fits [list ::epocharc::scale::matched_device $vdd $celsius $kelvin]
 }
 
 # K and V_T of a conducting path by one of the two drives: fitted, the
