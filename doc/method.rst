@@ -481,7 +481,7 @@ The timed-path check of the same run gave these paths, the same to the last digi
 
 The worst whole path is 0.67% off. Single stages are further off, because OpenSTA drives each stage with a ramp of the slew it computed while ngspice passes the real waveform of the stage before, and the errors of neighbouring stages largely cancel. The worst stages are inv_1 A falling (+7.91% on paths 1 and 6, driving mux2_1's S and a register's D) and nand2_1 B rising (-7.53% on path 5), with the flip-flop's clock-to-Q within 1%. The kit's own Liberty, cut to the same five cells and timed by ``check_paths`` in a run of commit 0321bc6 outside CI, gave paths 6.0% to 11.1% faster than ngspice, and two of its eight paths missed the 10% bound.
 
-The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit 9ef9c27 on 4 cores, whose delay decks also record the internal nodes that the scaled corners need, it gave these figures, while a CI run held the machine's other cores. The run of commit 2131506 had given a ratio of 0.308 with the same worst differences, and that of commit 1df992b, with searches ending within 1 ps, a ratio of 0.290 and a worst setup difference of 0.89 ps.
+The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit cd74f15 on 4 cores, whose delay decks also record the internal nodes that the scaled corners need, it gave these figures, while a CI run held the machine's other cores. The run of commit 9ef9c27 had given 138.4 against 473.0 core-seconds, a ratio of 0.293, and that of commit 2131506 a ratio of 0.308, both with the same worst differences, and that of commit 1df992b, with searches ending within 1 ps, a ratio of 0.290 and a worst setup difference of 0.89 ps.
 
 .. list-table::
    :header-rows: 1
@@ -491,10 +491,10 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - these settings
      - previous settings
    * - transients, ngspice sessions, core-seconds
-     - 109, 18, 138.4
-     - 41, 6, 473.0
+     - 109, 18, 110.2
+     - 41, 6, 490.3
    * - core-seconds over those of the previous settings
-     - 0.293
+     - 0.225
      - 1
    * - worst delay difference from the reference decks (10 points)
      - 0.51 ps (0.15%)
