@@ -41,13 +41,14 @@ file delete -force $report
 if {[catch {check_fits_only -corner $corner -entries $entries -report $report} result]} {
     set line "fits-only gate: FAIL, [::epocharc::report::one_line $result]"
     ::epocharc::write_text $report "# the fits-only gate of $corner, from check_fits_only in fits_only_gate.tcl\n$line\n"
-    puts stderr $line
+    puts $line
     exit 1
 }
+
 # the entries that missed, one line each
 foreach line [dict get $result lines] {
     if {[string match "* ns: FAIL*" $line]} {
-        puts stderr $line
+        puts $line
     }
 }
 puts [lindex [dict get $result lines] end]
