@@ -1,5 +1,7 @@
 namespace eval ::epocharc::cache {
     variable folder ""
+    variable hasher ""
+    variable piped_from 1500
     variable file_digests
     array set file_digests {}
 }
@@ -23,7 +25,33 @@ proc ::epocharc::cache::folder {args} {
 }
 
 proc ::epocharc::cache::text_digest {text} {
-    return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
+    return [bytes_digest [encoding convertto utf-8 $text]]
+}
+
+# Past about a kilobyte sha256sum, at some 6 ms a call, is quicker than
+# tcllib's SHA-256 in Tcl at 6 ms a kilobyte, and gives the same digest.
+proc ::epocharc::cache::bytes_digest {bytes} {
+    variable hasher
+    variable piped_from
+    if {$hasher eq ""} {
+        set hasher [expr {[auto_execok sha256sum] eq "" ? "tcl" : "sha256sum"}]
+    }
+    if {$hasher eq "tcl" || [string length $bytes] < $piped_from} {
+        return [::sha2::sha256 -hex $bytes]
+    }
+    set channel [open |[list sha256sum -b] r+]
+    try {
+        fconfigure $channel -translation binary
+        puts -nonewline $channel $bytes
+        chan close $channel write
+        set line [read $channel]
+    } finally {
+        close $channel
+    }
+    if {![regexp {^([0-9a-f]{64}) } $line -> digest]} {
+        ::epocharc::fail CACHE "sha256sum gave '[string trim $line]', not a digest"
+    }
+    return $digest
 }
 
 # Known by its content, because a cell copy with one length doubled keeps
@@ -38,7 +66,7 @@ proc ::epocharc::cache::file_digest {path} {
         close $channel
     }
     if {![info exists file_digests($data)]} {
-        set file_digests($data) [::sha2::sha256 -hex $data]
+        set file_digests($data) [bytes_digest $data]
     }
     return $file_digests($data)
 }

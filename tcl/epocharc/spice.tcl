@@ -146,7 +146,7 @@ proc ::epocharc::spice::tran {id args} {
     if {$hit} {
         set entry [::epocharc::cache::entry_path $key]
         if {[catch {
-            set wave [::epocharc::wave::parse $text $nodes "cache entry $entry"]
+            set wave [::epocharc::wave::stored $text $nodes "cache entry $entry"]
             check_end $wave $stop "cache entry $entry"
         } message]} {
             ::epocharc::fail CACHE "$deck: $message, remove it and run again"
@@ -199,7 +199,7 @@ proc ::epocharc::spice::tran {id args} {
         return -options $options $message
     }
 
-    ::epocharc::cache::store $key $text
+    ::epocharc::cache::store $key $wave
     dict incr totals transients
     return $wave
 }

@@ -57,6 +57,25 @@ proc ::epocharc::wave::parse {text nodes {label "wave data"}} {
     return $wave
 }
 
+# A cache entry holds the wave as parse returned it, the time and each node
+# as columns of one length, so it is read back without parsing every field.
+# An entry stored as ngspice's text is parsed as such.
+proc ::epocharc::wave::stored {text nodes {label "stored wave"}} {
+    if {[catch {dict keys $text} keys] || $keys ne [linsert $nodes 0 time]} {
+        return [parse $text $nodes $label]
+    }
+    set rows [llength [dict get $text time]]
+    if {$rows < 2} {
+        ::epocharc::fail WAVE "$label: $rows rows, a waveform needs at least 2"
+    }
+    dict for {name column} $text {
+        if {[llength $column] != $rows} {
+            ::epocharc::fail WAVE "$label: the columns of the time and $name differ in length"
+        }
+    }
+    return $text
+}
+
 proc ::epocharc::wave::read_file {path nodes} {
     if {![file readable $path]} {
         ::epocharc::fail WAVE "wave file $path is missing"

@@ -121,6 +121,33 @@ test cache-digest-1.7 {a file is known by its content: a copy gives its digest, 
         [expr {$edited ne $first}] [expr {$undone eq $first}]
 } -result {1 1 1 1}
 
+test cache-digest-2.1 {sha256sum and the Tcl digest agree just under and past the length where the pipe takes over} -body {
+    set result {}
+    foreach length {1499 1500 4000} {
+        set bytes [string repeat x $length]
+        set expected [::sha2::sha256 -hex $bytes]
+        lappend result [expr {[::epocharc::cache::bytes_digest $bytes] eq $expected}]
+    }
+    set result
+} -result {1 1 1}
+
+test cache-digest-2.2 {a sha256sum that prints no digest fails} -setup {
+    set fake [file join $scratch fakebin]
+    file mkdir $fake
+    ::epocharc::write_text [file join $fake sha256sum] "#!/bin/sh\necho garbled\n"
+    file attributes [file join $fake sha256sum] -permissions 0755
+    set saved_path $::env(PATH)
+    set ::env(PATH) "$fake:$saved_path"
+    array unset ::auto_execs
+    set ::epocharc::cache::hasher ""
+} -body {
+    ::epocharc::cache::bytes_digest [string repeat x 2000]
+} -cleanup {
+    set ::env(PATH) $saved_path
+    array unset ::auto_execs
+    set ::epocharc::cache::hasher ""
+} -returnCodes error -result {sha256sum gave 'garbled', not a digest}
+
 test cache-digest-1.3 {another model path changes the digest} -body {
     set before [::epocharc::cache::deck_digest [file join $deck_folder deck.sp]]
     ::epocharc::write_text [file join $deck_folder other.sp] \

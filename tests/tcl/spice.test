@@ -91,6 +91,37 @@ test spice-cache-1.0 {a second session is served from the cache and starts no ng
         [dict get [::epocharc::spice::info $second] running] [expr {$again eq $fast}]
 } -result {0 2 0 0 1}
 
+test spice-cache-1.0a {an entry holds the checked columns of the wave, and one of ngspice's text is read as well} -body {
+    set entries [glob -directory [file join $scratch cache] */*.gz]
+    set held {}
+    foreach path $entries {
+        set channel [open $path rb]
+        set text [encoding convertfrom utf-8 [zlib gunzip [read $channel]]]
+        close $channel
+        lappend held [expr {[lindex [dict keys $text] 0] eq "time"}]
+    }
+    foreach path $entries {
+        set channel [open $path rb]
+        set wave [encoding convertfrom utf-8 [zlib gunzip [read $channel]]]
+        close $channel
+        set channel [open $path wb]
+        puts -nonewline $channel [zlib gzip [encoding convertto utf-8 \
+            [::epocharc::wave::text $wave [lrange [dict keys $wave] 1 end]]]]
+        close $channel
+    }
+    ::epocharc::spice::reset_stats
+    set reread [::epocharc::spice::open $deck]
+    set waves {}
+    foreach stop {1e-9 2e-9} max {{} 2e-12} params {{} {slew 500p}} {
+        set options [list -stop $stop -step 1e-12 -nodes $nodes -params $params]
+        if {$max ne ""} {
+            lappend options -max $max
+        }
+        lappend waves [::epocharc::spice::tran $reread {*}$options]
+    }
+    list [lsort -unique $held] [dict get [::epocharc::spice::stats] cached] [expr {[lindex $waves 0] eq $fast}]
+} -result {1 2 1}
+
 test spice-cache-1.1 {parameters set earlier in the session stay in the key} -body {
     ::epocharc::spice::reset_stats
     set third [::epocharc::spice::open $deck]

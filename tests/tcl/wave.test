@@ -37,6 +37,19 @@ test wave-parse-1.2a {a brace or quote in a row fails with its row, and so does 
         [catch {::epocharc::wave::parse "0 0.1\nt 0.2\n" {v(a)} deck.data} message] $message
 } -result {1 {deck.data: row 2 holds a quote or brace, not numbers} 1 {deck.data: row 2 holds a quote or brace, not numbers} 1 {deck.data: row 2 holds a non-number "t"}}
 
+test wave-stored-1.1 {a wave kept as its columns reads back equal, and ngspice text still parses} -body {
+    set text " 0 0.1 0 1.7\n 1e-12 0.2 1e-12 1.6\n 2e-12 0.3 2e-12 1.5\n"
+    set wave [::epocharc::wave::parse $text {v(a) v(b)}]
+    list [expr {[::epocharc::wave::stored [string trim " $wave "] {v(a) v(b)}] eq $wave}] \
+        [expr {[::epocharc::wave::stored $text {v(a) v(b)}] eq $wave}]
+} -result {1 1}
+
+test wave-stored-1.2 {columns of unequal length, a single row and nodes in another order fail} -body {
+    list [catch {::epocharc::wave::stored {time {0 1e-12} v(a) {0.1 0.2} v(b) {1.7}} {v(a) v(b)} entry} message] $message \
+        [catch {::epocharc::wave::stored {time 0 v(a) 0.1} {v(a)} entry} message] $message \
+        [catch {::epocharc::wave::stored {time {0 1e-12} v(b) {1.7 1.6} v(a) {0.1 0.2}} {v(a) v(b)} entry} message] $message
+} -result {1 {entry: the columns of the time and v(b) differ in length} 1 {entry: 1 rows, a waveform needs at least 2} 1 {entry: row 1 has 6 columns, expected 4}}
+
 test wave-parse-1.3 {time columns that disagree fail} -body {
     ::epocharc::wave::parse "0 0.1 0 1.7\n1e-12 0.2 2e-12 1.6\n" {v(a) v(b)}
 } -returnCodes error -match glob -result {*unequal time columns*}
