@@ -369,10 +369,13 @@ foreach {name method} $methods {
             [expr {[dict get $measures slew] * 1e9}] "$edge $slew/$load"]
     }
     set setups {}
+    set kit_grid [::epocharc::kit::cell_grid $cell D CLK setup_rising rise_constraint]
     dict for {entry reference} $setup_reference {
         lassign $entry i j
-        lappend setups [list [lindex [dict get $result arcs D/CLK/setup_rising rise_constraint values] $i $j] \
-            $reference "entry $i,$j"]
+        set related [lindex [dict get $kit_grid index_1] $i]
+        set constrained [lindex [dict get $kit_grid index_2] $j]
+        lappend setups [list [::bench::table_value $result D/CLK/setup_rising rise_constraint $related $constrained] \
+            $reference "$related/$constrained"]
     }
     foreach figure {delay slew setup} pairs [list $delays $slews $setups] {
         lassign [::bench::worst $pairs] worst_ps worst_share where misses

@@ -9,7 +9,7 @@ namespace eval ::epocharc::char {
     # clock-to-Q rise at 0.5 fF).
     variable preambles {
         long {delay clocked moving clocked search clocked pincap clocked}
-        short {delay brief moving ic search brief pincap brief}
+        short {delay brief moving ic search settled pincap brief}
     }
 
     # stop of a row that follows its load: a first guess of this many
@@ -17,19 +17,17 @@ namespace eval ::epocharc::char {
     # before, doubled on a row that ends short
     variable follow {floor 3e-10 per_pf 2e-8 margin 1.25 tries 3 constraint_after 1e-9}
     variable delay_step 5e-12
-    variable constraint_step 1e-11
+    variable constraint_step 5e-12
     variable pincap_step 5e-12
     variable bracket 2e-9
 
-    # Illinois search: a resolution of 0.5 ps, and seeded brackets of plus
+    # Illinois search: a resolution of 0.25 ps, and seeded brackets of plus
     # and minus these widths on the first row and column and inside the
-    # table, doubled at most this many times. The constraint gate allows a
-    # near-zero hold 2 ps, and its own search ends within 0.25 ps of a deck
-    # that differs from the table's by up to 0.89 ps, so the table's
-    # searches end within 0.5 ps. Thirteen halvings take the first entry's
-    # 4 ns bracket, or a seeded bracket widened three times, below that.
-    variable resolution 5e-13
-    variable steps 13
+    # table, doubled at most this many times. Fourteen halvings take the
+    # first entry's 4 ns bracket, or a seeded bracket widened three times,
+    # below that.
+    variable resolution 2.5e-13
+    variable steps 14
     variable seed_width 1.5e-10
     variable inner_width 5e-11
     variable widenings 3
@@ -37,10 +35,16 @@ namespace eval ::epocharc::char {
     # grid refinement: the interpolation share of the 5% or 2 ps bound
     variable midpoint_limit 0.02
     variable rounds 3
+    variable constraint_rounds 6
 
     variable constraint_load 0.0005
     variable pincap_slew 0.1
     variable guard 1e-15
+
+    # node voltages after a played preamble, kept for the worker's later
+    # searches of the same cell and steps
+    variable settled
+    array set settled {}
 }
 
 proc ::epocharc::char::side_label {side} {
@@ -212,6 +216,7 @@ proc ::epocharc::char::with_states {found model} {
 
 proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
     variable rounds
+    variable constraint_rounds
     set discovered $::epocharc::discovery($cell_name)
     set record [::epocharc::require_cell "char_arcs" $cell_name]
     set model [::epocharc::switch_model $record]
@@ -246,6 +251,9 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         set groups [given_grids $groups [dict get $method grids] $cell_name]
         set rounds_here 1
     }
+    if {[dict get $method seeds] ne ""} {
+        set searches [seed_grids $searches [dict get $method seeds] $cell_name]
+    }
 
     # first round: pin caps, every constraint and pulse search, delay grids
     set jobs {}
@@ -261,14 +269,21 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         set title "[dict get $search arc] [dict get $search table]"
         set spec [dict merge $base_spec [dict create kind [dict get $search kind] \
             criterion [dict get $search criterion] entries [dict get $search entries] title $title \
-            preamble [dict get $preambles search]]]
+            preamble [dict get $preambles search] index_1 [dict get $search index_1] \
+            index_2 [dict get $search index_2] stimuli [dict get $search stimuli] rounds $constraint_rounds]]
         if {[dict get $method seeds] ne ""} {
             dict set spec seeds [search_seeds $search [dict get $method seeds] $cell_name]
         }
         lappend jobs [dict create id $id folder [file join $work $id] \
-            command [list ::epocharc::char::constraint_job $spec] search $index]
+            command [list ::epocharc::char::constraint_job $spec] search $index \
+            size [dict size [dict get $search entries]]]
         incr index
     }
+
+    # the largest tables first, so that the last job to end is a short one
+    set jobs [lsort -decreasing -command {apply {{one two} {
+        expr {([dict exists $one size] ? [dict get $one size] : 0) - ([dict exists $two size] ? [dict get $two size] : 0)}
+    }}} $jobs]
 
     set stopped [dict create]
     for {set round 1} {$round <= $rounds_here} {incr round} {
@@ -303,6 +318,9 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
                 } else {
                     dict set search values [dict get $result values]
                     dict set search floors [dict get $result floors]
+                    dict set search index_1 [dict get $result index_1]
+                    dict set search index_2 [dict get $result index_2]
+                    dict set search grid [dict get $result grid]
                     if {[dict exists $result preamble]} {
                         ::epocharc::note "char_arcs $cell_name: [dict get $search arc]\
                             [dict get $search table] searched again with the steps 1 ns apart,\
@@ -358,6 +376,7 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
     # assembly
     set arcs [dict create]
     set grid [dict create]
+    set constraint_grid [dict create]
     foreach group $groups {
         set arc_id [dict get $group arc]
         if {[dict get $group failed] ne ""} {
@@ -382,6 +401,9 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         }
         dict set arcs $arc_id [dict get $search table] [search_table $search [dict get $search values] \
             [dict get $search floors]]
+        dict set constraint_grid $arc_id [dict get $search table] [dict merge [dict get $search grid] \
+            [dict create related [llength [dict get $search index_1]] \
+                constrained [llength [dict get $search index_2]]]]
     }
     set omitted $left_out
     dict for {arc_id reasons} $stopped {
@@ -396,8 +418,23 @@ proc ::epocharc::char::cell {cell_name corner kit temp job_count method} {
         pins $pins \
         stats [dict create transients [stat $stats transients] cached [stat $stats cached] \
             sessions [stat $stats sessions] core_seconds [format %.1f [stat $stats core_seconds]]] \
-        grid $grid omitted $omitted]
+        grid $grid constraint_grid $constraint_grid omitted $omitted]
     return [list $result $stopped]
+}
+
+# every constraint table searched on the grid of the same table at the
+# seeding corner
+proc ::epocharc::char::seed_grids {searches corner cell_name} {
+    set measured [given_tables $corner $cell_name]
+    lmap search $searches {
+        set arc_id [dict get $search arc]
+        set name [dict get $search table]
+        if {![dict exists $measured arcs $arc_id $name]} {
+            ::epocharc::fail CHAR "char_arcs: $cell_name $arc_id has no $name at $corner to seed from"
+        }
+        set table [dict get $measured arcs $arc_id $name]
+        on_grid $search [dict get $table index_1] [dict get $table index_2]
+    }
 }
 
 # delay grids of another corner's tables, which must hold every group
@@ -519,6 +556,8 @@ proc ::epocharc::char::json {result} {
         stats {object {transients number cached number sessions number core_seconds number}} \
         grid {dict {dict {object {rounds number slews number loads number worst number
             misses {list {list number}}}}}} \
+        constraint_grid {dict {dict {object {rounds number related number constrained number
+            misses {list string}}}}} \
         omitted {dict string}]]
     return [::epocharc::json_value $result $type]
 }

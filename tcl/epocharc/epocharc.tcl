@@ -26,7 +26,7 @@ foreach area {
     netlist cell stages switch logic loops discover
     libread kit reference liberty
     wave interp cache models deck spice pool
-    criteria bisect char stimulus delay search pincap confirm
+    criteria bisect char stimulus delay search refine pincap confirm
     extract report
     paths stareport pathdeck mapping constraints
     fit sweep devices scale judge gate corner trial picks

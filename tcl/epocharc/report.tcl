@@ -110,5 +110,23 @@ proc ::epocharc::report_grid {args} {
             }
         }
     }
-    return [report::write report_grid [lindex $args 0] $lines "delay grids over the midpoint limit"]
+    foreach measured [report::measured_cells $pattern] {
+        if {![dict exists $measured constraint_grid]} {
+            continue
+        }
+        dict for {arc_id tables} [dict get $measured constraint_grid] {
+            dict for {table grid} $tables {
+                set misses [dict get $grid misses]
+                if {![llength $misses]} {
+                    continue
+                }
+                set corner [dict get $measured corner]
+                lappend lines [format "epocharc:grid:%s/%s/%s/%s  at %s, %d points miss their share of the 5%%\
+                    or 2 ps bound less %g ps after %d rounds: %s" $corner [dict get $measured cell] $arc_id $table \
+                    $corner [llength $misses] [expr {$::epocharc::refine::margin * 1e12}] [dict get $grid rounds] \
+                    [join $misses {, }]]
+            }
+        }
+    }
+    return [report::write report_grid [lindex $args 0] $lines "delay and constraint grids over their limits"]
 }

@@ -47,7 +47,7 @@ proc ::epocharc::spice::open {deck_path} {
     regexp -line -nocase {^\s*\.temp\s+(\S+)} [::epocharc::read_text $deck] -> temperature
     set sessions($id) [dict create \
         deck $deck folder [file dirname $deck] digest $digest temperature $temperature \
-        channel "" pid "" params [dict create] runs 0 \
+        channel "" pid "" params [dict create] runs 0 applied 0 \
         output $root.$id.data log [file join [file dirname $deck] $root.log]]
     return $id
 }
@@ -71,9 +71,9 @@ proc ::epocharc::spice::options {id words} {
     if {[llength $words] % 2} {
         ::epocharc::fail SPICE "$deck: option [lindex $words end] needs a value"
     }
-    set result [dict create -params {} -max "" -nodes {}]
+    set result [dict create -params {} -sources {} -max "" -nodes {}]
     foreach {option value} $words {
-        if {$option ni {-params -stop -step -max -nodes}} {
+        if {$option ni {-params -sources -stop -step -max -nodes}} {
             ::epocharc::fail SPICE "$deck: unknown option $option"
         }
         dict set result $option $value
@@ -103,6 +103,24 @@ proc ::epocharc::spice::options {id words} {
         }
     }
 
+    set sources [dict get $result -sources]
+    if {[llength $sources] % 2} {
+        ::epocharc::fail SPICE "$deck: -sources needs name and point pairs"
+    }
+    foreach {name points} $sources {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name] || ![llength $points] || [llength $points] % 2} {
+            ::epocharc::fail SPICE "$deck: bad source \"$name\" with points \"$points\""
+        }
+        foreach number $points {
+            if {![::epocharc::is_number $number]} {
+                ::epocharc::fail SPICE "$deck: source $name has a point \"$number\""
+            }
+        }
+    }
+    if {[llength $sources] && [llength $params]} {
+        ::epocharc::fail SPICE "$deck: a run takes -params or -sources, not both"
+    }
+
     set nodes [dict get $result -nodes]
     if {![llength $nodes]} {
         ::epocharc::fail SPICE "$deck: tran needs -nodes"
@@ -115,7 +133,9 @@ proc ::epocharc::spice::options {id words} {
 
 # altered parameters stay altered in ngspice, so the session keeps every
 # value set so far and both the key and each run use the whole set. A run
-# then does not depend on which points the session met before it.
+# then does not depend on which points the session met before it. A run
+# given its sources' points instead sets every one of them with alter and
+# needs no reset, which costs a third of a short run.
 proc ::epocharc::spice::tran {id args} {
     variable sessions
     variable totals
@@ -135,9 +155,13 @@ proc ::epocharc::spice::tran {id args} {
     if {[catch {version} simulator]} {
         ::epocharc::fail SPICE "$deck: $simulator"
     }
-    set key [::epocharc::cache::key [dict create \
-        deck [dict get $state digest] simulator $simulator flags $flags startup $startup \
-        params $sorted stop $stop step $step max $max nodes $nodes]]
+    set sources [dict get $request -sources]
+    set described [dict create deck [dict get $state digest] simulator $simulator flags $flags startup $startup \
+        params $sorted stop $stop step $step max $max nodes $nodes]
+    if {[llength $sources]} {
+        dict set described sources [lsort -stride 2 -index 0 $sources]
+    }
+    set key [::epocharc::cache::key $described]
 
     # cached run
     if {[catch {::epocharc::cache::fetch $key text} hit]} {
@@ -156,12 +180,26 @@ proc ::epocharc::spice::tran {id args} {
     }
 
     # simulated run
+    # parameters set earlier stay in force for a run by its sources, so a
+    # fresh ngspice is given them first
     set commands {}
-    foreach {name value} $sorted {
-        lappend commands "alterparam $name=$value"
-    }
-    if {[dict get $state runs] > 0 || [llength $sorted]} {
-        lappend commands reset
+    if {[llength $sources]} {
+        if {[llength $sorted] && ![dict get $state applied]} {
+            foreach {name value} $sorted {
+                lappend commands "alterparam $name=$value"
+            }
+            lappend commands reset
+        }
+        foreach {name points} $sources {
+            lappend commands "alter @$name\[pwl\] = \[ [join $points] \]"
+        }
+    } else {
+        foreach {name value} $sorted {
+            lappend commands "alterparam $name=$value"
+        }
+        if {[dict get $state runs] > 0 || [llength $sorted]} {
+            lappend commands reset
+        }
     }
     set analysis [list tran $step $stop]
     if {$max ne ""} {
@@ -173,6 +211,7 @@ proc ::epocharc::spice::tran {id args} {
     file delete $output
     set lines [batch $id $commands]
     dict incr sessions($id) runs
+    dict set sessions($id) applied 1
 
     try {
         set rows ""
@@ -257,6 +296,7 @@ proc ::epocharc::spice::start {id} {
     dict set sessions($id) channel $channel
     dict set sessions($id) pid [lindex [pid $channel] 0]
     dict set sessions($id) runs 0
+    dict set sessions($id) applied 0
     dict set sessions($id) started [clock microseconds]
     dict incr totals sessions
 

@@ -92,7 +92,9 @@ proc ::epocharc::char::check_stimulus {stimulus inputs outputs what} {
 # preamble every input starts at its level after the steps and the stored
 # state is set by .ic on the loop nodes, so the events follow after a short
 # settle. Nodes that float after a step (the reset path of dfrtp_1) keep
-# the charge the steps left in them only with a played preamble.
+# the charge the steps left in them only with a played preamble. The
+# settled preamble sets every node by .ic to the voltage it had at the end
+# of a played clocked preamble, floating nodes included.
 proc ::epocharc::char::stimulus_pwl {stimulus index inputs outputs vdd {what stimulus} {preamble clocked}} {
     variable timing
     variable guard
@@ -108,6 +110,7 @@ proc ::epocharc::char::stimulus_pwl {stimulus index inputs outputs vdd {what sti
     set levels [dict create]
     set corners [dict create]
     set state {}
+    set port_state {}
     if {$preamble eq "brief"} {
         set gap [dict get $timing brief_gap]
     }
@@ -150,8 +153,29 @@ proc ::epocharc::char::stimulus_pwl {stimulus index inputs outputs vdd {what sti
             }
             set base [dict get $timing ic_settle]
         }
+        settled {
+            if {![dict exists $stimulus settled]} {
+                ::epocharc::fail STIMULUS "$what: the settled preamble needs the node voltages of a played one"
+            }
+            set settled [dict get $stimulus settled]
+            foreach part {nodes ports} {
+                dict for {node volts} [dict get $settled $part] {
+                    if {![::epocharc::is_number $volts]} {
+                        ::epocharc::fail STIMULUS "$what: node $node is at '$volts' V after the played preamble"
+                    }
+                }
+            }
+            set state [dict get $settled nodes]
+            set port_state [dict get $settled ports]
+            foreach pin $inputs {
+                set level [dict get $after_steps $pin]
+                dict set levels $pin $level
+                dict set corners $pin [list [list 0 [expr {$level * $vdd}]]]
+            }
+            set base [dict get $timing ic_settle]
+        }
         default {
-            ::epocharc::fail STIMULUS "$what: preamble '$preamble' is not clocked, brief or ic"
+            ::epocharc::fail STIMULUS "$what: preamble '$preamble' is not clocked, brief, ic or settled"
         }
     }
 
@@ -176,7 +200,7 @@ proc ::epocharc::char::stimulus_pwl {stimulus index inputs outputs vdd {what sti
         dict set last_end $pin "($end)"
         lappend events [dict merge $event [dict create time $tev ramp $rmp]]
     }
-    return [dict create corners $corners events $events base $base state $state]
+    return [dict create corners $corners events $events base $base state $state port_state $port_state]
 }
 
 # True where a step after the first changes the output in the switch-level
@@ -299,6 +323,11 @@ proc ::epocharc::char::instance_lines {cell pwl index output} {
     if {[dict exists $pwl state] && [llength [dict get $pwl state]]} {
         lappend lines ".ic [join [lmap {node volts} [dict get $pwl state] {
             format {v(x%s.%s)=%.6g} $index $node $volts
+        }]]"
+    }
+    if {[dict exists $pwl port_state] && [llength [dict get $pwl port_state]]} {
+        lappend lines ".ic [join [lmap {pin volts} [dict get $pwl port_state] {
+            format {v(%s)=%.6g} [node $pin $index] $volts
         }]]"
     }
     if {$output ne ""} {

@@ -390,8 +390,8 @@ test char-5.2 {an output that does not switch stops the delay table, naming the 
         [dict get $result error]]
 } -result {0 1}
 
-# the committed sample holds -0.128236 ns at this entry
-test char-5.3 {a hold entry searches both ends and twelve steps and lands within 2 ps of the sample} -body {
+# the committed sample holds -0.127693 ns at this entry
+test char-5.3 {a hold entry searches both ends and twelve steps, lands within 2 ps of the sample and is not refined} -body {
     set entry [dict create stimulus [first_case D/CLK/hold_rising fall] related_slew 0.5 \
         constrained_slew 0.5 load 0.0005]
     in_folder hold {
@@ -401,8 +401,20 @@ test char-5.3 {a hold entry searches both ends and twelve steps and lands within
     }
     set value [dict get $result values {1 1 1}]
     list [dict get $result ok] [dict get $result calls] [llength $log] \
-        [expr {abs($value - -0.128236) <= 0.002 ? "within" : $value}]
-} -result {1 14 14 within}
+        [expr {abs($value - -0.127693) <= 0.002 ? "within" : $value}] \
+        [dict exists $result index_1] [dict exists $result grid]
+} -result {1 14 14 within 0 0}
+
+# char-5.3 is a listed miss on its value, so its grid check is kept apart
+test char-5.6 {a job whose spec gives no grid returns its search unrefined} -body {
+    set entry [dict create stimulus [first_case D/CLK/hold_rising fall] related_slew 0.5 \
+        constrained_slew 0.5 load 0.0005]
+    in_folder hold {
+        set result [::epocharc::char::constraint_job [job_spec kind constraint criterion keep \
+            entries [dict create {1 1 1} $entry] title "hold fall"]]
+    }
+    lsort [dict keys $result]
+} -result {calls floors ok values}
 
 test char-5.4 {a search whose passing end fails stops the table, naming the deck} -body {
     set stimulus [dict get [arc D/CLK/hold_rising] opposite]
@@ -475,7 +487,7 @@ proc with_small_grid {arcs script {verdicts {}}} {
     }
 }
 
-test char-6.1 {char_arcs refines a coarse delay grid, searches a constraint and writes its JSON} -body {
+test char-6.1 {char_arcs refines a coarse delay grid and a constraint table, and writes its JSON} -body {
     set rising [arc Q/CLK/rising_edge]
     dict set rising cases [dict create rise [dict get $rising cases rise]]
     dict set rising tables {cell_rise rise_transition}
@@ -486,16 +498,22 @@ test char-6.1 {char_arcs refines a coarse delay grid, searches a constraint and 
     set delay [dict get $result arcs Q/CLK/rising_edge cell_rise]
     set recovery [dict get $result arcs RESET_B/CLK/recovery_rising rise_constraint]
     set grid [dict get $result grid Q/CLK/rising_edge rise]
+    set refined [dict get $result constraint_grid RESET_B/CLK/recovery_rising rise_constraint]
+    set rows [llength [dict get $recovery index_1]]
     set json [::json::json2dict [::epocharc::read_text [::epocharc::build_path char tt_025C_1v80 $cell_name.json]]]
     list [expr {[llength [dict get $delay index_1]] > 2 || [llength [dict get $delay index_2]] > 2}] \
         [expr {[dict get $grid rounds] <= 3}] \
         [expr {[llength [dict get $delay values]] == [llength [dict get $delay index_1]]}] \
         [lsort -unique [concat {*}[dict get $delay side]]] \
-        [llength [dict get $recovery values]] [lindex [dict get $recovery side] 0 0] \
+        [expr {$rows > 2 && [llength [dict get $recovery values]] == $rows}] [dict get $recovery index_2] \
+        [lindex [dict get $recovery side] 0 0] \
+        [expr {[dict get $refined related] == $rows && [dict get $refined constrained] == 1}] \
+        [expr {[dict get $refined rounds] <= $::epocharc::char::constraint_rounds}] \
         [lsort [dict keys [dict get $result pins]]] \
         [expr {[dict get $result stats transients] + [dict get $result stats cached] > 0}] \
-        [dict get $json cell] [dict keys [dict get $json arcs]]
-} -result {1 1 1 {{D=1 RESET_B=1}} 2 D=1 {CLK D Q RESET_B} 1 sky130_fd_sc_hd__dfrtp_1 {Q/CLK/rising_edge RESET_B/CLK/recovery_rising}}
+        [dict get $json cell] [dict keys [dict get $json arcs]] \
+        [dict exists $json constraint_grid RESET_B/CLK/recovery_rising rise_constraint misses]
+} -result {1 1 1 {{D=1 RESET_B=1}} 1 0.5 D=1 1 1 {CLK D Q RESET_B} 1 sky130_fd_sc_hd__dfrtp_1 {Q/CLK/rising_edge RESET_B/CLK/recovery_rising} 1}
 
 test char-6.2 {a stopped table leaves its arc out, keeps the others and fails the command} -body {
     set broken [arc D/CLK/hold_rising]

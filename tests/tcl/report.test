@@ -95,6 +95,49 @@ test report-2.1 {a grid entry without its misses fails} -setup {
     set ::epocharc::tables(tt_025C_1v80,cell_a) $saved
 } -returnCodes error -match glob -result {*misses*}
 
+# constraint grids
+
+proc with_constraint_grids {script} {
+    set measured [measured cell_e tt_125C_1v80 {} {}]
+    dict set measured constraint_grid {
+        D/CLK/setup_rising {
+            rise_constraint {rounds 6 related 9 constrained 7 misses {{0.5 ns, 0.01 ns by +1.23 ps on 1.25 ps}
+                {0.755 ns, 0.0874 ns above its share}}}
+            fall_constraint {rounds 2 related 5 constrained 5 misses {}}
+        }
+        RESET_B/CLK/recovery_rising {rise_constraint {rounds 4 related 5 constrained 1 misses {}}}
+    }
+    set ::epocharc::tables(tt_125C_1v80,cell_e) $measured
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        unset ::epocharc::tables(tt_125C_1v80,cell_e)
+    }
+}
+
+test report-3.1 {a constraint table that misses after the last round is one key with the corner first, naming every point} -body {
+    with_constraint_grids {
+        set path [file join $scratch constraint_grid.txt]
+        list [report_grid -corner tt_125C_1v80 $path] [lines_of $path]
+    }
+} -result [list 1 [list "epocharc:grid:tt_125C_1v80/cell_e/D/CLK/setup_rising/rise_constraint  at tt_125C_1v80,\
+    2 points miss their share of the 5% or 2 ps bound less [format %g [expr {$::epocharc::refine::margin * 1e12}]] ps\
+    after 6 rounds: 0.5 ns, 0.01 ns by +1.23 ps on 1.25 ps, 0.755 ns, 0.0874 ns above its share"]]
+
+test report-3.2 {constraint tables without misses write nothing beside the lines of the tables that miss} -body {
+    with_constraint_grids {
+        set path [file join $scratch all_grids.txt]
+        list [report_grid $path] [lmap line [lines_of $path] {lindex $line 0}]
+    }
+} -result {2 {epocharc:grid:tt_025C_1v80/cell_a/Q/CLK/rising_edge/rise epocharc:grid:tt_125C_1v80/cell_e/D/CLK/setup_rising/rise_constraint}}
+
+test report-3.3 {a constraint grid without its misses fails} -body {
+    with_constraint_grids {
+        dict unset ::epocharc::tables(tt_125C_1v80,cell_e) constraint_grid D/CLK/setup_rising fall_constraint misses
+        report_grid [file join $scratch broken_constraint.txt]
+    }
+} -returnCodes error -match glob -result {*misses*}
+
 test report-2.2 {usage} -body {
     catch {report_left_out} message options
     lindex [dict get $options -errorcode] 1

@@ -76,14 +76,6 @@ test search-1.7 {an inner entry without its row or column value fails} -body {
     ::epocharc::char::seed_value {{0 0 1} 0.1 {0 2 1} 0.4} {2 2 1}
 } -returnCodes error -match glob -result {*2 0 1*}
 
-test search-1.8 {entries with long edges go to a deck of their own, whatever their order} -body {
-    set short {related_slew 0.01 constrained_slew 0.01}
-    set long {related_slew 1.5 constrained_slew 1.5}
-    list [::epocharc::char::window_split [dict create a $short b $long c $short] constraint] \
-        [::epocharc::char::window_split [dict create b $long a $short c $short] constraint] \
-        [::epocharc::char::window_split [dict create a $short] constraint]
-} -result {{rest {a c} rest_long b} {rest {a c} rest_long b} {rest a}}
-
 # seeded search against halving, in ngspice
 
 set scratch [::epocharc::build_path tests search]
@@ -139,6 +131,21 @@ test search-1.13 {a second failure, a clocked first try or another phase stops t
         [retried {preamble brief} 1 "deck/constraint_edge_short.sp, entry 0 1 1: both ends of the bracket fail"]
 } -result {{{brief clocked} 0 -} {clocked 0 -} {brief 0 -}}
 
+# nodes set by the settled preamble
+
+test search-1.14 {the internal nodes of dfrtp_1 are every net a device or capacitor touches, no port, sorted} -body {
+    ::epocharc::char::internal_nodes $record
+} -result {a_1108_47# a_1217_47# a_1270_413# a_1283_21# a_1462_47# a_193_47# a_27_47# a_448_47# a_543_47# a_639_47# a_651_413# a_761_289# a_805_47#}
+
+test search-1.15 {a net only a capacitor touches is internal, ground and the ports are not} -body {
+    ::epocharc::char::internal_nodes {ports {A Y VPWR VGND} devices {{d n2 g A s VGND} {d Y g n2 s n10}}
+        caps {{a n10 b 0} {a Y b m1}}}
+} -result {m1 n10 n2}
+
+test search-1.16 {a cell without its devices fails} -body {
+    ::epocharc::char::internal_nodes {ports {A Y} caps {}}
+} -returnCodes error -match glob -result {*devices*}
+
 proc searched {name search stop preamble entries} {
     set folder [file join $::scratch $name]
     file mkdir $folder
@@ -161,7 +168,7 @@ set setup_entries [dict create \
     {0 0 1} [dict create stimulus [first_case D/CLK/setup_rising rise] related_slew 0.01 constrained_slew 0.01 load 0.0005] \
     {0 1 1} [dict create stimulus [first_case D/CLK/setup_rising rise] related_slew 0.01 constrained_slew 1.5 load 0.0005]]
 
-test search-2.1 {a seeded Illinois search lands within 1 ps of full halving, widening where the seed misses} -body {
+test search-2.1 {a seeded Illinois search lands within 1 ps of full halving, widening where the seed misses; halving two entries one after another takes 14 transients each} -body {
     set halving [searched halving halving follow brief $setup_entries]
     set seeded [searched seeded illinois follow brief $setup_entries]
     set differences {}
@@ -171,7 +178,7 @@ test search-2.1 {a seeded Illinois search lands within 1 ps of full halving, wid
     }
     set log [split [string trim [::epocharc::read_text [file join $scratch seeded search.log]]] \n]
     list {*}$differences [dict get $halving calls] [llength [lsearch -all -glob $log {widen 0 1 1 *}]]
-} -result {within within 14 1}
+} -result {within within 28 1}
 
 test search-2.2 {the seeded deck takes its undisturbed delay at the wide bracket end first} -body {
     set log [split [string trim [::epocharc::read_text [file join $scratch seeded search.log]]] \n]
@@ -245,6 +252,72 @@ test search-4.2 {a reference run whose output does not switch records no delay, 
     stubbed_runs {{reference 2e-9 {}} {step 1e-10 360e-12}}
 } -result {{{} 0 {}} {{} 0 {}}}
 
+# run_wave with the transient stood in for: each call takes the next of
+# the given replies, {wave TEXT} or {error MESSAGE}, and the options of
+# every call are kept
+proc stubbed_wave {series replies} {
+    set stimulus [first_case D/CLK/setup_rising rise]
+    set form [dict merge [::epocharc::char::stimulus_pwl $stimulus 1 $::inputs $::outputs 1.8 test brief] {index 1}]
+    set key {0 0 1}
+    set context [dict create session none path stub.sp kind constraint criterion capture place follow \
+        stop 3e-9 step 5e-12 after 1e-9 vdd 1.8 nodes {v(q_1)} forms [dict create $key $form] \
+        entries [dict create $key [dict create stimulus $stimulus related_slew 0.01 constrained_slew 0.06 \
+            load 0.0005]]]
+    if {$series} {
+        dict set context series 1
+    }
+    set state [dict create current {} references {} causes {} log {}]
+
+    rename ::epocharc::spice::tran ::saved_tran
+    proc ::epocharc::spice::tran {session args} {
+        lappend ::calls $args
+        set ::replies [lassign $::replies reply]
+        lassign $reply kind text
+        if {$kind eq "error"} {
+            ::epocharc::fail SPICE $text
+        }
+        return $text
+    }
+    set ::calls {}
+    set ::replies $replies
+    try {
+        lassign [::epocharc::char::run_wave $context [dict create $key 2e-10] $state] wave
+    } finally {
+        rename ::epocharc::spice::tran {}
+        rename ::saved_tran ::epocharc::spice::tran
+    }
+    return $wave
+}
+
+set too_small "stub.sp: ngspice reported\n  doAnalyses: TRAN:  Timestep too small; time = 1.80183e-09,\
+    timestep = 1.25e-22: trouble with node \"x1.a_1108_47#\"\n  tran simulation(s) aborted"
+
+test search-4.3 {a run that ends with a time step too small is run once more at half the step, which gives the wave} -body {
+    set wave [stubbed_wave 1 [list [list error $too_small] {wave halved}]]
+    list $wave [lmap call $::calls {dict get $call -step}] \
+        [expr {[dict remove [lindex $::calls 0] -step] eq [dict remove [lindex $::calls 1] -step]}]
+} -result {halved {5e-12 2.5e-12} 1}
+
+test search-4.4 {any other failure is passed on unchanged and not run again} -body {
+    set status [catch {stubbed_wave 1 {{error {stub.sp: ngspice ended without finishing}} {wave halved}}} message options]
+    list $status $message [dict get $options -errorcode] [llength $::calls]
+} -result {1 {stub.sp: ngspice ended without finishing} {EPOCHARC SPICE} 1}
+
+test search-4.5 {a second time step too small is passed on} -body {
+    set status [catch {stubbed_wave 1 [list [list error $too_small] [list error "$too_small again"]]} message options]
+    list $status [string match "*Timestep too small*again" $message] [dict get $options -errorcode] \
+        [lmap call $::calls {dict get $call -step}]
+} -result {1 1 {EPOCHARC SPICE} {5e-12 2.5e-12}}
+
+test search-4.6 {a run on a series deck sets the numeric PWL points of every input source, any other deck sets the params} -body {
+    stubbed_wave 1 {{wave series}}
+    set series [lindex $::calls 0]
+    stubbed_wave 0 {{wave params}}
+    set plain [lindex $::calls 0]
+    list [dict exists $series -params] [dict get $series -sources] \
+        [dict exists $plain -sources] [dict map {name value} [dict get $plain -params] {format %.4g $value}]
+} -result {0 {vclk_1 {0 0 9.91666667e-10 0 1.00833333e-09 1.8} vd_1 {0 0 7.5e-10 0 8.5e-10 1.8} vreset_b_1 {0 0 2e-10 0 2.5e-10 1.8}} 0 {tev_1_1 8e-10 rmp_1_1 1e-10 tev_1_2 1e-09 rmp_1_2 1.667e-11 cl_1 5e-16}}
+
 # preambles of a search, on the slow-edge corner of the setup fall table
 
 set slow_entry [dict create {0 0 1} [dict create stimulus [first_case D/CLK/setup_rising fall] \
@@ -256,5 +329,16 @@ test search-3.1 {steps played 0.2 ns apart give the setup of steps 1 ns apart wi
     set difference [expr {abs([dict get $brief values {0 0 1}] - [dict get $long values {0 0 1}])}]
     list [expr {$difference <= 0.001 ? "within" : $difference}] [expr {[dict get $long values {0 0 1}] > 0.3}]
 } -result {within 1}
+
+# Illinois, because it ends within 0.25 ps of the limit, where halving
+# ends on a 1 ps grid
+test search-3.2 {the settled preamble gives the setup of steps played 1 ns apart within 0.25 ps} -body {
+    set played [searched slow_played illinois follow clocked $slow_entry]
+    set settled [searched slow_settled illinois follow settled $slow_entry]
+    set difference [expr {abs([dict get $settled values {0 0 1}] - [dict get $played values {0 0 1}])}]
+    set deck [split [::epocharc::read_text [file join $scratch slow_settled constraint_first.sp]] \n]
+    list [expr {$difference <= 0.00025 ? "within" : $difference}] \
+        [llength [lsearch -all -glob $deck {.ic v(x1.*}]] [llength [lsearch -all -glob $deck {.ic v(q_1)=*}]]
+} -result {within 1 1}
 
 cleanupTests

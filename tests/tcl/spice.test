@@ -246,6 +246,115 @@ test spice-options-1.1 {an unknown session fails} -body {
     ::epocharc::spice::tran spice0 -stop 1e-9 -step 1e-12 -nodes v(y)
 } -returnCodes error -result {no ngspice session spice0}
 
+# sources set by alter
+
+# every batch of commands that runs a transient is kept
+proc sent_batches {script} {
+    rename ::epocharc::spice::batch ::epocharc::spice::saved_batch
+    proc ::epocharc::spice::batch {id commands} {
+        if {[lsearch -glob $commands "tran *"] >= 0} {
+            lappend ::batches $commands
+        }
+        saved_batch $id $commands
+    }
+    set ::batches {}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::epocharc::spice::batch {}
+        rename ::epocharc::spice::saved_batch ::epocharc::spice::batch
+    }
+    return $::batches
+}
+
+proc crossing_ps {wave node edge} {
+    format %.1f [expr {[::epocharc::wave::cross $wave $node 0.9 $edge] * 1e12}]
+}
+
+set early {vin {0 0 3e-10 0 4e-10 1.8}}
+set late {vin {0 0 5e-10 0 6e-10 1.8}}
+
+test spice-sources-1.0 {a run by its sources alters their PWL without a reset, and a later run without them resets to the deck's} -body {
+    set sourced [::epocharc::spice::open $deck]
+    set batches [sent_batches {
+        ::epocharc::spice::tran $sourced -stop 1.2e-9 -step 1e-12 -nodes $nodes
+        set moved [::epocharc::spice::tran $sourced -sources $early -stop 1.2e-9 -step 1e-12 -nodes $nodes]
+        set restored [::epocharc::spice::tran $sourced -stop 1.3e-9 -step 1e-12 -nodes $nodes]
+    }]
+    list [llength $batches] [expr {"reset" in [lindex $batches 0]}] [lindex $batches 1 0] \
+        [expr {"reset" in [lindex $batches 1]}] [expr {"reset" in [lindex $batches 2]}] \
+        [crossing_ps $moved v(a) rise] [crossing_ps $restored v(a) rise]
+} -result {3 0 {alter @vin[pwl] = [ 0 0 3e-10 0 4e-10 1.8 ]} 0 1 350.0 183.3}
+
+test spice-sources-1.1 {an input edge altered 0.2 ns later gives an output crossing 0.2 ns later} -body {
+    set later [::epocharc::spice::tran $sourced -sources $late -stop 1.2e-9 -step 1e-12 -nodes $nodes]
+    set shift [expr {[crossing_ps $later v(y) fall] - [crossing_ps $moved v(y) fall]}]
+    list [crossing_ps $later v(a) rise] [expr {abs($shift - 200.0) <= 0.1 ? "moved" : $shift}] \
+        [expr {[crossing_ps $later v(y) fall] > [crossing_ps $later v(a) rise]}]
+} -result {550.0 moved 1}
+
+test spice-sources-1.2 {the deck's own PWL set by alter is keyed apart from the same run by params, and a second time is cached} -body {
+    set own {vin {0 0 1e-10 0 2.66666667e-10 1.8}}
+    set plain [::epocharc::spice::tran [::epocharc::spice::open $deck] -stop 1.2e-9 -step 1e-12 -nodes $nodes]
+    ::epocharc::spice::reset_stats
+    set first [::epocharc::spice::open $deck]
+    set wave [::epocharc::spice::tran $first -sources $own -stop 1.2e-9 -step 1e-12 -nodes $nodes]
+    set after_first [dict get [::epocharc::spice::stats] cached]
+    set second [::epocharc::spice::open $deck]
+    set again [::epocharc::spice::tran $second -sources $own -stop 1.2e-9 -step 1e-12 -nodes $nodes]
+    list $after_first [dict get [::epocharc::spice::stats] transients] [dict get [::epocharc::spice::stats] cached] \
+        [expr {abs([delay $wave] - [delay $plain]) < 0.1e-12}] [expr {$again eq $wave}]
+} -result {0 1 1 1 1}
+
+test spice-sources-1.3 {a garbled source name or point fails before ngspice starts} -body {
+    set session [::epocharc::spice::open $deck]
+    set failed {}
+    foreach sources {
+        {vin}
+        {v(in) {0 0 1e-10 1.8}}
+        {1vin {0 0 1e-10 1.8}}
+        {vin {}}
+        {vin {0 0 1e-10}}
+        {vin {0 0 100p 1.8}}
+        {vin {0 0 {1e-10 2e-10} 1.8}}
+    } {
+        lappend failed [expr {[catch {::epocharc::spice::tran $session -sources $sources -stop 1e-9 -step 1e-12 \
+            -nodes $nodes} message] && [string match "$deck: *source*" $message]}]
+    }
+    list $failed [dict get [::epocharc::spice::info $session] running]
+} -result {{1 1 1 1 1 1 1} 0}
+
+test spice-sources-1.4 {params and sources together fail, in either order} -body {
+    set session [::epocharc::spice::open $deck]
+    list [catch {::epocharc::spice::tran $session -params {slew 200p} -sources $early -stop 1e-9 -step 1e-12 \
+            -nodes $nodes} one] $one \
+        [catch {::epocharc::spice::tran $session -sources $early -params {slew 200p} -stop 1e-9 -step 1e-12 \
+            -nodes $nodes} two] [expr {$two eq $one}] \
+        [dict get [::epocharc::spice::info $session] running]
+} -result [list 1 "$deck: a run takes -params or -sources, not both" 1 1 0]
+
+test spice-sources-1.5 {a point that is no finite number fails before ngspice starts} -body {
+    set session [::epocharc::spice::open $deck]
+    list [catch {::epocharc::spice::tran $session -sources {vin {0 0 nan 0 4e-10 1.8}} -stop 1e-9 -step 1e-12 \
+            -nodes $nodes}] \
+        [catch {::epocharc::spice::tran $session -sources {vin {0 0 3e-10 0 4e-10 inf}} -stop 1e-9 -step 1e-12 \
+            -nodes $nodes}] \
+        [dict get [::epocharc::spice::info $session] running]
+} -result {1 1 0}
+
+# A parameter altered earlier in the session stays in force for a run by
+# its sources, so the wave of that run must not be served to a session
+# where the parameter has the deck's value.
+test spice-sources-1.6 {a run by its sources after a parameter was set is no cache hit for a session without it} -body {
+    set loaded [::epocharc::spice::open $deck]
+    ::epocharc::spice::tran $loaded -params {load 50f} -stop 1.4e-9 -step 1e-12 -nodes $nodes
+    set heavy [::epocharc::spice::tran $loaded -sources $early -stop 1.4e-9 -step 1e-12 -nodes $nodes]
+    ::epocharc::spice::reset_stats
+    set fresh [::epocharc::spice::open $deck]
+    set light [::epocharc::spice::tran $fresh -sources $early -stop 1.4e-9 -step 1e-12 -nodes $nodes]
+    list [dict get [::epocharc::spice::stats] cached] [expr {[delay $light] < 0.5 * [delay $heavy]}]
+} -result {0 1}
+
 # temperature read back
 
 test spice-temperature-1.0 {every analysis must run at the temperature the deck states} -body {

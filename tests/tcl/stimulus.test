@@ -95,11 +95,60 @@ test stimulus-2.5 {a garbled stored level fails} -body {
 
 test stimulus-2.6 {an unknown preamble fails} -body {
     ::epocharc::char::stimulus_pwl [first_case Q/CLK/rising_edge fall] 1 $inputs $outputs 1.8 test long
-} -returnCodes error -result {test: preamble 'long' is not clocked, brief or ic}
+} -returnCodes error -result {test: preamble 'long' is not clocked, brief, ic or settled}
 
 test stimulus-2.7 {a sequential cell without loops cannot have its state set} -body {
     ::epocharc::char::with_states [dict remove $found loops] $model
 } -returnCodes error -result {char_arcs: sky130_fd_sc_hd__dfrtp_1 is a ff with no storage loop to set}
+
+# the settled preamble
+
+set settled {nodes {a_1217_47# 1.18235 a_543_47# 3.22734e-08 a_651_413# 0.892591 a_805_47# -1.85386e-11} ports {Q 1.8}}
+
+test stimulus-2.8 {the settled preamble starts every input at its level after the steps and its events after the short settle} -body {
+    set stimulus [first_case D/CLK/setup_rising fall]
+    dict set stimulus settled $settled
+    set form [::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 test settled]
+    list [dict get $form base] [dict get $form corners D] [dict get $form corners RESET_B] \
+        [lrange [dict get $form corners CLK] 0 1] [dict get $form state] [dict get $form port_state]
+} -result {1e-10 {{0 1.8} {tev_1_1-rmp_1_1/2 1.8} {tev_1_1-rmp_1_1/2+rmp_1_1 0.0}} {{0 1.8}} {{0 0.0} {tev_1_2-rmp_1_2/2 0.0}} {a_1217_47# 1.18235 a_543_47# 3.22734e-08 a_651_413# 0.892591 a_805_47# -1.85386e-11} {Q 1.8}}
+
+test stimulus-2.9 {the instance sets every node given by .ic, the cell's nodes and the output on lines of their own} -body {
+    set stimulus [first_case D/CLK/setup_rising fall]
+    dict set stimulus settled $settled
+    set form [::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 test settled]
+    lsearch -all -inline -glob [::epocharc::char::instance_lines $record $form 1 Q] .ic*
+} -result {{.ic v(x1.a_1217_47#)=1.18235 v(x1.a_543_47#)=3.22734e-08 v(x1.a_651_413#)=0.892591 v(x1.a_805_47#)=-1.85386e-11} {.ic v(q_1)=1.8}}
+
+test stimulus-2.10 {the settled preamble without its voltages, or without the output's, fails} -body {
+    set stimulus [first_case D/CLK/setup_rising fall]
+    set none [list [catch {::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 unsettled settled} message] \
+        $message]
+    dict set stimulus settled [dict remove $settled ports]
+    list $none [catch {::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 unsettled settled} message] \
+        [string match *ports* $message]
+} -result {{1 {unsettled: the settled preamble needs the node voltages of a played one}} 1 1}
+
+test stimulus-2.11 {a garbled node or output voltage fails} -body {
+    set stimulus [first_case D/CLK/setup_rising fall]
+    set messages {}
+    foreach {part node volts} {nodes a_651_413# X nodes a_651_413# nan nodes a_651_413# {} ports Q 1.8V} {
+        set garbled $settled
+        dict set garbled $part $node $volts
+        dict set stimulus settled $garbled
+        catch {::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 garbled settled} message
+        lappend messages $message
+    }
+    set messages
+} -result {{garbled: node a_651_413# is at 'X' V after the played preamble} {garbled: node a_651_413# is at 'nan' V after the played preamble} {garbled: node a_651_413# is at '' V after the played preamble} {garbled: node Q is at '1.8V' V after the played preamble}}
+
+test stimulus-2.12 {an infinite node voltage fails} -body {
+    set stimulus [first_case D/CLK/setup_rising fall]
+    set infinite $settled
+    dict set infinite nodes a_651_413# inf
+    dict set stimulus settled $infinite
+    ::epocharc::char::stimulus_pwl $stimulus 1 $inputs $outputs 1.8 garbled settled
+} -returnCodes error -result {garbled: node a_651_413# is at 'inf' V after the played preamble}
 
 # the ic preamble against the clocked one, in ngspice
 
