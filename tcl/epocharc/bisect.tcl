@@ -309,12 +309,14 @@ proc ::epocharc::bisect::search {ends judge where args} {
     }
 
     set found [dict create]
+    set failing [dict create]
     set taken [dict create]
     dict for {key state} $states {
         dict set found $key [value $state]
+        dict set failing $key [dict get $state fail]
         dict set taken $key [expr {$key in $floors ? 0 : [dict get $state taken]}]
     }
-    return [dict create values $found calls [dict get $tally calls] steps $taken floors $floors \
+    return [dict create values $found fails $failing calls [dict get $tally calls] steps $taken floors $floors \
         state [dict get $tally state]]
 }
 

@@ -2,13 +2,13 @@
 
 namespace eval ::epocharc::refine {
     # The interpolation share is the 5% or 2 ps bound less a margin for the
-    # table's own error: its searches end within 0.25 ps on their passing
-    # side, and their 5 ps step moved a value by up to 0.59 ps against a
-    # 1 ps step (dfrtp_1's rising hold at 125 C, 1.5 ns clock edge, 0.01 ns
-    # data edge).
+    # table's own error: a value is the middle of a last bracket of 0.25 ps,
+    # and the 5 ps step moved a value by up to 0.59 ps against a 1 ps step
+    # (dfrtp_1's rising hold at 125 C, 1.5 ns clock edge, 0.01 ns data
+    # edge).
     variable bound 0.05
     variable floor 2e-12
-    variable margin 8.5e-13
+    variable margin 7.5e-13
 
     # steps away from a prediction, each twice the one before, from 0.5 ps
     variable expansions 12
@@ -846,7 +846,7 @@ proc ::epocharc::char::expand_entry {deck key entry predicted wide log_var {firs
         set start [expr {$floor ne "" ? max($predicted, $floor) : $predicted}]
         lassign [expand_run $context $key $start state runs] passed
         if {$passed && $floor ne "" && $start <= $floor} {
-            return [dict create values [dict create $key $floor] steps {} floors [list $key] calls $runs]
+            return [dict create values [dict create $key $floor] fails [dict create $key $floor] steps {} floors [list $key] calls $runs]
         }
         set pass ""
         set fail ""
@@ -870,7 +870,7 @@ proc ::epocharc::char::expand_entry {deck key entry predicted wide log_var {firs
             }
             lassign [expand_run $context $key $probe state runs] passed
             if {$passed && $floor ne "" && $probe == $floor} {
-                return [dict create values [dict create $key $floor] steps {} floors [list $key] calls $runs]
+                return [dict create values [dict create $key $floor] fails [dict create $key $floor] steps {} floors [list $key] calls $runs]
             }
             if {$passed} {
                 set pass $probe
@@ -891,7 +891,7 @@ proc ::epocharc::char::expand_entry {deck key entry predicted wide log_var {firs
     } finally {
         lappend log {*}[dict get $state log]
     }
-    return [dict create values [dict create $key $pass] steps {} floors {} calls $runs]
+    return [dict create values [dict create $key $pass] fails [dict create $key $fail] steps {} floors {} calls $runs]
 }
 
 proc ::epocharc::char::expand_run {context key value state_var runs_var} {

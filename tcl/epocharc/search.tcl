@@ -81,7 +81,7 @@ proc ::epocharc::char::placement {spec} {
 
 # Halving searches every entry from the full bracket. The Illinois search
 # halves only the first entry of each side state from the full bracket,
-# where 13 halvings reach 0.49 ps and any other step falls short. The
+# where 14 halvings reach 0.24 ps and any other step falls short. The
 # first row and column are seeded from it, and the inner entries from them.
 # A brief preamble can be too short for a slow cell to take its state
 # (edfxtp_1 keeps its power-up value through a 0.2 ns clock pulse), so a
@@ -356,9 +356,15 @@ proc ::epocharc::char::search_deck {spec name entries ends wide options log_var}
                     set more [search_entry $deck $key [dict get $entries $key] [dict get $ends $key] \
                         $entry_wide $options log]
                 }
-                foreach item {values steps} {
-                    dict set found $item [dict merge [dict get $found $item] [dict get $more $item]]
+                # the middle of the last bracket, within half the resolution of
+                # the limit either way
+                dict for {done value} [dict get $more values] {
+                    if {$done ni [dict get $more floors]} {
+                        set value [expr {($value + [dict get $more fails $done]) / 2.0}]
+                    }
+                    dict set found values $done $value
                 }
+                dict set found steps [dict merge [dict get $found steps] [dict get $more steps]]
                 dict set found floors [concat [dict get $found floors] [dict get $more floors]]
                 dict incr found calls [dict get $more calls]
             }

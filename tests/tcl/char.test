@@ -390,7 +390,7 @@ test char-5.2 {an output that does not switch stops the delay table, naming the 
         [dict get $result error]]
 } -result {0 1}
 
-# the committed sample holds -0.127693 ns at this entry
+# the committed sample holds -0.127747 ns at this entry
 test char-5.3 {a hold entry searches both ends and twelve steps, lands within 2 ps of the sample and is not refined} -body {
     set entry [dict create stimulus [first_case D/CLK/hold_rising fall] related_slew 0.5 \
         constrained_slew 0.5 load 0.0005]
@@ -401,7 +401,7 @@ test char-5.3 {a hold entry searches both ends and twelve steps, lands within 2 
     }
     set value [dict get $result values {1 1 1}]
     list [dict get $result ok] [dict get $result calls] [llength $log] \
-        [expr {abs($value - -0.127693) <= 0.002 ? "within" : $value}] \
+        [expr {abs($value - -0.127747) <= 0.002 ? "within" : $value}] \
         [dict exists $result index_1] [dict exists $result grid]
 } -result {1 14 14 within 0 0}
 

@@ -256,6 +256,10 @@ test mapping-map-2.0 {a design without the bank fails the kind} -body {
 
 # reads
 
+# OpenSTA names an unknown clock at the line of its ff group, the sample's
+# first
+set clock_line [llength [split [string range $sample 0 [string first {ff ("IQ", "IQ_N")} $sample]] \n]]
+
 test mapping-read-1.1 {a bad unit and a clock on an unknown pin are OpenSTA warnings, and fail} -body {
     set folder [makeDirectory reads]
     lmap {name from to} {
@@ -266,7 +270,8 @@ test mapping-read-1.1 {a bad unit and a clock on an unknown pin are OpenSTA warn
         set read [::epocharc::mapping::read_check $path $folder]
         list [dict get $read pass] [regsub {[^ ]*/} [dict get $read reason] {}]
     }
-} -result {{0 {OpenSTA printed: Warning 1151: bad_unit.lib line 5, unknown unit scale x.}} {0 {OpenSTA printed: Warning 1130: unknown_pin.lib line 226, clocked_on references unknown port CLKX.}}}
+} -result [list {0 {OpenSTA printed: Warning 1151: bad_unit.lib line 5, unknown unit scale x.}} \
+    [list 0 "OpenSTA printed: Warning 1130: unknown_pin.lib line $clock_line, clocked_on references unknown port CLKX."]]
 
 test mapping-read-1.2 {an OpenSTA error and a missing file fail} -body {
     set folder [makeDirectory reads]

@@ -29,12 +29,12 @@ proc of_axis {candidates axis} {
 
 # interpolation share
 
-test refine-1.1 {the share is 1.15 ps up to 40 ps and 5% less 0.85 ps above, of either sign} -body {
+test refine-1.1 {the share is 1.25 ps up to 40 ps and 5% less 0.75 ps above, of either sign} -body {
     lmap value {0 0.03 0.04 0.06 0.1 -0.1} {ps [::epocharc::refine::share $value]}
-} -result {1.1500 1.1500 1.1500 2.1500 4.1500 4.1500}
+} -result {1.2500 1.2500 1.2500 2.2500 4.2500 4.2500}
 
-test refine-1.2 {an edge midpoint 1.16 ps off a 30 ps line misses its share, 1.14 ps off does not} -body {
-    lmap offset {0.00116 0.00114 -0.00116 -0.00114} {
+test refine-1.2 {an edge midpoint 1.26 ps off a 30 ps line misses its share, 1.24 ps off does not} -body {
+    lmap offset {0.00126 0.00124 -0.00126 -0.00124} {
         llength [dict get [lindex [row_errors 0.03 0.03 [expr {0.03 + $offset}]] 1] related]
     }
 } -result {1 0 1 0}
@@ -160,18 +160,18 @@ test refine-4.6 {without a neighbour the corners' mean is taken} -body {
 # edge errors
 
 test refine-5.1 {a midpoint just past its share splits its interval and makes a miss line} -body {
-    lassign [row_errors 0.1 0.1 0.10438] errors splits misses
+    lassign [row_errors 0.1 0.1 0.10448] errors splits misses
     list [ps [dict get $errors related {0.1 0.3} ""]] $splits $misses
-} -result {4.3800 {related {{0.1 0.3}} constrained {}} {{0.2 ns by +4.38 ps on 4.37 ps}}}
+} -result {4.4800 {related {{0.1 0.3}} constrained {}} {{0.2 ns by +4.48 ps on 4.47 ps}}}
 
 test refine-5.2 {a midpoint just inside its share, above or below, splits nothing} -body {
-    lmap middle {0.10436 0.09605} {lrange [row_errors 0.1 0.1 $middle] 1 2}
+    lmap middle {0.10446 0.09597} {lrange [row_errors 0.1 0.1 $middle] 1 2}
 } -result {{{related {} constrained {}} {}} {{related {} constrained {}} {}}}
 
 test refine-5.3 {below its line a midpoint is held to the share of its own smaller value} -body {
-    lassign [row_errors 0.1 0.1 0.09604] errors splits misses
+    lassign [row_errors 0.1 0.1 0.09594] errors splits misses
     list $splits $misses
-} -result {{related {{0.1 0.3}} constrained {}} {{0.2 ns by -3.96 ps on 3.95 ps}}}
+} -result {{related {{0.1 0.3}} constrained {}} {{0.2 ns by -4.06 ps on 4.05 ps}}}
 
 test refine-5.4 {errors are kept by axis, interval and line, and only the missing interval splits} -body {
     set grid [grid_of {0.1 0.3} {0.2 0.6} {
@@ -182,7 +182,7 @@ test refine-5.4 {errors are kept by axis, interval and line, and only the missin
         dict map {interval lines} $intervals {dict map {line error} $lines {ps $error}}
     }] $splits $misses
 } -result {{related {{0.1 0.3} {0.2 1.0000 0.6 -2.0000}} constrained {{0.2 0.6} {0.1 1.0000 0.3 -10.0000}}}\
-    {related {} constrained {{0.2 0.6}}} {{0.3 ns, 0.4 ns by -10.00 ps on 6.65 ps}}}
+    {related {} constrained {{0.2 0.6}}} {{0.3 ns, 0.4 ns by -10.00 ps on 6.75 ps}}}
 
 # centre errors
 
@@ -445,7 +445,7 @@ test refine-10.4 {a bilinear surface stops after its first round without a miss}
 } -result {1 {} {0.01 0.5 1.5} r1_edges}
 
 # bowls whose edge midpoints lie 1 ps and 0.6 ps off their lines, inside
-# their share of 1.7 ps, and whose centres lie twice that off a share of
+# their share of 1.8 ps, and whose centres lie twice that off a share of
 # 1.75 ps
 
 proc bowl {r c n} {

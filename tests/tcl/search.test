@@ -186,6 +186,47 @@ test search-2.2 {the seeded deck takes its undisturbed delay at the wide bracket
         [llength [lsearch -all -glob $log {pass_end *}]]
 } -match glob -result {{reference 0 1 1 2 ns pass: *} 2}
 
+# search_deck with its deck, session and searches stood in for: each entry
+# ends on the given passing and failing values, or on its floor
+proc stubbed_deck {ends floors} {
+    foreach name {open_series search_entry} {
+        rename ::epocharc::char::$name ::saved_$name
+    }
+    rename ::epocharc::spice::close ::saved_close
+    proc ::epocharc::char::open_series {args} {return {session none}}
+    proc ::epocharc::spice::close {session} {}
+    proc ::epocharc::char::search_entry {deck key entry ends wide options log_var} {
+        lassign [dict get $::stub_ends $key] pass fail
+        set floors [expr {$key in $::stub_floors ? [list $key] : {}}]
+        return [dict create values [dict create $key $pass] fails [dict create $key $fail] \
+            steps [dict create $key 3] floors $floors calls 3]
+    }
+    set ::stub_ends $ends
+    set ::stub_floors $floors
+    try {
+        set entries [dict map {key value} $ends {dict create stimulus same}]
+        set starts [dict map {key value} $ends {dict create pass 1e-9 fail 0.0}]
+        set log {}
+        set found [::epocharc::char::search_deck {} stub $entries $starts {} {} log]
+    } finally {
+        foreach name {open_series search_entry} {
+            rename ::epocharc::char::$name {}
+            rename ::saved_$name ::epocharc::char::$name
+        }
+        rename ::epocharc::spice::close {}
+        rename ::saved_close ::epocharc::spice::close
+    }
+    return [dict map {key value} [dict get $found values] {format %.4f [expr {$value * 1e12}]}]
+}
+
+test search-2.3 {a searched value is the middle of its last bracket, on either side of it, and a floor is kept} -body {
+    stubbed_deck {a {100e-12 99.75e-12} b {-20e-12 -19.75e-12} c {-50e-12 -50e-12}} {c}
+} -result {a 99.8750 b -19.8750 c -50.0000}
+
+test search-2.4 {an entry without its failing end fails} -body {
+    stubbed_deck {a {100e-12 {}}} {}
+} -returnCodes error -match glob -result {*empty string*}
+
 # judge_run with the transient and the criterion stood in for: each run
 # crosses 50% the next of the given delays after the clock, and the spec
 # of every criterion call is kept
