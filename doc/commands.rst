@@ -34,7 +34,7 @@ The user commands are procedures of the namespace ``::epocharc``, imported into 
    * - ``check_paths``
      - ``check_paths -corner corner -library path [-netlists folder] [-paths count] [-jobs count] [-design file] [-top module] [-constraints file]``
    * - ``check_constraints``
-     - ``check_constraints -corner corner -library path [-netlists folder] [-jobs count]``
+     - ``check_constraints -corner corner -library path [-netlists folder] [-cases cases] [-jobs count]``
    * - ``check_libraries``
      - ``check_libraries [-design file] library ...``
    * - ``fit_devices``
@@ -202,11 +202,11 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
    * - ``-jobs``
      - number of workers, the core count by default
    * - ``-preamble``
-     - ``short`` (default) plays the stimulus steps 0.2 ns apart with 0.5 ns to settle, and sets the stored state by ``.ic`` on the storage-loop nodes for a delay row whose steps move the output, ``long`` plays every stimulus's steps 1 ns apart and settles 4 ns
+     - ``short`` (default) plays the stimulus steps 0.2 ns apart with 0.5 ns to settle, sets the stored state by ``.ic`` on the storage-loop nodes for a delay row whose steps move the output, and starts a constraint search from every node's voltage after the steps played 1 ns apart, ``long`` plays every stimulus's steps 1 ns apart and settles 4 ns
    * - ``-stop``
      - ``follow`` (default) stops each row after the settling of the row before and places constraint edges from the start of the deck, ``fixed`` stops 5 ns after the last edge and places every constraint edge 2 ns after the start
    * - ``-search``
-     - ``illinois`` (default) halves the first entry of each table from the full bracket and seeds the others from it and from their row and column, ``halving`` takes 12 halvings of the full bracket for every entry
+     - ``illinois`` (default) halves the first entry of each table from the full bracket and seeds the others from it and from their row and column, ``halving`` takes 12 halvings of the full bracket for every entry of the kit's grid. Either way a constraint or pulse-width grid is then refined, and its added entries are searched from predicted values
    * - ``-loads``
      - ``row`` (default) runs the loads of a table row as instances of one transient, ``point`` runs every load in a deck and session of its own, one transient a point, for the benchmark ``make bench-rows``
    * - ``-arcs``
@@ -216,13 +216,13 @@ A table whose run ends with an ngspice error, a missing measurement or a value o
    * - ``-grids``
      - takes the delay grids of another corner's tables as they stand, runs their grid points only and refines nothing (the calibration tables of a scaled corner)
    * - ``-seeds``
-     - starts every constraint and pulse-width search from another corner's table value, with the seeded bracket widened as needed (the constraints of a scaled corner)
+     - takes every constraint and pulse-width grid of another corner's tables, searches its entries from that corner's values shifted as a few of them moved, and refines the grid at this corner (the constraints of a scaled corner)
    * - reads
      - the discovery, ``confirmations(CELL)``, the cell's ``extracted`` netlist, the kit's combined models through the model wrapper
    * - writes
      - ``build/char/CORNER/CELL.json``, worker folders under ``build/work/CORNER/CELL/``, cached runs in ``build/cache/``, the model wrapper in ``build/models/``
    * - sets
-     - ``tables(CORNER,CELL)``, with ``omitted`` holding each arc left out and its reason
+     - ``tables(CORNER,CELL)``, with ``omitted`` holding each arc left out and its reason, and ``constraint_grid`` the rounds and remaining misses of each constraint and pulse-width grid
    * - prints
      - transients, ngspice sessions, core-seconds, grid centres over the midpoint limit and arcs left out for each cell
 
@@ -265,7 +265,7 @@ The flows call it only on a design refusal, which is an error with the code ``EP
 report_grid
 -----------
 
-Writes the delay grids that still have centres above the midpoint limit after the last refinement round, one line for each arc and edge, as the key ``epocharc:grid:CORNER/CELL/ARC/EDGE`` and a reason that gives the corner, the number of centres and rounds and each centre's slew, load and error.
+Writes the delay grids that still have centres above the midpoint limit after the last refinement round, one line for each arc and edge, as the key ``epocharc:grid:CORNER/CELL/ARC/EDGE`` and a reason that gives the corner, the number of centres and rounds and each centre's slew, load and error. A constraint or pulse-width grid with points still missing their share of the bound gets a line keyed ``epocharc:grid:CORNER/CELL/ARC/TABLE``, with each point's slews and its error or the side it left.
 
 check_paths
 -----------
@@ -364,7 +364,7 @@ Each module must map onto exactly its cells with every pin on the expected net, 
 check_constraints
 -----------------
 
-Searches the middle entry of every setup, hold, recovery, removal and minimum pulse width table of one written library again, by a second bisection in a deck of its own for each side state, and compares the slowest side state with the table. The cells are defined from the committed netlists and discovered again for their stimuli. The method and its bound are given in the constraint gate section of the method chapter.
+Decides every grid entry of every setup, hold, recovery, removal and minimum pulse width table of one written library, and the centre of every cell between them, against ngspice within the bound about the table value, in a deck of its own for each side state. One entry of each table and the listed cases are decided again with the steps played and a 1 ps step. A point outside its band is searched, and the slowest side state is compared with the table. The cells are defined from the committed netlists and discovered again for their stimuli. The method and its bound are given in the constraint gate section of the method chapter.
 
 .. list-table::
    :header-rows: 1
@@ -373,21 +373,23 @@ Searches the middle entry of every setup, hold, recovery, removal and minimum pu
    * - Item
      - Value
    * - ``-corner``
-     - the corner of the library, which must be the kit's corner
+     - the corner of the library, the kit's corner or one scaled from it
    * - ``-library``
      - the Liberty file to check
    * - ``-netlists``
      - the folder of extracted netlists, ``netlists/`` by default
+   * - ``-cases``
+     - points to decide besides the grid, each ``{corner cell pin related_pin timing_type table related_slew constrained_slew}``, the last empty for a pulse width; a case at another corner is skipped
    * - ``-jobs``
      - the number of ngspice workers, the core count by default
    * - writes
-     - ``build/work/constraints/CORNER/`` (one folder for each side state of each entry, with its deck and search log)
+     - ``build/work/constraints/CORNER/`` (one folder for each table and deck, with its decks and decision log)
    * - returns
-     - the result of each entry (table value, second search, side state, difference, bound, pass), the number passed and the lines of the report
+     - each table's and deck's points, the points within their band, ngspice's value at each point outside, the number passed and the lines of the report
    * - fails
-     - a missing library, tool or netlist, a library without constraint tables, a table that discovery gives no arc for, or a garbled table
+     - a missing library, tool or netlist, a library without constraint tables, a table that discovery gives no arc for, a garbled table, or a case that is garbled, names no table of the library or gives the wrong slews
 
-An entry whose bracket does not hold, or whose search stops on an ngspice error or a missing measurement, is a miss in the result and never a pass. ``flows/constraints.tcl`` (``make constraints``) runs the command on every ``build/lib/hd_sample__*.lib``, writes ``reports/constraints/hd_sample.txt`` and exits with 1 on any miss, on a corner that could not be checked or when there is no library.
+A point that cannot be decided, or whose runs stop on an ngspice error or a missing measurement, is a miss in the result and never a pass. ``flows/constraints.tcl`` (``make constraints``) runs the command with its cases on every ``build/lib/hd_sample__*.lib``, writes ``reports/constraints/hd_sample.txt`` and exits with 1 on any miss, on a corner that could not be checked or when there is no library.
 
 fit_devices
 -----------

@@ -269,6 +269,11 @@ The cost of a cell was cut with the settings in the reference manual's method ch
      - serious
      - ``.ic`` is kept for the rows whose steps move the output in the switch-level model. The others play the brief preamble, which gave the same delay within 0.001 ps.
      - tcltests ``stimulus-1.4`` and ``stimulus-1.5``, and the bench's delay figure
+   * - C7
+     - Between 3 by 3 entries, dfrtp_1's 125 C hold read -28.4 ps where ngspice needs -17.7 ps (0.1 ns clock, 0.01 ns data).
+     - serious
+     - Grids are refined at every corner, and searches start from settled ``.ic`` voltages.
+     - ``make constraints``, tcltest ``constraints-command-1.5``
 
 Review of the timed-path work
 -----------------------------

@@ -42,11 +42,15 @@ Grids
    * - delay and slew
      - the kit cell's own 7 input slews (0.01 to 1.5 ns) and 7 loads (0.5 to 175 fF for dfrtp_1), with points added where the bilinear midpoint error exceeds 2%
    * - setup, hold, recovery, removal
-     - 3 related-pin slews by 3 constrained-pin slews (0.01, 0.5 and 1.5 ns)
+     - the kit cell's 3 related-pin slews by 3 constrained-pin slews (0.01, 0.5 and 1.5 ns), with points added where a midpoint misses its share of the bound
    * - minimum pulse width
-     - one row over the related-pin slews
+     - one row over the related-pin slews, with points added the same way
 
-Points are added in a counted number of rounds. The centre of each interval is simulated in both axes and compared with bilinear interpolation of its four corners, and the slew or load of a failing centre joins the index. Centres still above 2% after the last round are written by ``report_grid``, and each must stand on ``signoff/pending`` by name.
+Points are added in a counted number of rounds. For a delay or slew table the centre of each interval is simulated in both axes and compared with bilinear interpolation of its four corners, and the slew or load of a failing centre joins the index. Centres still above 2% after the last round are written by ``report_grid``, and each must stand on ``signoff/pending`` by name.
+
+A constraint table is bent most at fast edges and near zero, where its bound is 2 ps (dfrtp_1's rising hold at 125 C with a 0.01 ns data edge is -39.7 ps at a 0.01 ns clock edge and +14.8 ps at 0.5 ns in the committed library, and ngspice puts it at -17.7 ps at 0.1 ns, the first case of the constraint gate), and each of its points is a search, so its grid is refined on its edges and predicted inside. In each round the midpoint of every interval of the first and last rows and columns is searched and compared with the interpolation of its ends, and an interval whose midpoint is off by more than its share gains that midpoint. The share is the 5% or 2 ps bound less 0.75 ps, which covers half the searches' 0.25 ps last bracket, whose middle is the value written, and the 0.59 ps by which their 5 ps step moved a value against a 1 ps step (dfrtp_1's rising hold at 125 C with a 1.5 ns clock edge and a 0.01 ns data edge). The errors of bilinear interpolation along the two slews add at a cell's centre, so each centre is predicted to miss by the sum of the misses of its two intervals, interpolated between the table's edges. A centre predicted past its share splits the interval with the larger part, and any other whose part is past half the share. One predicted past half its share is decided in ngspice, and splits the larger part if it misses. New entries are predicted from the grid before (along the edges by the line through their neighbours, inside by the deviation that their new row or column shows at both edges) and searched from there. The rounds stop when nothing misses, 6 at most, and points still missing are written by ``report_grid``. A pulse-width row is refined by the midpoints of its intervals. Its measured entries at fast edges meet the ramp-length floor (slew/0.6) at a kink, which the rounds close in on.
+
+At another corner the grid starts as the 25 C table's. The entries at its first, middle and last slews are searched from brackets of 0.15 ns about their 25 C values, every other entry from its 25 C value plus the shift of those entries interpolated the same way, and the rounds then run at that corner.
 
 An arc without a ``when`` condition is taken by STA for every side state, so each entry holds the slowest side state at that point. Delay and transition take their own slowest state, because the state with the largest delay can change across a table while the states differ in output slew by several percent (dfrtp_1's clear arc: 5% between CLK high and CLK low at 45 fF). The side state chosen is recorded for each entry.
 
@@ -59,9 +63,13 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
    * - instances in a delay deck
      - one for each load of a table row, each with its own sources, so one transient gives the row
    * - transient step
-     - 5 ps for delay, slew and pin capacitance, 10 ps for constraint searches
-   * - preamble of a search, a pin capacitance or a delay row
-     - the stimulus steps 0.2 ns apart with 50 ps edges, then 0.5 ns to settle before the first edge. A search whose first entry fails at both ends of its bracket is run again with the steps 1 ns apart and 4 ns to settle, because a slow cell can miss a 0.2 ns clock pulse (edfxtp_1 keeps its power-up state), and the flow prints each table searched again
+     - 5 ps for delay, slew, pin capacitance and constraint searches
+   * - preamble of a pin capacitance or a delay row
+     - the stimulus steps 0.2 ns apart with 50 ps edges, then 0.5 ns to settle before the first edge
+   * - preamble of a constraint search
+     - the stimulus steps played 1 ns apart with 4 ns to settle, once for each side state in a deck of its own, and every node of the cell and its output set by ``.ic`` to the voltages they end at. The first edge follows 0.1 ns later. Steps 0.2 ns apart with 0.5 ns to settle moved dfrtp_1's rising hold at 125 C, 0.01 ns on both pins, by 1.3 ps, and the voltages taken after the played steps gave the played deck's value to the last digit at 8 entries of both cells at 125 C
+   * - instances in a search deck
+     - one. A side state's entries are searched one after another in one session, each run setting its sources' points with ``alter`` and no ``reset``, because an instance is stepped wherever any instance of its deck switches (52 staggered instances cost 4.6 times as much a run as one) and a ``reset`` costs a third of a short run
    * - stored state of a delay row whose steps move the output
      - both nodes of every storage loop set by ``.ic`` to their levels after the stimulus steps in the switch-level model, every input at its level after the steps, and 0.1 ns before the first measured edge, because the output would still be settling into a heavy load after a played preamble
    * - stop of a delay row
@@ -69,7 +77,7 @@ An arc without a ``when`` condition is taken by STA for every side state, so eac
    * - loads of a delay deck
      - every load of the row in the first row, then two decks that split the loads where the instance count times the settling adds up least
    * - stop of a constraint run
-     - 1 ns after the last edge, the earlier edge placed at the end of the preamble, and the entries seeded from the first one split into a deck of short edges and one of long edges where that costs less
+     - 1 ns after the last edge, the earlier edge placed at the end of the preamble, run once more at half the step where ngspice stops with a time step too small (dfrtp_1's recovery at a 0.19 ns clock edge)
    * - models
      - a wrapper of the kit's model section that keeps every parameter and only the devices the cell uses, checked against the whole section by drain currents of every device kind before it is used
    * - constraint and pulse-width load
@@ -154,17 +162,21 @@ Each constraint is found by a bracketing search with its own pass criterion, so 
    * - Search
      - Rule
    * - first entry of each side state
-     - 13 halvings of the bracket -2 ns to +2 ns, to 0.49 ps, both ends checked first (the pass end must pass and the fail end must fail)
+     - 14 halvings of the bracket -2 ns to +2 ns, to 0.24 ps, both ends checked first (the pass end must pass and the fail end must fail)
    * - first row and column
      - a bracket of plus and minus 0.15 ns about the first entry's value
    * - inner entries
      - a bracket of plus and minus 0.05 ns about the sum of the first entries of the entry's row and column less the first entry
    * - seeded brackets
-     - doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 0.5 ps limited to 13. The undisturbed delay is taken first at the full bracket's passing end, and entries with long edges run in a deck of their own.
+     - doubled and moved outward at most 3 times where both ends pass or both fail, then steps to 0.25 ps limited to 14
    * - step
-     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and the steps left could still halve the bracket to 0.5 ps with one to spare, otherwise the midpoint
+     - the regula falsi point of the delay growth over its limit with the Illinois update, where both ends of the bracket measured a delay and the steps left could still halve the bracket to 0.25 ps with one to spare, otherwise the midpoint
+   * - entries added by refinement, and those of another corner
+     - a run at the predicted value, then runs stepping away from it by 0.5 ps, doubling the step, to the first run of the other verdict, then halvings to 0.25 ps. A prediction within 0.5 ps of the limit takes three runs
+   * - undisturbed delay
+     - taken for every entry with its own slews, at the passing end of the full bracket, because dfrtp_1's recovery at 25 C with a 0.47 ns clock edge and a 1.5 ns RESET_B edge landed 6 ps early with the undisturbed delay of its 0.01 ns neighbour
    * - value
-     - the passing end of the last bracket
+     - the middle of the last bracket, within 0.125 ps of the limit either way
    * - pulse width
      - from the ramp length slew/0.6 (up to 2.5 ns) to 2 ns above it, and the ramp length itself where it passes
 
@@ -175,32 +187,36 @@ Searches are limited by counts of steps, never by time. A run that ends with an 
 Constraint gate
 ---------------
 
-The tables' own searches take several shortcuts (the brief preamble, a 10 ps step, seeded brackets, several entries in one deck and a stop 1 ns after the last edge), so ``check_constraints`` searches the middle entry of every setup, hold, recovery, removal and minimum pulse width table of a written library again without them. The middle entry is at 0.5 ns on both pins of a 3 by 3 table and at the middle slew of a pulse-width row. The pass criteria are those of the table, given above, so the gate measures the settings of the search and not the criteria, which the criterion tests and the hand checks cover.
+``check_constraints`` decides every entry of every setup, hold, recovery, removal and minimum pulse width table of a written library, the centre of every cell of a table with two slews and of every interval of a pulse-width row, the last ones included, and a list of cases, against ngspice on the committed extractions. The table's value at a centre is its bilinear interpolation, as STA reads it. The pass criteria are those of the table, given above, so the gate measures the grids and the searches and not the criteria, which the criterion tests and the hand checks cover.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 75
 
    * - Item
-     - Second search
+     - Setting
    * - netlist
      - the committed extraction in ``netlists/``, which ``signoff`` simulates too, discovered again for the arc's stimuli
-   * - deck
-     - one instance of the cell at 0.5 fF in a deck of its own for each side state, the steps played 1 ns apart and settled for 4 ns, the related edge 2 ns after that, the run stopped 5 ns after the last edge, a 1 ps maximum step
-   * - bracket
-     - 0.3 ns about the table value, both ends run first, and the search fails unless the pass end passes and the fail end fails. A pulse bracket stops at the ramp length, where a pulse that passes is the floor. The undisturbed delay is taken at the passing end of the 2 ns bracket, as in the table's search
-   * - steps
-     - halvings to 0.25 ps, 12 at most
-   * - value
-     - the slowest side state, because the table holds it
-   * - bound
-     - 5% of the second search or 2 ps, whichever is larger
+   * - decision
+     - with b the larger of 5% of the table value over 1.05 and 2 ps, the value plus b must pass in every side state and the value less b must fail in at least one, so that the slowest state's limit lies within 5% of itself or 2 ps of the table. A pulse width less b below the ramp length is no full-swing pulse and is taken as failing without a run
+   * - undisturbed delay
+     - taken for every point with its own slews, at the passing end of the 2 ns bracket
+   * - points and decks
+     - every entry and centre in a deck of one instance at 0.5 fF for each side state, with the settled preamble and a 5 ps step. The entry nearest 0.5 ns on both slews of each table, the first entry of a pulse-width row (a measured limit, where the slower edges give the ramp-length floor) and the listed cases again with the steps played 1 ns apart and settled for 4 ns, at a 1 ps step
+   * - a point outside its band
+     - searched from the table value in every side state, as the tables' added entries are, and reported with the slowest state's value, the difference and the bound of 5% of that value or 2 ps
+   * - cases
+     - points where the sample's 3 by 3 tables of commit 8aba4bf missed ngspice between their entries, and one of their entries, listed in ``flows/constraints.tcl``
 
-A bracket that does not hold, a missing measurement or an ngspice error is a miss, never a pass. The gate is set by the near-zero holds, which are held to 2 ps. A search ends on its passing side within its resolution, and the two decks themselves differ by up to 0.89 ps (the worst setup difference of the cost benchmark against its 1 ps reference decks in the run of commit 1df992b, 0.90 ps in that of commit 2131506), so the table's searches end within 0.5 ps and the second search within 0.25 ps. dfrtp_1's falling hold at 0.5 ns and 0.5 ns was measured both ways before the gate was added. The table gave -0.12824 ns with its searches ending within 1 ps (the sample of commit 058a0c1) and -0.128236 ns within 0.5 ps, and the second search gave -0.12736 ns, 0.88 ps later in both cases, against a bound of 6.37 ps.
+A decision that cannot be made, an ngspice error or a missing measurement is a miss, never a pass. The decks of every entry and centre share the tables' settled preamble and 5 ps step. Those of the anchors and cases share neither, so they hold the settled preamble to played steps and the 5 ps step to a 1 ps one, at one point of every table.
 
-In the sample at 0.5 ns every minimum pulse width is at the ramp length of 0.833 ns, so for those tables the gate shows only that a full-swing pulse at the floor works. The first entries at 0.01 ns, which are measured limits, are held to hand decks in ``tests/py/test_constraint_hand_checks.py``.
+The committed report ``reports/constraints/hd_sample.txt`` is written by ``flows/constraints.tcl`` (``make constraints``), and CI runs it after the sample flow and requires the committed report to match. Its dense lines count the entries and centres of each table, its anchor lines name their points, and a point outside its band gets a line of its own.
 
-The committed report ``reports/constraints/hd_sample.txt`` is written by ``flows/constraints.tcl`` (``make constraints``), and CI runs it after the sample flow and requires the committed report to match. In the run that wrote the committed report, of the sample built with the code of commit 7ca65a0 on 4 cores, all 14 entries passed and the largest difference was 1.46 ps, on dlxtn_1's rising hold (-0.13184 ns in the table, -0.13037 ns in the second search). One entry of the report, dfrtp_1's rising setup at 0.5 ns and 0.5 ns (0.10556 ns), is held in pytest to a deck written in the test, which gave 0.10576 ns.
+On the libraries committed at commit 8aba4bf, with 3 by 3 constraint grids and pulse-width rows of three slews, the gate failed 51 of 340 points (run of the code of commit 8ffd8e1 on 8 cores). dfrtp_1's rising hold at 125 C with a 0.1 ns clock edge and a 0.01 ns data edge was written -28.43 ps where ngspice needs -17.68 ps, 10.75 ps optimistic on a bound of 2 ps, and dfrtp_1's high clock pulse at 0.255 ns was 71.4 ps pessimistic at 25 C. The grid entry of the last case, dfrtp_1's falling hold at 25 C with a 1.5 ns clock edge and a 0.5 ns data edge, was within its band there: -63.50 ps in the table against -62.77 ps from a 1 ps deck with the steps played 1 ns apart.
+
+In the run that wrote the committed report, on the sample built with the code of commit 3aa6f5d on 8 cores, all 1843 points were within their band: at 25 C 869 entries and centres, 14 anchors and 2 cases, at 125 C 934, 14 and 10. The refined grids hold 501 constraint and pulse-width entries at 25 C and 535 at 125 C, where the kit's grids hold 102. The largest are dfrtp_1's recovery, 14 clock slews by 5 RESET_B slews at 25 C and 14 by 6 at 125 C, and its rising hold, 9 by 8 and 9 by 9, and no grid ended its rounds with a miss.
+
+One decision of the report, dfrtp_1's rising setup at 0.5 ns and 0.5 ns, is held in pytest to a deck written in the test (``test_constraint_gate_hand_check.py``), and the first entries of the 25 C tables at 0.01 ns to hand decks in ``test_constraint_hand_checks.py``.
 
 Device fits
 -----------
@@ -303,7 +319,7 @@ The ramp term is the shift of the first stage's switching threshold, where the f
      - d25 + a R(T) + b sum d_k (f_k(T) - 1)
      - s25 + a R(T) + b s25 (f_last(T) - 1)
 
-The calibrated weights a and b are solved for each entry from the direct tables at -40 and 85 C, which ``char_arcs -kinds delay -grids tt_025C_1v80`` characterises on the 25 C grids, grid points only. An entry whose 25 C delay is below 15% of slew/0.6 is dominated by the wait for a near-threshold crossing, which neither form carries, so it is run directly at 125 C in both forms and named in the library's header comment (design review R20). Constraint, pulse-width and pin capacitance tables are characterised at 125 C with every search seeded from the 25 C value.
+The calibrated weights a and b are solved for each entry from the direct tables at -40 and 85 C, which ``char_arcs -kinds delay -grids tt_025C_1v80`` characterises on the 25 C grids, grid points only. An entry whose 25 C delay is below 15% of slew/0.6 is dominated by the wait for a near-threshold crossing, which neither form carries, so it is run directly at 125 C in both forms and named in the library's header comment (design review R20). Pin capacitances are measured at 125 C, and constraint and pulse-width grids start from the 25 C grids and are refined at 125 C, as given under Grids.
 
 ``judge_corner`` runs ngspice at 125 C over the judging list and takes, arc by arc, the calibrated form where it passes and the form from the fits alone where only that passes. The bound is 5% or 2 ps, whichever is larger, over the whole list of the arc's delay and slew tables. The direct entries are judged too, and counted apart in the report. An arc that passes in neither form is left out of the library and stands on ``signoff/pending`` as ``epocharc:left_out:tt_125C_1v80_scaled/CELL/ARC`` with its worst error in each form.
 
@@ -337,7 +353,7 @@ The sample's 125 C corner was built by ``flows/hd_sample.tcl`` with the code of 
 
 One figure of the judge's report is held in ``tests/py/test_corner_hand_check.py`` to a deck written in the test: inv_1's worst calibrated entry, the rise transition at 0.650743 ns and 0.5 fF, is 92.29 ps in the library against 94.93 ps from the test's own deck at 125 C, -2.64 ps where the report gives -2.74 ps. The -5.86% slew lies within the 2 ps floor. The form from the fits alone holds its delays within 5% at the median of every class, and misses most at slow ramps and light loads, where the delay waits on the near-threshold current that neither drive carries. In the kit trial the calibrated ratio d(100)/d(25) agrees with the kit's to -0.5% to -3.0% at the median of each class, and the form from the fits alone predicts the kit's 100 C entries to -6.4% to +3.7% at the median.
 
-The constraint gate held all 28 entries at both corners, the worst at 125 C 1.90 ps apart (dfrtp_1 falling setup at 0.5 ns and 0.5 ns), and the timed paths held 8 of 8 at 125 C, worst -0.80%. In the first build of the corner, from an empty cache on 6 cores, the parts of the flow took 287 s at 25 C, 3 s for the fits, 184 s for the calibration tables, 131 s for the 125 C corner and 104 s for the judge.
+The constraint gate of that build, which searched the middle entry of each table again, held all 28 entries at both corners, the worst at 125 C 1.90 ps apart (dfrtp_1 falling setup at 0.5 ns and 0.5 ns), and the timed paths held 8 of 8 at 125 C, worst -0.80%. In the first build of the corner, from an empty cache on 6 cores, the parts of the flow took 287 s at 25 C, 3 s for the fits, 184 s for the calibration tables, 131 s for the 125 C corner and 104 s for the judge.
 
 Bounds
 ------
@@ -416,7 +432,7 @@ With the device fits and the 125 C corner, the CI run of commit 5855327 on a cle
 
 The gates are slower than the kit's tables on the same extraction that ``signoff`` simulates (buf_1's A to X falling at 0.01 ns and 0.5 fF: 67.8 ps against the kit's 59.3 ps), while every sampled delay and slew agrees with ``signoff``'s own ngspice runs within 5% or 2 ps.
 
-``make signoff`` on ``signoff/hd_full.toml`` (the six sequential cells at 25 C, run of commit a7abc70, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 157 of 157 arcs items, 7 of 7 logic items, a median of 5.90% against the kit's delays and slews and 12.90% against its constraints. ``make libraries`` on that library mapped all six register kinds onto their cells and read it with no warning. Every search of edfxtp_1 ran a second time with the steps 1 ns apart. ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, 4682 core-seconds of ``char_arcs`` of which dfbbp_1 took 1781 and sdfxtp_1 1119.
+``make signoff`` on ``signoff/hd_full.toml`` (the six sequential cells at 25 C, run of commit a7abc70, short report in ``reports/signoff/hd_full.txt``) ended in ``SIGNOFF OPEN`` with only the five scaled corners open: 157 of 157 arcs items, 7 of 7 logic items, a median of 5.90% against the kit's delays and slews and 12.90% against its constraints. ``make libraries`` on that library mapped all six register kinds onto their cells and read it with no warning. Every search of edfxtp_1 ran a second time with the steps 1 ns apart. ``make full`` from an empty build of commit 1c9fbab took 1001 s on 6 cores, 4682 core-seconds of ``char_arcs`` of which dfbbp_1 took 1781 and sdfxtp_1 1119. Neither ``make full`` nor ``make signoff`` has been run since constraint and pulse-width grids are refined (commit 3aa6f5d), so these figures are of 3 by 3 constraint grids.
 
 The timed-path check of the same run gave these paths, the same to the last digit as in the CI run of commit d29bd2c. Errors are OpenSTA's arrival less ngspice's, over ngspice's.
 
@@ -481,7 +497,7 @@ The timed-path check of the same run gave these paths, the same to the last digi
 
 The worst whole path is 0.67% off. Single stages are further off, because OpenSTA drives each stage with a ramp of the slew it computed while ngspice passes the real waveform of the stage before, and the errors of neighbouring stages largely cancel. The worst stages are inv_1 A falling (+7.91% on paths 1 and 6, driving mux2_1's S and a register's D) and nand2_1 B rising (-7.53% on path 5), with the flip-flop's clock-to-Q within 1%. The kit's own Liberty, cut to the same five cells and timed by ``check_paths`` in a run of commit 0321bc6 outside CI, gave paths 6.0% to 11.1% faster than ngspice, and two of its eight paths missed the 10% bound.
 
-The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. In the run of commit cd74f15 on 4 cores, whose delay decks also record the internal nodes that the scaled corners need, it gave these figures, while a CI run held the machine's other cores. The run of commit 9ef9c27 had given 138.4 against 473.0 core-seconds, a ratio of 0.293, and that of commit 2131506 a ratio of 0.308, both with the same worst differences, and that of commit 1df992b, with searches ending within 1 ps, a ratio of 0.290 and a worst setup difference of 0.89 ps.
+The cost benchmark (``make bench``, report in ``reports/bench.txt``) characterises dfrtp_1's clock-to-Q tables and the setup table of a rising D with these settings and with the previous ones (steps 1 ns apart and 4 ns to settle in every deck, every row stopped 5 ns after its edge, 12 halvings of the full bracket for every entry of the kit's grid), and compares both with reference decks of one instance at a 1 ps step, whose state is clocked in and settled for 12 ns before a delay edge and 4 ns before a setup search. Both settings refine the setup grid, the kit's 3 by 3 to 10 by 7. A reference setup is the middle of the last bracket of 16 halvings of the 4 ns bracket, within 0.03 ps of its limit. The figures below are of the run of commit 3aa6f5d with that reference search, written before it was committed, on 4 cores. The run of commit cd74f15, before the grids were refined and with 12 reference halvings that end on their passing side within 0.98 ps, had given 110.2 against 490.3 core-seconds, a ratio of 0.225, and a worst setup difference of 0.90 ps, that of commit 9ef9c27 a ratio of 0.293, that of commit 2131506 0.308 and that of commit 1df992b 0.290.
 
 .. list-table::
    :header-rows: 1
@@ -491,10 +507,10 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - these settings
      - previous settings
    * - transients, ngspice sessions, core-seconds
-     - 109, 18, 110.2
-     - 41, 6, 490.3
+     - 640, 29, 147.9
+     - 656, 19, 516.9
    * - core-seconds over those of the previous settings
-     - 0.225
+     - 0.286
      - 1
    * - worst delay difference from the reference decks (10 points)
      - 0.51 ps (0.15%)
@@ -503,8 +519,8 @@ The cost benchmark (``make bench``, report in ``reports/bench.txt``) characteris
      - 0.61 ps (1.87%)
      - 0.61 ps (1.87%)
    * - worst setup difference (2 entries)
-     - 0.90 ps (0.64%)
-     - 0.00 ps
+     - 0.12 ps (0.08%)
+     - 0.52 ps
 
 A second benchmark (``make bench-rows``, report in ``reports/bench_rows.txt``) characterises dfrtp_1's two delay arcs from empty caches once with one transient a point (``char_arcs -loads point``) and once with a row of loads in each transient. In the run of commit 350b7da on 6 cores it gave 266.4 core-seconds, 1322 transients and 281 sessions a point, against 256.5 core-seconds, 220 transients and 68 sessions with rows, a ratio of 0.963, and the two sets of tables agreed within 0.01 ps. A second run, of commit 32aa12d, gave 333.2 core-seconds with rows against 262.5 a point (1.269), so the core-seconds of one run vary by more than the two methods differ. A row saves sessions and transients but hardly any time, because each instance adds its own equations to the transient, so the target of a third of the one-point cost is met only by the shorter transients and fewer search steps of the first benchmark. The miss stands on ``signoff/pending``.
 

@@ -25,6 +25,9 @@ namespace eval ::bench {
     variable bracket 2e-9
     variable step 1e-12
     variable growth 1.10
+    # 16 halvings of the 4 ns bracket end within 0.061 ps, and the value
+    # is the middle of the last bracket, as the tables' is
+    variable halvings 16
 }
 
 proc ::bench::ramp {slew} {
@@ -192,7 +195,7 @@ proc ::bench::delay_decks {kit record found folder points} {
     return $decks
 }
 
-# A setup entry by its own halving: the output must take the new value,
+# A setup entry by its own halvings: the output must take the new value,
 # end at its rail and be no more than 1.10 times the undisturbed delay.
 proc ::bench::setup_searches {kit record found folder entries jobs} {
     variable after
@@ -261,9 +264,11 @@ proc ::bench::setup_searches {kit record found folder entries jobs} {
         dict incr state calls
         return [dict create verdicts $verdicts state $state]
     }} $kit $record $stimulus $folder $cell_file $grid]
-    set found [::epocharc::bisect::search $ends $judge "bench setup" -method halving -steps 12 \
+    set found [::epocharc::bisect::search $ends $judge "bench setup" -method halving -steps $::bench::halvings \
         -resolution 0 -state [dict create undisturbed {} calls 0]]
-    return [dict map {entry value} [dict get $found values] {expr {$value * 1e9}}]
+    return [dict map {entry value} [dict get $found values] {
+        expr {($value + [dict get $found fails $entry]) / 2.0 * 1e9}
+    }]
 }
 
 # characterisation with one set of settings, in a build of its own
